@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan of the macro was reviewed before design by readings that had only the
+specification and the plan. Each reading worked concrete cases through it and
+reported faults it could show. The table keeps each fault with its severity,
+the fix taken into the design, and the bench or run that covers it. Status
+says what the current schematic shows at the typical corner and what is still
+open; the figures are in signoff/pending and the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R1
+     - NF at 18 GHz. A first cut with M1's fT near 16 GHz and a 150 ohm
+       stage-1 load gives F = 3.1 (4.9 dB) at tt and about 6.3 dB at ss_hot.
+     - high
+     - NF budgeted by Friis at 10, 14 and 18 GHz. LD1 undamped near
+       15.5 GHz. The input stage was designed first with stage A as its load,
+       at tt and ss_hot, with three recorded attempts and the n < 2 fallback
+       (doc/notes/lna_in.md).
+     - nf bench, every corner, printing the shares of M1, M2, L2, LD1 and
+       stage A at 10, 14 and 18 GHz. Open: NF misses (signoff/pending).
+   * - R2
+     - Gain budgeted as a sum of stage peaks. As a product, 18 GHz gives
+       6 to 11 dB at tt and 10 GHz about 9 dB.
+     - high
+     - Gain budgeted as a product at 10, 14 and 18 GHz, per-stage gains
+       recorded from block runs (doc/notes/lna_gain.md).
+     - sp bench, every corner, printing the gain at 10, 14 and 18 GHz.
+   * - R3
+     - Cgd at M1's drain acts as a shunt near 2·Cgd at the gate, so S11 is
+       -7.7 dB at 11 GHz.
+     - medium
+     - Zin treated as a series branch with (1 + abs(A1))·Cgd + Cwire
+       across it, M2 sized against the Miller shunt.
+     - lna_in S11 with its wire estimate and stage A as load at tt, ss_hot
+       and ff_cold (doc/notes/lna_in.md); sp bench s11 at every corner.
+   * - R4
+     - Gain read as S21 would have the follower drive 50 ohm, 2.2 dB low
+       against the 150 fF load.
+     - medium
+     - gain = S21·(1 + GL)/(1 - S22·GL) with GL of 150 fF, from the same
+       sweep as mu.
+     - tests/test_sparam.py known answers; sp gain at 14 GHz against
+       main.gain_db at tt.
+   * - R5
+     - L2's series resistance degenerates M1's bias about 11 % low, which
+       the replica does not see.
+     - medium
+     - Inductor model with half its loss in series and half across; a
+       scaled kit resistor in the sources of the M1 master and the replica.
+     - op bench printing M1's current against the replica's.
+   * - R6
+     - A small difference after a large one of the other sign cannot swing
+       the high-impedance comparison node in half a cycle, so the search
+       ends one step high.
+     - high
+     - Comparison node reset to its trip level after every falling clock
+       edge, integration for the rest of the low phase.
+     - cmp bench step cases from +-30 % to +-0.25 LSB in both orders, every
+       corner (row cmp_steps).
+   * - R7
+     - The searched code never reached sp, nf or the model, whose analyses
+       start from the reset code.
+     - high
+     - sp and nf set their code by the same successive approximation on
+       five operating points; trim prints both codes.
+     - trim bench, row trim_codes_agree (one step at most).
+   * - R8
+     - A code stored at 27 C drifts with the VGS/R reference, so IDD moves
+       +8 to +11 % at -40 C and -7 to -9.5 % at 85 C.
+     - high
+     - Reference resistor mixes rhigh and rppd for 0.03 %/K or less.
+     - Open: the recorded make target (search at 27 C, stored code at -40
+       and 85 C) is not built yet.
+   * - R9
+     - A VGS/R loop stacking two VGS and a VDSsat needs 1.2 to 1.3 V at
+       ss_cold and collapses on a 100 us ramp.
+     - medium
+     - One VGS per branch; dropout 0.95 V or less at ss_cold; start-up
+       branch off at ff_cold.
+     - startup bench with 1 us and 100 us ramps and the master current
+       against VDD, every corner.
+   * - R10
+     - A dead or hung search leaves code 16, which passes the supply rows at
+       tt.
+     - medium
+     - IDD window starts at a measure of done's rising edge, so a search
+       that never ends voids the run. Clock stops on done. Code and cycles
+       printed.
+     - trim bench. Open: the planted logic fault is not built yet.
+   * - R11
+     - A replica in miniature has 3 to 4 % of current spread, so all 30
+       samples pass about one time in ten.
+     - high
+     - Replica of 17 um2 or more in 32 or more instances, all bias lines
+       from one trimmed master, comparator pairs of 35 um2 (NMOS) and
+       12 um2 (PMOS).
+     - idd_trim_mismatch (30 samples). Open: the 300-sample make target.
+   * - R12
+     - RFOUT carries about 405 fF, so the follower's pole is near 20 GHz
+       and costs 2.6 dB at 18 GHz.
+     - medium
+     - 400 fF budgeted, follower at 10 mA.
+     - lna_sf alone into 150 fF at ss_cold and ff_cold
+       (doc/notes/lna_gain.md).
+   * - R13
+     - CI time of about 50 clocked search transients at 4 to 6 CPU-minutes
+       each.
+     - medium
+     - Only trim and main run the transient search; clock held until the
+       bias settles.
+     - Times recorded in doc/run_times.rst.

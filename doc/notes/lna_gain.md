@@ -1,0 +1,265 @@
+# Gain stages and source follower
+
+## Design
+
+Stages A and B are the same cell, lna_gain. Each is a common-source device M3
+under a common-gate cascode M4, with a coupling MIM from the previous tank into
+M3's gate and a bias feed resistor from VB. The cascode gate goes to VDD through
+R2 and is decoupled on the cell by C2. The load inductor sits in lna_top (LD2
+for stage A, LD3 for stage B). Both stages run 7 mA in the same device, so one
+cell serves both. The follower, lna_sf, is an NMOS M7 with a gate
+stopper, over a mirrored sink M8 whose gate is decoupled on the cell.
+
+The kit's RF model adds 40 ohm of gate resistance to every instance, whatever
+its width, and m= divides it. Every RF device is therefore drawn as many small
+copies of two or ten fingers.
+
+| device | cell | w (per copy) | l | ng | m | total width | current | first cut |
+|---|---|---|---|---|---|---|---|---|
+| M3 (CS) | lna_gain | 4 um | 0.13 um | 2 | 20 | 80 um | 7 mA (A and B) | 80 um, 4 mA (A), 5 mA (B) |
+| M4 (CG) | lna_gain | 4 um | 0.13 um | 2 | 32 | 128 um | same | 80 um |
+| M7 (follower) | lna_sf | 5 um | 0.13 um | 2 | 32 | 160 um | 5 mA | 400 um, 10 mA |
+| M8 (sink) | lna_sf | 25 um | 0.13 um | 10 | 14 | 350 um | 5 mA | 500 um, 10 mA |
+
+| part | cell | kit device | value |
+|---|---|---|---|
+| C1, coupling | lna_gain | cap_cmim 45 x 45 um | 3.0 pF (first cut 1.84 pF) |
+| R1, bias feed | lna_gain | rhigh 0.5 x 10 um | about 33 kohm |
+| R2, cascode gate feed | lna_gain | rppd 0.5 x 5 um | 2.7 kohm |
+| C2, cascode gate decoupling | lna_gain | cap_cmim 50 x 50 um | 3.75 pF |
+| R1, gate stopper | lna_sf | rppd 60 x 0.5 um | 3.3 ohm (first cut 45 x 0.5 um, 4.4 ohm) |
+| R2, sink gate feed | lna_sf | rppd 0.5 x 5 um | 2.7 kohm |
+| C1, sink gate decoupling | lna_sf | cap_cmim 60 x 60 um | 5.4 pF |
+| wire estimates | lna_gain | C | OUT 10 fF, cascode node 5 fF, gate 5 fF |
+| wire estimates | lna_sf | C | OUT 10 fF, M7 gate 5 fF |
+
+Each VB line is the gate of a diode-connected master with the stage device's
+L and finger width and 1/20 of its fingers.
+
+| line | stage device | master | master current for the nominal stage current at tt |
+|---|---|---|---|
+| VB2 | stage A's M3 | sg13_lv_nmos w=4u l=0.13u ng=2 | 395 uA (7 mA) |
+| VB3 | stage B's M3 | sg13_lv_nmos w=4u l=0.13u ng=2 | 395 uA (7 mA) |
+| VB4 | M8 | sg13_lv_nmos w=17.5u l=0.13u ng=7 | 260 uA (5 mA) |
+
+The master currents are above 1/20 of the stage currents because the stage
+devices sit at a lower VDS than their diode-connected masters. The section on
+the chain retune gives them at every corner.
+
+The rest of this section and the Results below describe the first cut
+(stages at 4 and 5 mA, follower at 10 mA, LD2 1.02 nH, LD3 0.16 nH).
+
+The tanks are ind_q10 from VDD to OUT in lna_top. LD2 = 1.02 nH puts stage A's
+peak at 9.9 GHz. LD3 = 0.16 nH puts stage B's peak at 17.2 GHz, below the
+planned 18.5 GHz, because the gate stopper's loading rises with frequency and a
+lower tune lifts 10 and 14 GHz. Tuned to 18.3 GHz (0.14 nH), the three stages
+give 4.5, -0.9 and 2.3 dB at 10, 14 and 18 GHz (tt, nominal currents), which
+misses the budget at 10 GHz.
+
+Stage A's input, as the tank of stage 1 sees it, is 174 fF in parallel with
+about 920, 500 and 210 ohm at 10, 14 and 18 GHz (tt). Most of that loss is
+M3's Cgd working against the cascode node. With LD1 near 15.5 GHz this load
+sits beside LD1's own Rp, so the input stage must budget for it.
+
+## Results
+
+The testbench drives the chain from a stand-in of stage 1: a 12 mS
+transconductance from a 50 ohm-driven input, with 1 kohm and 100 fF at its tank
+and LD1 = 0.394 nH from VDD (resonant at 15.5 GHz with stage A's input). RFOUT
+carries the 150 fF mixer. All figures are schematic simulations.
+
+With the masters exactly at 1/20 of the nominal currents, the stage devices
+carry less than nominal, because they sit at a lower VDS than their
+diode-connected masters. At tt stage A carries 3.63 mA, stage B 4.46 mA and
+M8 9.67 mA. A second testbench scales each master until its stage carries
+exactly 4, 5 and 10 mA, which is where the trim should leave them if the
+replica tracks. Gain from stage 1's tank to RFOUT (stages A, B and the
+follower) in dB:
+
+| corner | masters at 1/20, 10 / 14 / 18 GHz | stage currents nominal, 10 / 14 / 18 GHz |
+|---|---|---|
+| tt | 4.97 / 0.79 / 1.97 | 6.10 / 1.78 / 3.15 |
+| ss_hot | 0.78 / -3.24 / -2.49 | 2.13 / -2.13 / -0.80 |
+| ss_cold | 3.84 / -0.45 / 0.29 | 5.27 / 0.81 / 2.43 |
+| ff_cold | 7.74 / 3.56 / 4.63 | 8.14 / 3.92 / 4.78 |
+
+The budget for these stages is 5, -3 and 2 dB at tt. With nominal currents it
+is met at every frequency. With the masters at exactly 1/20 it is missed by
+0.03 dB at 10 and 18 GHz. With the input stage at its estimated 12, 20 and
+15 dB, the whole amplifier would have about 18.1, 21.8 and 18.2 dB at tt, so the
+flatness stretch goal of 2 dB is missed (3.7 dB).
+
+Per-stage gains at tt with nominal currents, in dB:
+
+| stage | 10 GHz | 14 GHz | 18 GHz |
+|---|---|---|---|
+| stand-in, source to its tank | -5.80 | 3.17 | 1.52 |
+| stage A | 17.48 | 6.12 | 0.89 |
+| stage B | -8.31 | -0.59 | 6.71 |
+| follower | -3.06 | -3.75 | -4.46 |
+| 2·Vout/Vs of the chain | 0.30 | 4.95 | 4.67 |
+
+The follower alone, driven at VDD through 25 ohm into 150 fF, with M8 at 10 mA:
+
+| corner | gain at 1 / 10 / 14 / 18 GHz (dB) | -3 dB frequency | RFOUT DC | M8 VDSsat | margin at 160 mV swing |
+|---|---|---|---|---|---|
+| tt | -2.05 / -3.06 / -3.75 / -4.45 | 21.5 GHz | 535 mV | 185 mV | 190 mV |
+| ss_hot | -2.16 / -3.31 / -4.06 / -4.81 | 19.9 GHz | 400 mV | 197 mV | 42 mV |
+| ss_cold | -1.93 / -2.90 / -3.57 / -4.27 | 21.8 GHz | 351 mV | 172 mV | 20 mV |
+| ff_cold | -1.91 / -2.81 / -3.44 / -4.10 | 23.0 GHz | 665 mV | 170 mV | 335 mV |
+
+A 14 GHz tone of 160 mV peak at RFOUT swings 166 mV up and 146 mV down at
+ss_cold. The ratio is the same at tt and ff_cold, so the trough is the
+follower's own asymmetry and not M8 leaving saturation.
+
+Stability: the chain never rises outside 10 to 18 GHz above its in-band
+maximum (the highest out-of-band point is 4.2 dB or more below it at every
+corner). After a 10 mV step at the source, the largest deviation 0.5 to 1.0 ns
+later is 29 to 33 dB below that of the first 0.5 ns at every corner.
+
+We also ran the nominal-current chain and the follower at four crossings
+(fast and hot at 1.08 V, slow and cold at 1.32 V, typical and cold at 1.08 V,
+slow and hot at 1.32 V). All stay stable and keep M8 saturated. The weakest of
+them is fast and hot at 1.08 V, with 4.02, 0.01 and 0.68 dB at 10, 14 and
+18 GHz.
+
+## Chain retune
+
+The first cuts of the three RF cells, put together with T1 and the tanks, gave
+only 10.6, 12.9 and 10.6 dB at 10, 14 and 18 GHz at tt, so we retuned lna_gain,
+lna_sf and the tanks together behind the real input stage. The testbench drives
+RFIN from a 50 ohm port behind 100 pF and takes RFOUT to a second 50 ohm port
+behind 100 pF. Gain into the mixer is S21·(1 + ΓL)/(1 - S22·ΓL) with ΓL of
+150 fF, and mu is taken from 1 to 40 GHz in the same sweep. NF comes from
+.noise with RFOUT loaded by 150 fF and the source held at 290 K. Each stage is
+biased by an ideal current into its 1/20 master, set so that the stage carries
+its nominal current at every corner, which is where the trim should leave it.
+The supply is ideal.
+
+Most of the gain was lost at RFOUT. M8's 500 um drain put about 820 fF there,
+and the 400 um M7 loaded stage B's tank so heavily that LD3 had to be 0.16 nH.
+We moved current from the follower into the gain stages. At 5 mA the follower
+is 160 um over 350 um, and stage B's tank can use 0.253 nH. Stages A and B run
+7 mA each in the same 80 um M3, with M4 widened to 128 um so that M3 keeps its
+VDS at 1.08 V. Total RF current is 24 mA (5, 7, 7 and 5 mA), as before. The
+tanks were tuned for the largest least gain at ss_hot, the corner with the
+least gain, while keeping S11, mu and the 14 GHz gain at tt.
+
+| item | first cut | now |
+|---|---|---|
+| stage currents (M1, A, B, follower) | 5, 4, 5, 10 mA | 5, 7, 7, 5 mA |
+| LD1, LD2, LD3 (lna_top) | 0.43, 0.98, 0.17 nH | 0.53, 0.84, 0.253 nH |
+| M4 | 80 um | 128 um |
+| C1 (coupling) | 1.84 pF | 3.0 pF |
+| M7, M8 | 400 um, 500 um | 160 um, 350 um |
+| gate stopper | 4.4 ohm | 3.3 ohm |
+
+Each stage's gain at tt and ss_hot, in dB (stage 1 is 2·V(OUT)/Vs):
+
+| stage | tt 10 / 14 / 18 GHz | ss_hot 10 / 14 / 18 GHz |
+|---|---|---|
+| stage 1 with T1 and LD1 | 7.8 / 13.4 / 5.1 | 6.3 / 12.2 / 4.1 |
+| stage A | 19.3 / 8.1 / 2.4 | 16.6 / 5.9 / 0.3 |
+| stage B | -2.4 / 5.3 / 19.0 | -4.7 / 2.8 / 16.0 |
+| follower into 150 fF | -3.9 / -4.9 / -5.8 | -4.2 / -5.3 / -6.3 |
+| 2·Vout/Vs | 20.9 / 21.9 / 20.7 | 14.0 / 15.6 / 14.2 |
+
+Results with nominal stage currents (schematic, ideal supply):
+
+| corner | gain at 10 / 14 / 18 GHz | least gain, 10 to 18 GHz | S11 at 10 / 14 / 18 GHz | S11 worst, 11 to 17 GHz | mu least, 1 to 40 GHz | NF at 10 / 14 / 18 GHz |
+|---|---|---|---|---|---|---|
+| tt | 20.9 / 21.9 / 20.7 dB | 20.3 dB | -9.3 / -16.2 / -14.2 dB | -10.5 dB | 1.22 | 4.74 / 5.17 / 7.61 dB |
+| ss_hot | 14.0 / 15.6 / 14.2 dB | 14.0 dB | -9.2 / -16.1 / -14.5 dB | -10.6 dB | 1.22 | 6.73 / 6.84 / 10.31 dB |
+| ss_cold | 18.9 / 20.0 / 19.0 dB | 18.6 dB | -9.3 / -16.5 / -14.8 dB | -10.5 dB | 1.22 | 4.43 / 4.75 / 7.46 dB |
+| ff_cold | 24.5 / 25.1 / 23.0 dB | 23.0 dB | -9.5 / -17.1 / -14.9 dB | -10.7 dB | 1.22 | 3.57 / 3.99 / 5.98 dB |
+
+The first cut gave 6.39, 6.07 and 7.99 dB of NF at tt in the same testbench.
+The highest in-band gain is 23.2 dB at tt and 27.7 dB at ff_cold, so flatness
+is 2.9 dB at tt and 4.7 dB at ff_cold. mu is lowest at 40 GHz at every corner.
+A 10 mV step at the source rings down by 37 dB (ff_cold) to 41 dB (tt) within
+1 ns and by 90 dB within 3 ns. A 14 GHz tone in a transient gives 21.9 dB at tt,
+as the sweep does. With the masters left at their tt currents, ss_hot draws
+4.45, 6.43, 6.43 and 4.46 mA and still gives 13.2 dB least gain.
+
+Master currents that give the nominal stage currents, in uA (VB1 master with
+60 ohm in its source):
+
+| corner | VB1 (M1, 5 mA) | VB2 (7 mA) | VB3 (7 mA) | VB4 (M8, 5 mA) |
+|---|---|---|---|---|
+| tt | 276 | 395 | 395 | 260 |
+| ss_hot | 314 | 434 | 434 | 295 |
+| ss_cold | 315 | 441 | 441 | 308 |
+| ff_cold | 251 | 369 | 369 | 235 |
+
+Headroom at ss_cold: RFOUT sits at 324 mV and M8's VDSsat is 156 mV, so a
+160 mV trough leaves 8 mV. In a transient at 14 GHz with the source raised until
+RFOUT swings about 160 mV, RFOUT rises 170 mV and falls only 108 mV, and its
+lowest point (217 mV) stays 61 mV above VDSsat. The fall is limited by M7
+running short of current into the load, not by M8. The gain is then 1.2 dB
+below its small-signal value at ss_cold, and 1.05 dB below at tt with 28.9 mV
+of source amplitude, which puts the input 1 dB compression near -27 dBm at
+14 GHz (tt, transistors). The first cut's 10 mA follower swung 175 mV up and
+134 mV down at ss_cold. In the gain stages M3 sits 8 mV (ss_hot) and 18 mV
+(ss_cold) below the model's VDSsat, against 150 mV above at tt.
+
+Note that the follower's input conductance is now negative from 2 to about
+22 GHz (-2.7 mS at 14 GHz at ff_cold), because M7 is smaller against the same
+load. Stage B's tank loss outweighs it at every corner, and the 3.3 ohm
+stopper trades 0.8 dB at ss_hot for a ringdown of 37 dB in 1 ns instead of
+40 dB at ff_cold. A larger stopper is the first thing to try if the extracted
+follower rings.
+
+## Design failures
+
+- The first follower lost 5 dB at 10 GHz. It was one instance with 160
+  fingers, and the RF model's 40 ohm gate resistance sat in series with 500 fF.
+  Every RF device is now split into copies with m=, which also cut stage B's
+  input loss on stage A's tank.
+- With a 20 ohm gate stopper, stage B gave -7 dB at 18 GHz. The stopper in
+  series with M7's Cgd loaded stage B's tank to about 25 ohm. With no stopper,
+  stage B peaked at 23 dB, because the follower's negative input conductance
+  (about -4.6 mS at 15 GHz) cancelled the tank's loss. The stopper is now
+  4.5 ohm, which makes the follower's input conductance positive above 14 GHz
+  at every corner (+0.5 mS at 15 GHz at ff_cold).
+- A silicided-poly stopper fell from 4.0 to 3.0 ohm at ff_cold, where gm is
+  highest, and the gain of these stages at 18 GHz rose 5.6 dB over tt. The
+  stopper is now rppd, which moves by less than 10 %, and the rise is 1.6 dB.
+- M8's gate was decoupled by 0.6 pF behind 2.7 kohm. M8's Cgd then fed RFOUT
+  back to its own gate, which cost 0.8 dB at 10 GHz. The gate now has 5.4 pF.
+- The cascode gate first had 1.35 pF. The cascode's gate impedance costs gain
+  (0.9 dB at 10 GHz in stage A with 0.6 pF), so C2 is now 3.75 pF, which gave
+  the chain 0.4 dB at 10 GHz.
+- With M7 at 320 um and M8 at 400 um, M8 left saturation by 15 mV at ss_cold
+  with 10 mA and 160 mV of swing. M7 is now 400 um and M8 500 um, which costs
+  about 0.7 dB at 10 GHz and 1.7 dB at 18 GHz.
+- With a 60 um cascode, stage B's M3 sat only 10 mV above VDSsat at ss_cold.
+  M4 was then made the same size as M3.
+- In the chain retune, narrowing M7 to 200 um without retuning LD3 lost
+  1.8 dB, because M7's input had been part of stage B's tank. Every later step
+  retuned LD1, LD2 and LD3 together.
+- Gain devices of 64 um at 6 mA gave 23 dB at tt but only 9.9 dB at ss_hot,
+  where M3 sat at VDS 0.22 V against 0.33 V of VDSsat under the cascode. M3 is
+  back at 80 um, and M4 is wider than M3 to lower its VGS.
+- A 4 mA follower (120 um over 300 um) gave 0.5 dB more at ss_hot but fell only
+  99 mV at RFOUT for 176 mV up at ss_cold, because M7 ran out of current into
+  the load. The follower runs 5 mA.
+
+## Open points
+
+- The stage currents depend on VDS, which the diode-connected masters do not
+  share. The master currents above are 4 to 13 % more than 1/20 of the stage
+  currents at tt. The trim corrects this only as far as the replica shares the
+  same VDS.
+- The least gain at ss_hot (14.0 dB schematic) leaves 1 dB for extraction and
+  trim error against the specification's 13 dB. NF at 18 GHz is 7.6 dB at tt
+  and 10.3 dB at ss_hot, set by the input stage.
+- The follower still costs 3.9 to 5.8 dB at tt. Its pole is below the 35 GHz
+  of the design review (R12), mostly from M8's drain.
+- Input compression near -27 dBm at 14 GHz (tt) misses the -25 dBm stretch
+  row. A stronger follower buys it back at the cost of gain at ss_hot.
+
+## Not run
+
+Mismatch, the real bias block and trim, the bond wire and supply decoupling,
+the crossings for the retuned chain, and any layout. The chain was run at the
+four locked corners with ideal masters and an ideal supply only.
