@@ -18,7 +18,9 @@ iref 0 irefp dc 100u pwl(0 0 {t_ramp} 100u)
 rref irefp 0 10Meg
 
 * tester levels
-vreset resetn 0 dc 0 pwl(0 0 {t_reset} 0 {t_reset+1n} {vdd})
+* reset must fall after time zero, or the logic sees no edge and keeps its
+* power-on state instead of the reset code
+vreset resetn 0 dc 0 pwl(0 {vdd} 0.2u {vdd} {0.2u+1n} 0 {t_reset} 0 {t_reset+1n} {vdd})
 vstart start 0 dc 0 pwl(0 0 {t_start} 0 {t_start+1n} {vdd})
 vclock clockraw 0 dc 0 pulse(0 {vdd} {t_start} 0.1n 0.1n {clock_period/2-0.1n} {clock_period})
 vzero zero 0 0
