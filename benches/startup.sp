@@ -1,36 +1,34 @@
-* lna_bias start-up on 1 us and 100 us supply ramps, with its loads, and dropout
+startup: bias start-up of the macro on 1 us and 100 us supply ramps, and dropout
 
+.include spice/passives.spice
+.include spice/lna_top.spice
 .option method=gear reltol=1e-4
 
 .param tramp=1u
-VSUP sup 0 PWL(0 0 {tramp} {vdd})
-RSUP sup vdd 0.2
 
-* stage drains sit on a steady supply, so their currents show the bias alone
-VDRN vdrn 0 {vdd}
+* supply through the bond wire, ramped; the reference current ramps with it
+vsupply supply 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+lbond supply bond 0.5n
+rbond bond vddp 0.2
+iref 0 irefp dc 100u pwl(0 0 {tramp} 100u)
+rref irefp 0 10Meg
 
-* loads at code 16: each stage device behind its gate bias resistor, the
-* replica current into lna_cmp, IREF from the bench and CLK held low
-XBIAS vdd 0 vdd 0 0 0 0 iref vb1 vb2 vb3 vb4 irep lna_bias
-RG1 vb1 g1 10k
-VM1 vdrn d1 0
-XM1 d1 g1 s1 0 sg13_lv_nmos w=15u l=0.13u ng=6 m=20 rfmode=1
-RL2 s1 0 3
-RG2 vb2 g2 20k
-VM2 vdrn d2 0
-XM3 d2 g2 0 0 sg13_lv_nmos w=12.5u l=0.13u ng=5 m=20 rfmode=1
-RG3 vb3 g3 20k
-VM3 vdrn d3 0
-XM5 d3 g3 0 0 sg13_lv_nmos w=15u l=0.13u ng=6 m=20 rfmode=1
-RG4 vb4 g4 20k
-VM4 vdrn d4 0
-XM8 d4 g4 0 0 sg13_lv_nmos w=30u l=0.13u ng=12 m=20 rfmode=1
-IREF vdd iref 100u
-RREF vdd iref 1meg
-XCMP vdd 0 irep iref 0 cmp lna_cmp
+* reset code, clock held low, RF ports idle
+vclock clocks 0 0
+rclock clocks clockp 50
+vtrim4 t4 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+vtrim3 t3 0 0
+vtrim2 t2 0 0
+vtrim1 t1 0 0
+vtrim0 t0 0 0
+rsource rfin_source 0 50
+cblock1 rfin_source rfin 10p
+cmixer rfout 0 150f
+
+xdut vddp 0 rfin rfout irefp clockp t4 t3 t2 t1 t0 cmp lna_top
 
 .control
-save v(vdd) i(vm1) i(vm2) i(vm3) i(vm4) v(vb1) v(vb2) v(vb3) v(vb4) @n.xbias.xmpm.nsg13_lv_pmos[ids]
+save v(supply) v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.vb4) v(xdut.xbias.s1) l.xdut.xt1.lsec#branch l.xdut.xld2.lwind#branch l.xdut.xld3.lwind#branch
 let ramp = 0
 while ramp < 2
   if ramp = 0
@@ -42,13 +40,15 @@ while ramp < 2
     tran 50n 112u 0 100n
     let tend = 111.9u
   end
-  meas tran vsup find v(vdd) at=$&tend
+  meas tran vsup find v(supply) at=$&tend
   let level = 0.9 * vsup
-  meas tran t90 when v(vdd)=$&level rise=1
+  meas tran t90 when v(supply)=$&level rise=1
   let tlast = t90
+  let tstage = t90
 
-* last time any watched quantity leaves its 2 % band
-  foreach q i(vm1) i(vm2) i(vm3) i(vm4) v(vb1) v(vb2) v(vb3) v(vb4)
+* last time the bias leaves its 2 % band: the VB1 master's current (across
+* its 45 ohm source resistor) and the four bias lines
+  foreach q v(xdut.xbias.s1) v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.vb4)
     meas tran qend find $q at=$&tend
     let band = abs($q / qend - 1) - 0.02
     let tcross = 0
@@ -57,28 +57,35 @@ while ramp < 2
       let tlast = tcross
     end
   end
+
+* the stage currents also follow their own headroom on the supply
+  foreach q l.xdut.xt1.lsec#branch l.xdut.xld2.lwind#branch l.xdut.xld3.lwind#branch
+    meas tran qend find $q at=$&tend
+    let band = abs($q / qend - 1) - 0.02
+    let tcross = 0
+    meas tran tcross when band=0 cross=LAST
+    if tcross > tstage
+      let tstage = tcross
+    end
+  end
   let settle = (tlast - t90) * 1e6
-  meas tran stage1_end find i(vm1) at=$&tend
-  let stage1_ma = stage1_end * 1e3
+  let stage_settle = (tstage - t90) * 1e6
   echo "settle_us = $&settle"
-  echo "stage1_ma = $&stage1_ma"
+  echo "stage_settle_us = $&stage_settle"
   set vnom = "$&vsup"
   let ramp = ramp + 1
 end
 
 * master current against the supply, dropout at 2 %
-save @n.xbias.xmpm.nsg13_lv_pmos[ids]
-dc VSUP 0.6 1.4 0.01
-let master = @n.xbias.xmpm.nsg13_lv_pmos[ids]
+save @n.xdut.xbias.xmpm.nsg13_lv_pmos[ids]
+dc vsupply 0.6 1.4 0.01
+let master = @n.xdut.xbias.xmpm.nsg13_lv_pmos[ids]
 meas dc master_nom find master at=$vnom
 let drop = abs(master / master_nom - 1) - 0.02
 let dropout_v = 0.6
 meas dc dropout_v when drop=0 cross=LAST
-meas dc master_0v95 find master at=0.95
-let master_nom_ua = master_nom * 1e6
-let master_0v95_ua = master_0v95 * 1e6
+let master_nom_ua = abs(master_nom) * 1e6
 echo "master_dc_ua = $&master_nom_ua"
-echo "master_0v95_ua = $&master_0v95_ua"
 echo "dropout_v = $&dropout_v"
 .endc
 .end

@@ -7,13 +7,13 @@ xin VDD VSS RFIN src1 drn1 cas1 out1 vb1 lna_in
 * L1 from M1's drain to M2's source, L2 from M1's source to ground, wound
 * so that the drain current enters L1 undotted and L2 dotted and M opposes
 xt1 drn1 cas1 src1 VSS xfmr_q10 l1=0.125n l2=0.5n k=0.78
-xld1 VDD out1 ind_q10 l=0.53n
+xld1 VDD out1 ind_q10 l=0.545n
 
 * stagger-tuned gain stages
 xga VDD VSS out1 out2 vb2 lna_gain
 xld2 VDD out2 ind_q10 l=0.84n
 xgb VDD VSS out2 out3 vb3 lna_gain
-xld3 VDD out3 ind_q10 l=0.253n
+xld3 VDD out3 ind_q10 l=0.252n
 
 * output follower
 xsf VDD VSS out3 RFOUT vb4 lna_sf

@@ -30,9 +30,9 @@ s.place("cmim", "CX", "w=40u l=40u m=1", {"P": "X", "M": "XZ"}, "2.4 pF dominant
 s.place("rppd", "RZ", "w=1u l=16u m=1", {"P": "XZ", "M": "VSS"}, "4.2 kohm zero, phase margin 57 deg or more")
 s.place("nmos", "MND", UNIT.replace("ng=1", "ng=1 m=8"), n("VN", "VN", "VSS"), "DAC gate line, 8 units, puts code 16 at +8 % at tt to centre the corner spread")
 # start-up
-s.place("nmos", "MS1", "w=1u l=0.5u ng=1 m=1", n("G", "SU", "VSS"), "start-up pull on G")
+s.place("nmos", "MS1", "w=0.5u l=4u ng=1 m=1", n("G", "SU", "VSS"), "start-up pull on G, weak so that its kick cannot throw the loop into a limit cycle")
 s.place("pmos", "MS2", "w=0.5u l=20u ng=1 m=1", p("SU", "VSS"), "weak pull-up, under 1 uA")
-s.place("nmos", "MS3", "w=1u l=0.5u ng=1 m=1", n("SU", "V", "VSS"), "senses V, holds MS1 off")
+s.place("nmos", "MS3", "w=10u l=0.13u ng=1 m=1", n("SU", "V", "VSS"), "senses V, holds MS1 off; strong, so that a dip of V cannot restart MS1 into a limit cycle")
 
 # DAC
 s.place("nmos", "MUF", UNIT.replace("ng=1", "ng=1 m=36"), n("UF", "VN", "VSS"), "fixed 36 units, 0.70 of base")

@@ -16,14 +16,14 @@ def inverter(name, a, y, note=None):
 # comparison node
 s.place("nmos", "MRA", "w=24u l=4u ng=2 m=1", n("IREF", "IREF"), "IREF diode, 96 um2, its drain is the trip level")
 s.place("nmos", "MRB", "w=24u l=4u ng=2 m=1", n("IREP", "IREF"), "IREF copy sunk from the comparison node")
-s.place("nmos", "MTN", "w=2u l=0.13u ng=1 m=1", n("IREP", "RST", "IREF"), "reset switch to the trip level")
-s.place("pmos", "MTP", "w=4u l=0.13u ng=1 m=1", p("IREP", "RSTB", "IREF"))
+s.place("nmos", "MTN", "w=8u l=0.13u ng=1 m=1", n("IREP", "RST", "IREF"), "reset switch to the trip level, wide enough to pull the node back from a rail within the pulse at ss_cold")
+s.place("pmos", "MTP", "w=16u l=0.13u ng=1 m=1", p("IREP", "RSTB", "IREF"))
 
 # reset pulse, about 15 ns after the falling edge
 inverter("CK1", "CLK", "CLKB", "clock buffer")
 inverter("CK2", "CLKB", "CLKI")
 s.place("rhigh", "RD", "w=0.5u l=54u m=1", {"P": "CLKI", "M": "RC"}, "147 kohm, delay for the reset pulse")
-s.place("cmim", "CD", "w=10u l=10u m=1", {"P": "RC", "M": "VSS"}, "150 fF")
+s.place("cmim", "CD", "w=13u l=13u m=1", {"P": "RC", "M": "VSS"}, "250 fF, a reset pulse of about 20 to 30 ns")
 inverter("DL", "RC", "DB")
 s.place("pmos", "MPR1", "w=2u l=0.13u ng=1 m=1", p("NR", "CLKI"), "NOR: reset while CLK is low and the delay still high")
 s.place("pmos", "MPR2", "w=2u l=0.13u ng=1 m=1", p("RST", "DB", "NR"))

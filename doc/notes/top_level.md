@@ -1,0 +1,19 @@
+# Upper level and benches
+
+lna_top.spice places the leaf cells, T1 and the three tanks, and decouples the
+supply. The benches feed it through the bond wire (0.5 nH and 0.2 ohm) from
+the tester's supply. This note keeps the failures met while putting the macro
+together, each with its cause and fix.
+
+## Design failures
+
+| failure | cause | fix |
+|---|---|---|
+| Gain of 5.6 dB at 14 GHz and mu of 0.70 at tt, where the chain gave 21.9 dB on an ideal supply | A single 1.35 pF decoupling capacitor left VDD 8 ohm or more from ground at 14 GHz behind 44 ohm of bond wire, so the three tanks coupled through the supply | 30 pF of MIM from VDD to VSS, and another 30 pF in series with about 3 ohm of rppd that damps the bond wire's resonance with it (near 1 GHz). Gain came back to 23.1 dB and mu to 1.22 |
+| The trim search started from code 0 instead of the reset code 16 | The tester held rst_n low from time zero. The logic's reset is asynchronous on the falling edge, and Verilator's two-state model sees no edge, so the flops kept their power-on zero | The tester drives rst_n high, pulls it low at 0.2 us and releases it at 1.5 us |
+| Untrimmed IDD read 20 % low | The bench's 100 pF DC block at RFIN and the 5 kohm gate bias resistor settle with a 0.5 us time constant, so M1's gate had not settled when the untrimmed window opened | 10 pF DC blocks in the transient benches (1.1 ohm at 14 GHz); the port sweeps keep 100 pF |
+| The operating-point search in the trim bench failed on an empty vector | The transient's .save list left out the nodes that the search reads, and the search's vectors were made in the transient's plot, which the later operating points do not see | The search keeps its vectors in the const plot, and the bench saves the IREF pin and the comparison node |
+| The operating-point search read 1 to 2 LSB off, or with the wrong sign at ss_cold | With the clock held, the comparison node moves from the trip level only by the difference times about 60 kohm (29 mV for a quarter LSB), never to a rail, so comparing it with VDD/2 is wrong | The search compares the comparison node with the IREF pin, which is the trip level |
+| An alterparam changed nothing | ngspice's alterparam silently ignores `name = value` with spaces | The search writes `alterparam trim4=$&level4` |
+| NF read 0.2 to 0.3 dB low | ngspice 45 reads a resistor's instance temp as an offset from 27 C, so temp=16.85 put the source at 317 K | The source resistor carries temp=-10.15, which holds it at 290 K at -40, 27 and 85 C |
+| A trim run took over 2.5 minutes instead of one | The same under-decoupled supply let the chain oscillate in the transient, which forced tiny time steps | Fixed by the decoupling above |
