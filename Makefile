@@ -48,11 +48,13 @@ test: all
 	@cat signoff/pending
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-# The amplifier at the typical corner, and its main plots in doc/plots
+# The amplifier at the typical corner, and its main plots in doc/plots.
+# signoff sim exits 1 on a missed row (NF is still open), so its status is
+# ignored here; a run that wrote no data makes the plot step fail.
 typical: all
-	signoff sim signoff/lna.toml sp --corner tt
-	signoff sim signoff/lna.toml nf --corner tt
-	signoff sim signoff/lna.toml main --corner tt
+	-signoff sim signoff/lna.toml sp --corner tt
+	-signoff sim signoff/lna.toml nf --corner tt
+	-signoff sim signoff/lna.toml main --corner tt
 	python3 -m meas.plots build/signoff doc/plots
 
 clean:

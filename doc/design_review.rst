@@ -24,16 +24,21 @@ open; the figures are in signoff/pending and the README.
      - NF budgeted by Friis at 10, 14 and 18 GHz. LD1 undamped near
        15.5 GHz. The input stage was designed first with stage A as its load,
        at tt and ss_hot, with three recorded attempts and the n < 2 fallback
-       (doc/notes/lna_in.md).
-     - nf bench, every corner, printing the shares of M1, M2, L2, LD1 and
-       stage A at 10, 14 and 18 GHz. Open: NF misses (signoff/pending).
+       (design notes "lna_in: input stage").
+     - nf bench, every corner, printing the shares of M1, M2, L1, L2, LD1
+       and stage A at 10, 14 and 18 GHz. Open: NF misses at every corner,
+       7.75 dB at tt and 10.45 dB at ss_hot, at 18 GHz, where M2 gives 32 %
+       of the output noise (signoff/pending).
    * - R2
      - Gain budgeted as a sum of stage peaks. As a product, 18 GHz gives
        6 to 11 dB at tt and 10 GHz about 9 dB.
      - high
      - Gain budgeted as a product at 10, 14 and 18 GHz, per-stage gains
-       recorded from block runs (doc/notes/lna_gain.md).
-     - sp bench, every corner, printing the gain at 10, 14 and 18 GHz.
+       recorded from block runs (design notes "Gain stages and source
+       follower"). Tanks retuned on the whole macro at ss_hot (design notes
+       "Upper level and benches").
+     - sp bench, every corner, printing the gain and each stage's gain at
+       10, 14 and 18 GHz. Gain met at every corner, 13.07 dB at ss_hot.
    * - R3
      - Cgd at M1's drain acts as a shunt near 2·Cgd at the gate, so S11 is
        -7.7 dB at 11 GHz.
@@ -41,22 +46,24 @@ open; the figures are in signoff/pending and the README.
      - Zin treated as a series branch with (1 + abs(A1))·Cgd + Cwire
        across it, M2 sized against the Miller shunt.
      - lna_in S11 with its wire estimate and stage A as load at tt, ss_hot
-       and ff_cold (doc/notes/lna_in.md); sp bench s11 at every corner.
+       and ff_cold (design notes "lna_in: input stage"); sp bench s11 at
+       every corner, -10.45 dB or less.
    * - R4
      - Gain read as S21 would have the follower drive 50 ohm, 2.2 dB low
        against the 150 fF load.
      - medium
      - gain = S21·(1 + GL)/(1 - S22·GL) with GL of 150 fF, from the same
        sweep as mu.
-     - tests/test_sparam.py known answers; sp gain at 14 GHz against
-       main.gain_db at tt.
+     - tests/test_sparam.py known answers. At tt the sp gain at 14 GHz is
+       23.34 dB and main.gain_db 23.18 dB.
    * - R5
      - L2's series resistance degenerates M1's bias about 11 % low, which
        the replica does not see.
      - medium
      - Inductor model with half its loss in series and half across; a
        scaled kit resistor in the sources of the M1 master and the replica.
-     - op bench printing M1's current against the replica's.
+     - sp bench prints M1's current against the replica's, scaled by
+       width: 0.96 at tt after the search.
    * - R6
      - A small difference after a large one of the other sign cannot swing
        the high-impedance comparison node in half a cycle, so the search
@@ -72,7 +79,9 @@ open; the figures are in signoff/pending and the README.
      - high
      - sp and nf set their code by the same successive approximation on
        five operating points; trim prints both codes.
-     - trim bench, row trim_codes_agree (one step at most).
+     - trim bench, row trim_codes_agree (one step at most, met at every
+       corner); sp bench, rows trim_moves_idd and trim_moves_gain (codes 0
+       and 31).
    * - R8
      - A code stored at 27 C drifts with the VGS/R reference, so IDD moves
        +8 to +11 % at -40 C and -7 to -9.5 % at 85 C.
@@ -87,7 +96,8 @@ open; the figures are in signoff/pending and the README.
      - One VGS per branch; dropout 0.95 V or less at ss_cold; start-up
        branch off at ff_cold.
      - startup bench with 1 us and 100 us ramps and the master current
-       against VDD, every corner.
+       against VDD, every corner: 4.95 us at worst (ss_hot), dropout
+       0.895 V at ss_cold.
    * - R10
      - A dead or hung search leaves code 16, which passes the supply rows at
        tt.
@@ -103,18 +113,22 @@ open; the figures are in signoff/pending and the README.
      - Replica of 17 um2 or more in 32 or more instances, all bias lines
        from one trimmed master, comparator pairs of 35 um2 (NMOS) and
        12 um2 (PMOS).
-     - idd_trim_mismatch (30 samples). Open: the 300-sample make target.
+     - idd_trim_mismatch (30 samples), worst +5.37 %. Open: the 300-sample
+       make target.
    * - R12
      - RFOUT carries about 405 fF, so the follower's pole is near 20 GHz
        and costs 2.6 dB at 18 GHz.
      - medium
      - 400 fF budgeted, follower at 10 mA.
-     - lna_sf alone into 150 fF at ss_cold and ff_cold
-       (doc/notes/lna_gain.md).
+     - lna_sf alone into 150 fF at ss_cold and ff_cold (design notes "Gain
+       stages and source follower"). The follower was later cut to 5 mA,
+       with about 820 fF at RFOUT, so its pole sits near 20 GHz and costs
+       5.6 to 7.2 dB into the 50 ohm port; the gain row is met with it.
    * - R13
      - CI time of about 50 clocked search transients at 4 to 6 CPU-minutes
        each.
      - medium
      - Only trim and main run the transient search; clock held until the
        bias settles.
-     - Times recorded in doc/run_times.rst.
+     - Times recorded in "Run times": 31 s for one trim run at tt, about
+       6 minutes for the whole sign-off on 8 cores.

@@ -1,0 +1,27 @@
+Run times
+=========
+
+The transient search is the long part of every run, so only the trim and
+main benches run it. The clock is held until 3 us, when the bias has settled,
+and the search ends 6 cycles later at about 3.55 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+     - What was run
+   * - one trim run at tt
+     - 31 s on one thread
+     - ``signoff sim signoff/lna.toml trim --corner tt --samples 0``, schematic
+   * - one main run at tt
+     - 40 s on one thread
+     - ``signoff sim signoff/lna.toml main --corner tt --samples 0``, schematic
+   * - the whole sign-off
+     - 5 min 11 s on 8 cores (39.5 CPU-minutes)
+     - ``signoff run signoff/lna.toml``: four corners, the 30-sample mismatch
+       runs of trim and cmp at tt
+   * - CI on a clean clone
+     - CI_WALL
+     - ``bash .ci/run`` with an empty HOME, packages already in the apt and
+       pip caches of the machine

@@ -13,7 +13,7 @@ branch matches the reference current from the tester.
 ```
             VDD (bond wire 0.5 nH + 0.2 ohm; 30 pF plus a damped 30 pF on chip)
               |                |                 |                |
-             LD1 0.53 nH      LD2 0.84 nH       LD3 0.25 nH       |
+             LD1 0.545 nH     LD2 0.84 nH       LD3 0.252 nH       |
               |                |                 |               M7 follower --+-- RFOUT --> mixer 150 fF
  RFIN ---+   M2 CG ---C--+   M4 CG ---C--+     M4 CG ------------+             |
          |    |           |    |          |      |                             M8 sink
@@ -36,7 +36,26 @@ extracted yet, and the real-number model does not exist yet. The limits are
 the specification's. The whole list of what is not met yet is
 signoff/pending, which CI prints.
 
-RESULTS_TABLE
+| row | limit | tt | worst corner | status |
+|---|---|---|---|---|
+| gain 2·Vout/Vs into 150 fF, least over 10 to 18 GHz | 13 dB or more | 18.38 dB | 13.07 dB (ss_hot) | met |
+| NF, greatest over 10 to 18 GHz | 5.0 dB or less | 7.75 dB | 10.45 dB (ss_hot) | missed, open |
+| S11, greatest over 11 to 17 GHz | -8 dB or less | -10.45 dB | -10.45 dB (tt) | met |
+| mu, least over 1 to 40 GHz | above 1 | 1.22 | 1.218 (ss_cold) | met |
+| IDD after trim against typical | within 6 % | 0.0 % | -3.08 % (ss_cold) | met |
+| IDD after trim, 30 mismatch samples | within 6 % | | +5.37 % (tt, sample 26) | met |
+| power after trim, tt | 36 mW or less | 34.17 mW | | met |
+| whole circuit, 14 GHz tone gain after the search (function_typical, function) | 13 dB or more | 23.18 dB | 15.91 dB (ss_hot) | met |
+| ring-down 1 ns after the tone | -40 dB or less | -58.0 dB | -53.9 dB (ff_cold) | met |
+| bias settled after 90 % supply, 1 us and 100 us ramps | 5 us or less | 0.37 us | 4.95 us (ss_hot) | met |
+| flatness over 10 to 18 GHz (stretch) | 2 dB or less | 5.05 dB | 7.16 dB (ff_cold) | missed |
+| model gain at 14 GHz against transistors, P1dB (stretch) | | | | model not built |
+| logic bench, reset test, flow | | | | not built |
+
+The corner figures come from `signoff run signoff/lna.toml` (schematic, all four
+corners and the 30-sample mismatch run at tt); the tt figures of gain and
+flatness come from `signoff sim signoff/lna.toml sp --corner tt` after the
+stage prints were added, and agree with that run.
 
 The plots in doc/plots come from `make typical` (schematic, tt).
 
@@ -52,8 +71,8 @@ Run the tests (what CI runs after installing the packages):
 
 `make test` builds the leaf netlists and the trim logic, runs the measurement
 tests with pytest, prints signoff/pending, and then runs `signoff run` whole
-on every configuration in signoff/. It takes about TEST_MINUTES minutes on
-8 cores.
+on every configuration in signoff/. It takes about 6 minutes on 8 cores
+(doc/run_times.rst).
 
 ## Requirements
 

@@ -17,3 +17,29 @@ together, each with its cause and fix.
 | An alterparam changed nothing | ngspice's alterparam silently ignores `name = value` with spaces | The search writes `alterparam trim4=$&level4` |
 | NF read 0.2 to 0.3 dB low | ngspice 45 reads a resistor's instance temp as an offset from 27 C, so temp=16.85 put the source at 317 K | The source resistor carries temp=-10.15, which holds it at 290 K at -40, 27 and 85 C |
 | A trim run took over 2.5 minutes instead of one | The same under-decoupled supply let the chain oscillate in the transient, which forced tiny time steps | Fixed by the decoupling above |
+
+## Tanks against the least gain at ss_hot
+
+With the real bias and the trim, the least gain over 10 to 18 GHz at ss_hot
+was 12.68 dB at 10 GHz (LD1, LD2, LD3 = 0.53, 0.84, 0.253 nH), because the
+gain stages run about 10 % under their nominal currents there (their VDS is
+lower than their masters'). More stage current would take the power at tt
+past 36 mW. We retuned the tanks with the sp bench at ss_hot (schematic,
+after the operating-point search):
+
+| LD1 (nH) | LD2 (nH) | LD3 (nH) | least gain, ss_hot (dB) | at 10 / 14 / 18 GHz (dB) |
+|---|---|---|---|---|
+| 0.53 | 0.72 | 0.253 | 10.23 | 10.23 / 17.42 / 13.87 |
+| 0.53 | 0.78 | 0.253 | 11.93 | 11.93 / 16.62 / 13.58 |
+| 0.53 | 0.84 | 0.253 | 12.68 | 12.68 / 15.97 / 13.33 |
+| 0.53 | 0.90 | 0.253 | 11.67 | 12.41 / 15.43 / 13.12 |
+| 0.53 | 0.96 | 0.253 | 10.73 | 11.56 / 14.98 / 12.94 |
+| 0.50 | 0.84 | 0.28 | 11.55 | 13.01 / 17.69 / 11.55 |
+| 0.57 | 0.84 | 0.28 | 10.44 | 15.03 / 19.01 / 10.44 |
+| 0.55 | 0.84 | 0.255 | 12.99 | 13.35 / 16.48 / 12.99 |
+| 0.55 | 0.84 | 0.25 | 13.01 | 13.12 / 16.01 / 13.01 |
+| 0.545 | 0.84 | 0.252 | 13.07 | 13.07 / 16.14 / 13.11 |
+
+The last line is the design. It meets the limit at ss_hot by less than
+0.1 dB on the schematic, so the drawn and extracted core will need more
+gain at the band edges.
