@@ -119,11 +119,12 @@ open; the figures are in signoff/pending and the README.
      - RFOUT carries about 405 fF, so the follower's pole is near 20 GHz
        and costs 2.6 dB at 18 GHz.
      - medium
-     - 400 fF budgeted, follower at 10 mA.
+     - 400 fF budgeted, follower at 10 mA, later retuned to 5 mA with
+       a narrower M7 that loads stage B less.
      - lna_sf alone into 150 fF at ss_cold and ff_cold (design notes "Gain
-       stages and source follower"). The follower was later cut to 5 mA,
-       with about 820 fF at RFOUT, so its pole sits near 20 GHz and costs
-       5.6 to 7.2 dB into the 50 ohm port; the gain row is met with it.
+       stages and source follower"). The follower's pole stayed near
+       20 GHz in those runs, not above 35 GHz. After the retune (follower at
+       5 mA, M8 of 350 um) the gain row is met at every corner with it.
    * - R13
      - CI time of about 50 clocked search transients at 4 to 6 CPU-minutes
        each.
