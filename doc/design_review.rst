@@ -105,7 +105,9 @@ open; the figures are in signoff/pending and the README.
      - IDD window starts at a measure of done's rising edge, so a search
        that never ends voids the run. Clock stops on done. Code and cycles
        printed.
-     - trim bench. Open: the planted logic fault is not built yet.
+     - trim bench with the planted fault tests/faults/trim_ignores_start.patch
+       (the search never samples start): every trim run at every corner
+       gives no value, so idd_trim fails.
    * - R11
      - A replica in miniature has 3 to 4 % of current spread, so all 30
        samples pass about one time in ten.
