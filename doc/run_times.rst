@@ -21,11 +21,12 @@ and the search ends 6 cycles later at about 3.55 us.
      - 5 min 11 s on 8 cores (39.5 CPU-minutes)
      - ``signoff run signoff/lna.toml``: four corners, the 30-sample mismatch
        runs of trim and cmp at tt
-   * - the planted fault
+   * - the planted fault alone
      - 6 min 4 s on 8 cores
      - ``signoff run signoff/lna.toml --only faults``: a clean run of every
        row, then idd_trim at every corner on the patched copy
-   * - CI on a clean clone, before the planted fault was added
-     - 4 min 41 s on 8 cores
+   * - CI on a clean clone
+     - 6 min 23 s on 8 cores (42.6 CPU-minutes); in a whole run the fault
+       check takes its clean baseline from the spec check and adds 60 s
      - ``bash .ci/run`` with an empty HOME, packages already in the apt and
        pip caches of the machine

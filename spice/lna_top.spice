@@ -1,4 +1,4 @@
-* whisper-ku LNA macro: leaf cells, T1, tanks and wire estimates
+* whisper-ku LNA macro: leaf cells, T1, tanks and supply decoupling
 
 .subckt lna_top VDD VSS RFIN RFOUT IREF CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMP
 

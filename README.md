@@ -71,7 +71,7 @@ Run the tests (what CI runs after installing the packages):
 
 `make test` builds the leaf netlists and the trim logic, runs the measurement
 tests with pytest, prints signoff/pending, and then runs `signoff run` whole
-on every configuration in signoff/. It takes about 6 minutes on 8 cores
+on every configuration in signoff/. It takes about 6.5 minutes on 8 cores
 (doc/run_times.rst).
 
 ## Requirements
