@@ -18,7 +18,7 @@ cmixer rfout 0 150f
 vsteps steps 0 pulse(0 1 {t_tone} 1p 1p {0.25/tone_freq-2p} {0.25/tone_freq} {4*tone_cycles+120})
 rsteps steps 0 1k
 
-.save v(rfout) v(done) v(rfin)
+.save v(rfout) v(done) v(rfin) v(tone)
 .tran 1n {t_tone+tone_cycles/tone_freq+2n}
 
 .control
@@ -27,6 +27,6 @@ meas tran t_done when v(done)=0.6 rise=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata main.dat v(rfout)
+wrdata main.dat v(rfout) v(tone)
 .endc
 .end

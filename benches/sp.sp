@@ -40,7 +40,8 @@ foreach ghz 10 14 18
   let index = index + 1
 end
 
-* M1's current against the replica's, scaled by their widths
+* M1's current against the replica's, scaled by their widths: M1 is
+* 20 x 9.375 um (lna_in), the replica 35 x 3.75 um (lna_bias)
 op
 let m1_ma = 1e3 * l.xdut.xt1.lsec#branch
 let replica_ma = 1e3 * abs(@n.xdut.xbias.xmpr.nsg13_lv_pmos[ids])

@@ -46,27 +46,26 @@ while ramp < 2
   let tlast = t90
   let tstage = t90
 
-* last time the bias leaves its 2 % band: the VB1 master's current (across
-* its 45 ohm source resistor) and the four bias lines
-  foreach q v(xdut.xbias.s1) v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.vb4)
+* last time each quantity leaves its 2 % band. The first five are the bias
+* (the VB1 master's current across its 45 ohm source resistor, then the four
+* bias lines); the last three are the stage currents, which also follow
+* their own headroom on the supply.
+  let index = 0
+  foreach q v(xdut.xbias.s1) v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.vb4) l.xdut.xt1.lsec#branch l.xdut.xld2.lwind#branch l.xdut.xld3.lwind#branch
     meas tran qend find $q at=$&tend
     let band = abs($q / qend - 1) - 0.02
     let tcross = 0
     meas tran tcross when band=0 cross=LAST
-    if tcross > tlast
-      let tlast = tcross
+    if index < 5
+      if tcross > tlast
+        let tlast = tcross
+      end
+    else
+      if tcross > tstage
+        let tstage = tcross
+      end
     end
-  end
-
-* the stage currents also follow their own headroom on the supply
-  foreach q l.xdut.xt1.lsec#branch l.xdut.xld2.lwind#branch l.xdut.xld3.lwind#branch
-    meas tran qend find $q at=$&tend
-    let band = abs($q / qend - 1) - 0.02
-    let tcross = 0
-    meas tran tcross when band=0 cross=LAST
-    if tcross > tstage
-      let tstage = tcross
-    end
+    let index = index + 1
   end
   let settle = (tlast - t90) * 1e6
   let stage_settle = (tstage - t90) * 1e6

@@ -12,7 +12,7 @@ rsource rfin_source 0 50
 cblock1 rfin_source rfin 10p
 cmixer rfout 0 150f
 
-.save i(vsupply) v(supply) v(done) v(start) v(t4) v(t3) v(t2) v(t1) v(t0) v(irefp) v(xdut.irep)
+.save i(vsupply) v(supply) v(done) v(start) v(clockd) v(t4) v(t3) v(t2) v(t1) v(t0) v(irefp) v(xdut.irep)
 .tran 1n 5u
 
 .control
@@ -23,7 +23,13 @@ let idd_typical = 28.47e-3
 * the window opens only once done has risen, so a search that never ends voids the run
 meas tran t_done when v(done)=0.6 rise=1
 meas tran t_go when v(start)=0.6 rise=1
-meas tran idd_untrimmed avg i(vsupply) from=2.5u to=2.95u
+meas tran t_edge1 when v(clockd)=0.6 rise=1
+meas tran t_edge2 when v(clockd)=0.6 rise=2
+
+* untrimmed: the reset code in the last 0.45 us before start
+let untrimmed_from = t_go - 0.5u
+let untrimmed_to = t_go - 0.05u
+meas tran idd_untrimmed avg i(vsupply) from=$&untrimmed_from to=$&untrimmed_to
 let window_from = t_done + 0.3u
 let window_to = t_done + 0.8u
 meas tran idd_trimmed avg i(vsupply) from=$&window_from to=$&window_to
@@ -32,7 +38,7 @@ meas tran supply_volts avg v(supply) from=$&window_from to=$&window_to
 let idd_err_pct = 100 * (-idd_trimmed / idd_typical - 1)
 let idd_untrimmed_err_pct = 100 * (-idd_untrimmed / idd_typical - 1)
 let power_mw = -idd_trimmed * supply_volts * 1e3
-let cycles = floor((t_done - t_go) / 100n + 0.5)
+let cycles = floor((t_done - t_go) / (t_edge2 - t_edge1) + 0.5)
 
 meas tran level4 find v(t4) at=$&window_to
 meas tran level3 find v(t3) at=$&window_to

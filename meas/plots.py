@@ -58,9 +58,10 @@ def plot_noise(runs, out):
     fig.savefig(out / "nf_tt.png")
 
 
-def plot_tone(runs, out, tone_off=4.503e-6):
+def plot_tone(runs, out):
     table = read(run_file(runs, "main", "main.dat"))
     time = column(table, "time")
+    tone_off, _ = tone.tone_end(time, column(table, "v(tone)"))
     grid, values = tone.window(time, column(table, "v(rfout)"), tone_off - 3.2e-9, tone_off + 2e-9)
     fig, axis = figure("RFOUT, 14 GHz tone and ring-down, schematic, tt (signoff sim main)")
     axis.plot((grid - tone_off) * 1e9, values * 1e3)

@@ -2,6 +2,8 @@
 
 The amplitude of the tone is fitted at its own frequency over whole cycles
 of a window, after resampling the simulator's uneven steps onto a fine grid.
+The open-circuit source voltage gives the end of the tone and its amplitude,
+so the deck alone sets them.
 """
 
 import argparse
@@ -32,12 +34,24 @@ def residual(time, values, start, length):
     return np.max(np.abs(samples - samples.mean()))
 
 
-def figures(table, frequency, tone_off, source_amplitude, output="v(rfout)", cycles=14):
+def tone_end(time, source):
+    """Last time the source is off zero, and its peak, from the source waveform."""
+    peak = np.max(np.abs(source))
+    if peak <= 0:
+        raise MeasureError("the source carries no tone")
+    on = np.nonzero(np.abs(source) > 1e-6 * peak)[0]
+    last = on[-1]
+    if last == len(time) - 1:
+        raise MeasureError("the tone is still on at the end of the run")
+    return time[last + 1], peak
+
+
+def figures(table, frequency, output="v(rfout)", source="v(tone)", cycles=14):
     time = column(table, "time")
     out = column(table, output)
-    if source_amplitude <= 0:
-        raise MeasureError("source amplitude must be positive")
+    tone_off, _ = tone_end(time, column(table, source))
     start = tone_off - (cycles + 2) / frequency
+    source_amplitude = amplitude(time, column(table, source), frequency, start, cycles)
     level = amplitude(time, out, frequency, start, cycles)
     if level <= 0:
         raise MeasureError("no tone at the output")
@@ -50,13 +64,12 @@ def figures(table, frequency, tone_off, source_amplitude, output="v(rfout)", cyc
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("data", help="wrdata file with time and the output")
+    parser.add_argument("data", help="wrdata file with time, the output and the open-circuit source")
     parser.add_argument("--frequency", type=float, required=True)
-    parser.add_argument("--tone-off", type=float, required=True, help="time the tone stops, s")
-    parser.add_argument("--source", type=float, required=True, help="open-circuit source amplitude, V")
     parser.add_argument("--output", default="v(rfout)")
+    parser.add_argument("--source", default="v(tone)")
     args = parser.parse_args(argv)
-    for name, value in figures(read(args.data), args.frequency, args.tone_off, args.source, args.output).items():
+    for name, value in figures(read(args.data), args.frequency, args.output, args.source).items():
         emit(name, value)
 
 
