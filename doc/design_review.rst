@@ -55,7 +55,7 @@ open; the figures are in signoff/pending and the README.
      - gain = S21·(1 + GL)/(1 - S22·GL) with GL of 150 fF, from the same
        sweep as mu.
      - tests/test_sparam.py known answers. At tt the sp gain at 14 GHz is
-       23.34 dB and main.gain_db 23.18 dB.
+       23.34 dB and main.gain_db 23.21 dB.
    * - R5
      - L2's series resistance degenerates M1's bias about 11 % low, which
        the replica does not see.

@@ -45,7 +45,7 @@ signoff/pending, which CI prints.
 | IDD after trim against typical | within 6 % | 0.0 % | -3.08 % (ss_cold) | met |
 | IDD after trim, 30 mismatch samples | within 6 % | | +5.37 % (tt, sample 26) | met |
 | power after trim, tt | 36 mW or less | 34.17 mW | | met |
-| whole circuit, 14 GHz tone gain after the search (function_typical, function) | 13 dB or more | 23.18 dB | 15.91 dB (ss_hot) | met |
+| whole circuit, 14 GHz tone gain after the search (function_typical, function) | 13 dB or more | 23.21 dB | 15.94 dB (ss_hot) | met |
 | ring-down 1 ns after the tone | -40 dB or less | -58.0 dB | -53.9 dB (ff_cold) | met |
 | bias settled after 90 % supply, 1 us and 100 us ramps | 5 us or less | 0.37 us | 4.95 us (ss_hot) | met |
 | flatness over 10 to 18 GHz (stretch) | 2 dB or less | 5.05 dB | 7.16 dB (ff_cold) | missed |
