@@ -57,6 +57,7 @@ def figures(net):
         "gain_flat_db": in_band.max() - in_band.min(),
         "s11_max_db": band(f, s11_db, 11e9, 17e9).max(),
         "mu_min": band(f, mu(net), 1e9, 40e9).min(),
+        "mu_band_min": band(f, mu(net), 10e9, 18e9).min(),
     }
     for ghz in (10, 14, 18):
         result[f"gain_{ghz}ghz_db"] = float(np.interp(ghz * 1e9, f, gain_db))
