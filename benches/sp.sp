@@ -13,6 +13,7 @@ cblock2 rfout p2 100p
 vport2 p2 0 dc 0 ac 1 portnum 2 z0 50
 
 .include benches/trim_search.inc
+.include benches/bias_report.inc
 
 .control
 sp lin 396 0.5G 40G

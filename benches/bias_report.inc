@@ -1,0 +1,1 @@
+* Bias report after the operating-point search: branch currents and headroom
