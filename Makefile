@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_in lna_gain lna_sf lna_bias lna_cmp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist schematics cosim test typical clean
+.PHONY: all netlist schematics cosim layout test typical clean
 all: netlist cosim
 
 netlist: $(NETLISTS)
@@ -39,6 +39,22 @@ build/cosim/lna_trim_cosim.so: $(TRIM_RTL)
 	  $(addprefix ../../,$(TRIM_RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -s build/cosim/.so || { cat build/cosim/vlnggen.log; echo "vlnggen wrote no library"; exit 1; }
 	mv build/cosim/.so $@
+
+# Drawn core: Magic writes each cell's GDS, then the resistor implants that
+# its GDS leaves out are added. Always rerun, since a cell takes seconds.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := lna_sf lna_gain lna_in
+layout:
+	@for cell in $(LAYOUT_CELLS); do \
+	  test -f layout/$$cell.tcl || continue; \
+	  echo "magic layout/$$cell.tcl"; \
+	  rm -rf build/layout/magic/$$cell && mkdir -p build/layout/magic/$$cell; \
+	  ( cd build/layout/magic/$$cell && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../../../layout/$$cell.tcl > magic.log 2>&1 ) || { cat build/layout/magic/$$cell/magic.log; exit 1; }; \
+	  test -s build/layout/magic/$$cell/$$cell.gds || { cat build/layout/magic/$$cell/magic.log; exit 1; }; \
+	  klayout -zz -r layout/resistor_layers.py -rd source=build/layout/magic/$$cell/$$cell.gds \
+	    -rd target=build/layout/$$cell.gds || exit 1; \
+	done
 
 # Tests: measurement code, then every sign-off configuration whole
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -21,8 +21,8 @@ which stage B's tank loss outweighs. 4.4 ohm cost 0.8 dB at
 ss_hot, and the response still rings down 37 dB in 1 ns at
 ff_cold with 3.3 ohm.} -380 -280 0 0 0.25 0.25 {}
 T {R2, C1: M8's Cgd would otherwise feed RFOUT to its gate and
-cost 0.8 dB at 10 GHz, so the gate is decoupled here.} -380 60 0 0 0.25 0.25 {}
-T {wire estimates} 300 -300 0 0 0.25 0.25 {}
+cost 0.8 dB at 10 GHz, so the gate is decoupled here. C1 is
+four 30 um plates, the largest the kit's MIM allows (5.5 pF).} -380 60 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -380 -340 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -380 -320 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -380 -300 0 0 {name=p3 lab=IN}
@@ -44,12 +44,6 @@ C {devices/lab_pin.sym} -200 -150 0 0 {name=p15 lab=G}
 C {sg13g2_pr/rppd.sym} -200 120 0 0 {name=R2 w=0.5e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -200 90 0 0 {name=p16 lab=VB}
 C {devices/lab_pin.sym} -200 150 0 0 {name=p17 lab=GS}
-C {sg13g2_pr/cap_cmim.sym} -100 120 0 0 {name=C1 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 120 0 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6 m=4 spiceprefix=X}
 C {devices/lab_pin.sym} -100 90 0 0 {name=p18 lab=GS}
 C {devices/lab_pin.sym} -100 150 0 0 {name=p19 lab=VSS}
-C {devices/capa.sym} 300 -240 0 0 {name=C2 m=1 value=10f}
-C {devices/lab_pin.sym} 300 -270 0 0 {name=p20 lab=OUT}
-C {devices/lab_pin.sym} 300 -210 0 0 {name=p21 lab=VSS}
-C {devices/capa.sym} 380 -240 0 0 {name=C3 m=1 value=5f}
-C {devices/lab_pin.sym} 380 -270 0 0 {name=p22 lab=G}
-C {devices/lab_pin.sym} 380 -210 0 0 {name=p23 lab=VSS}
