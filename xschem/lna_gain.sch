@@ -17,12 +17,12 @@ leaves M3 some VDS at 1.08 V with 7 mA. At 96 um M3 sat
 47 mV deeper below VDSsat at ss_hot, and at 160 um the drain
 capacitance on the tank cost 0.7 dB at ss_hot.} 60 -200 0 0 0.25 0.25 {}
 T {C1: 3.0 pF, about fifteen times M3's input. The 1.84 pF
-of the first cut cost 0.2 dB at ss_hot.} -380 -110 0 0 0.25 0.25 {}
+of the first cut cost 0.2 dB at ss_hot. Four plates, because
+the kit's MIM stops at 30 um a side.} -380 -110 0 0 0.25 0.25 {}
 T {R1: about 33 kohm, bias feed only.} -380 80 0 0 0.25 0.25 {}
 T {R2, C2: the cascode gate is decoupled on the cell (3.75 pF), and R2
 damps supply ringing through the bond wire. With 0.6 pF
 stage A lost 0.9 dB at 10 GHz.} -380 -280 0 0 0.25 0.25 {}
-T {wire estimates} 300 -300 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -380 -340 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -380 -320 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -380 -300 0 0 {name=p3 lab=IN}
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} -20 -160 0 0 {name=p10 lab=CG}
 C {devices/lab_pin.sym} 20 -190 0 1 {name=p11 lab=OUT}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=p12 lab=X}
 C {devices/lab_pin.sym} 20 -160 0 1 {name=p13 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} -200 -60 0 0 {name=C1 model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -200 -60 0 0 {name=C1 model=cap_cmim w=22.5e-6 l=22.5e-6 m=4 spiceprefix=X}
 C {devices/lab_pin.sym} -200 -90 0 0 {name=p14 lab=IN}
 C {devices/lab_pin.sym} -200 -30 0 0 {name=p15 lab=G}
 C {sg13g2_pr/rhigh.sym} -200 120 0 0 {name=R1 w=0.5e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
@@ -47,15 +47,6 @@ C {devices/lab_pin.sym} -200 150 0 0 {name=p17 lab=G}
 C {sg13g2_pr/rppd.sym} -200 -220 0 0 {name=R2 w=0.5e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -200 -250 0 0 {name=p18 lab=VDD}
 C {devices/lab_pin.sym} -200 -190 0 0 {name=p19 lab=CG}
-C {sg13g2_pr/cap_cmim.sym} -100 -220 0 0 {name=C2 model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 -220 0 0 {name=C2 model=cap_cmim w=25e-6 l=25e-6 m=4 spiceprefix=X}
 C {devices/lab_pin.sym} -100 -250 0 0 {name=p20 lab=CG}
 C {devices/lab_pin.sym} -100 -190 0 0 {name=p21 lab=VSS}
-C {devices/capa.sym} 300 -240 0 0 {name=C3 m=1 value=10f}
-C {devices/lab_pin.sym} 300 -270 0 0 {name=p22 lab=OUT}
-C {devices/lab_pin.sym} 300 -210 0 0 {name=p23 lab=VSS}
-C {devices/capa.sym} 380 -240 0 0 {name=C4 m=1 value=5f}
-C {devices/lab_pin.sym} 380 -270 0 0 {name=p24 lab=X}
-C {devices/lab_pin.sym} 380 -210 0 0 {name=p25 lab=VSS}
-C {devices/capa.sym} 460 -240 0 0 {name=C5 m=1 value=5f}
-C {devices/lab_pin.sym} 460 -270 0 0 {name=p26 lab=G}
-C {devices/lab_pin.sym} 460 -210 0 0 {name=p27 lab=VSS}
