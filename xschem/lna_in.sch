@@ -34,25 +34,12 @@ no DC current} -460 50 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} -300 -380 0 0 {name=R2 w=2e-6 l=1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -300 -410 0 1 {name=lR2a lab=VDD}
 C {devices/lab_pin.sym} -300 -350 0 1 {name=lR2b lab=CG}
-C {sg13g2_pr/cap_cmim.sym} -300 -240 0 0 {name=C1 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 -240 0 0 {name=C1 model=cap_cmim w=18e-6 l=18e-6 m=4 spiceprefix=X}
 C {devices/lab_pin.sym} -300 -270 0 1 {name=lC1a lab=CG}
 C {devices/lab_pin.sym} -300 -210 0 1 {name=lC1b lab=VSS}
-T {C1, R2: 1.9 pF holds CG at AC ground on the cell.
+T {C1, R2: 1.9 pF (four 18 um plates) holds CG at AC ground on the cell.
 R2 (160 ohm) keeps the supply's bond wire
 out of the cascode gate.} -480 -180 0 0 0.3 0.3 {}
-C {devices/capa.sym} 300 260 0 0 {name=C2 value=10f m=1}
-C {devices/lab_pin.sym} 300 230 0 1 {name=lC2a lab=RFIN}
-C {devices/lab_pin.sym} 300 290 0 1 {name=lC2b lab=VSS}
-C {devices/capa.sym} 380 260 0 0 {name=C3 value=5f m=1}
-C {devices/lab_pin.sym} 380 230 0 1 {name=lC3a lab=DRN1}
-C {devices/lab_pin.sym} 380 290 0 1 {name=lC3b lab=VSS}
-C {devices/capa.sym} 460 260 0 0 {name=C4 value=5f m=1}
-C {devices/lab_pin.sym} 460 230 0 1 {name=lC4a lab=CAS}
-C {devices/lab_pin.sym} 460 290 0 1 {name=lC4b lab=VSS}
-C {devices/capa.sym} 540 260 0 0 {name=C5 value=10f m=1}
-C {devices/lab_pin.sym} 540 230 0 1 {name=lC5a lab=OUT}
-C {devices/lab_pin.sym} 540 290 0 1 {name=lC5b lab=VSS}
-T {wire estimates, dropped once the cell is drawn} 280 320 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 600 -500 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 600 -480 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} 600 -460 0 0 {name=p3 lab=RFIN}
