@@ -9,7 +9,7 @@ CELLS := lna_in lna_gain lna_sf lna_bias lna_cmp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist schematics cosim layout test typical clean
-all: netlist cosim
+all: netlist cosim layout
 
 netlist: $(NETLISTS)
 
