@@ -46,7 +46,7 @@ proc pin {name label} {
 }
 
 # A row of MOS copies: sources strapped to a metal1 bus below, drains by
-# via2 to a metal3 strap over the row, gates to a metal2 strap above. The
+# via2 to a metal3 and metal4 strap over the row, gates to a metal2 strap above. The
 # bottom gate contacts are left off because they would short the source
 # extensions, and metal1 joins the top ones because their pads sit closer
 # than M1.b allows.
@@ -79,6 +79,7 @@ proc mos_row {prefix count w nf x y} {
         }
     }
     rect metal3 $left [expr {$yc - $stripe}] $right [expr {$yc + $stripe}]
+    rect via3 $left [expr {$yc - $stripe}] $right [expr {$yc + $stripe}]
     rect metal1 $left [expr {$yg - 0.105}] $right [expr {$yg + 0.105}]
     rect metal2 $left [expr {$yg - 0.145}] $right [expr {$yg - 0.145 + $strap}]
     dict set row left $left
@@ -195,6 +196,7 @@ stack [expr {$vx - 5}] [expr {$ring_y2 - 1.2}] [expr {$vx + 5}] [expr {$ring_y2 
 lassign [dict get $m4 drain] d1 d2
 set out_x [expr {[dict get $m4 right] + 0.5}]
 rect metal3 [dict get $m4 right] $d1 [expr {$out_x + 1}] $d2
+rect via3 [dict get $m4 right] $d1 [expr {$out_x + 1}] $d2
 
 # ports; IN is C1's top plate
 lassign [pin xc1 C1_0] inx iny
@@ -202,7 +204,7 @@ set ports [list \
     VDD metal2 [list [expr {$r2x - 0.3}] [expr {$vdd_top - 1}] [expr {$r2x + 0.3}] $vdd_top] \
     VSS metal1 [list 1 1 2 1.5] \
     IN metal6 [list [expr {$inx - 1}] [expr {$iny - 1}] [expr {$inx + 1}] [expr {$iny + 1}]] \
-    OUT metal3 [list $out_x $d1 [expr {$out_x + 1}] $d2] \
+    OUT metal4 [list $out_x $d1 [expr {$out_x + 1}] $d2] \
     VB metal2 [list [expr {$r1x - 0.3}] [expr {$vb_top - 1}] [expr {$r1x + 0.3}] $vb_top]]
 set index 0
 foreach {name layer area} $ports {

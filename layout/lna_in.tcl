@@ -15,7 +15,7 @@ set r2_l 1
 set c1_side 18
 
 set gap 0.6
-set bus 2.0
+set bus 3.0
 set strap 1.5
 
 proc rect {layer x1 y1 x2 y2} {
@@ -46,7 +46,7 @@ proc pin {name label} {
 }
 
 # A row of MOS copies: sources strapped to a metal1 bus below, drains by
-# via2 to a metal3 strap over the row, gates to a metal2 strap above. The
+# via2 to a metal3 and metal4 strap over the row, gates to a metal2 strap above. The
 # bottom gate contacts are left off because they would short the source
 # extensions, and metal1 joins the top ones because their pads sit closer
 # than M1.b allows.
@@ -79,6 +79,7 @@ proc mos_row {prefix count w nf x y} {
         }
     }
     rect metal3 $left [expr {$yc - $stripe}] $right [expr {$yc + $stripe}]
+    rect via3 $left [expr {$yc - $stripe}] $right [expr {$yc + $stripe}]
     rect metal1 $left [expr {$yg - 0.105}] $right [expr {$yg + 0.105}]
     rect metal2 $left [expr {$yg - 0.145}] $right [expr {$yg - 0.145 + $strap}]
     dict set row left $left
@@ -105,13 +106,10 @@ set m1 [mos_row m1 $m1_count $m1_w $m1_nf $x0 6]
 set cas_bottom [expr {[lindex [dict get $m1 gate] 1] + 0.6}]
 set m2 [mos_row m2 $m2_count $m2_w $m2_nf $x0 [expr {$cas_bottom + $bus + 0.4 - 0.02}]]
 
-# SRC and CAS buses doubled on metal2, drains doubled on metal4, for the
-# 5 mA that each carries to its end
+# SRC and CAS buses doubled on metal2 for the 5 mA that each carries to its end
 foreach row [list $m1 $m2] {
     lassign [dict get $row bus] b1 b2
     rect via1 [expr {[dict get $row left] + 0.2}] [expr {$b1 + 0.2}] [expr {[dict get $row right] - 0.2}] [expr {$b2 - 0.2}]
-    lassign [dict get $row drain] d1 d2
-    rect via3 [dict get $row left] $d1 [dict get $row right] $d2
 }
 
 # R1 up the left side, its lower head on the end of M1's gate strap

@@ -47,7 +47,7 @@ proc pin {name label} {
 }
 
 # A row of MOS copies: sources strapped to a metal1 bus below, drains by
-# via2 to a metal3 strap over the row, gates to a metal2 strap above. The
+# via2 to a metal3 and metal4 strap over the row, gates to a metal2 strap above. The
 # bottom gate contacts are left off because they would short the source
 # extensions, and metal1 joins the top ones because their pads sit closer
 # than M1.b allows.
@@ -80,6 +80,7 @@ proc mos_row {prefix count w nf x y} {
         }
     }
     rect metal3 $left [expr {$yc - $stripe}] $right [expr {$yc + $stripe}]
+    rect via3 $left [expr {$yc - $stripe}] $right [expr {$yc + $stripe}]
     rect metal1 $left [expr {$yg - 0.105}] $right [expr {$yg + 0.105}]
     rect metal2 $left [expr {$yg - 0.145}] $right [expr {$yg - 0.145 + $strap}]
     dict set row left $left
@@ -180,10 +181,11 @@ stack [expr {$ring_x1 + 0.3}] [expr {$uy0 - 5}] [expr {$ring_x1 + 1.2}] [expr {$
 # VDD: the follower's drain strap out to the left on metal3
 lassign [dict get $m7 drain] d1 d2
 rect metal3 [expr {$ring_x1 + 0.3}] $d1 3 $d2
+rect via3 [expr {$ring_x1 + 0.3}] $d1 3 $d2
 
 # ports
 set ports [list \
-    VDD metal3 [list 1 $d1 2 $d2] \
+    VDD metal4 [list 1 $d1 2 $d2] \
     VSS metal1 [list 1 1 2 1.5] \
     IN metal2 [list 3.2 [expr {$in_y + 0.2}] 4.2 [expr {$in_y + 0.9}]] \
     OUT metal3 [list 3.5 $ob1 4.5 $ob2] \
