@@ -1,0 +1,228 @@
+# Drawn core: lna_in, lna_gain and lna_sf
+
+The three RF cells are drawn in Magic, one Tcl script a cell in layout/. Each
+script places the kit's generators (sg13g2::sg13_lv_nmos, cap_cmim, rppd and
+rhigh) and paints every strap, via and pin by hand. `make layout` runs the
+scripts in batch, each in a fresh folder under build/layout/magic/, and then
+layout/resistor_layers.py adds EXTBlock (and the implants where missing) over
+every rppd and rhigh, because Magic's GDS leaves them out and LVS then finds no
+resistor. The patched GDS in build/layout/ is what the configurations name.
+T1 and the three tanks stay lumped in lna_top.spice with their route
+estimates, so each cell brings its tank, transformer and supply nodes out as
+labelled ports.
+
+The device sizes and counts sit at the top of each script as variables
+(unit finger width, fingers a copy, copies), so a resize is a one-line change.
+
+## How a row is drawn
+
+Every repeated MOS is a row of separate `m 1` copies placed side by side,
+0.6 um apart, with the gate contacts on top only (`botc 0`). In each row:
+
+- the sources are pulled down on metal1 to a metal1 bus under the row (2 um,
+  3 um in lna_in), shared by every copy;
+- the drains take via2 on the generator's metal2 stripes to a metal3 strap
+  over the row, doubled on metal4 through via3;
+- a metal1 strip joins the gate pads of a copy, and a metal2 strap (1.5 um)
+  over the pads joins the whole row, fed from one end.
+
+A cascode is two rows. The upper row's source bus lies above the lower row's
+gate strap, and a metal3 plate from the lower drain strap reaches over the gate
+strap to that bus, with via1 and via2 along it. Source-side via1 and metal2
+are left off (`viasrc 0`), because on the follower they doubled the drain to
+source coupling (OUT to VSS went from 120 to 71 fF) and carried no current.
+
+Every cell sits in a substrate ring (psubdiff with contacts, metal1, 1.5 um)
+that is VSS. The MOS copies have no guard ring of their own and the resistors
+are drawn with `guard 0`, so their bodies are the substrate inside the ring.
+
+The kit's MIM generator stops at 30 um a side, so every MIM of the schematics
+is four plates (`nx 2 ny 2`), and the schematics give the same device as
+`m=4` of the unit. The generator joins the plates down each column only, so
+each script joins the two columns across the middle on metal5 and TopMetal1.
+A top plate leaves on TopMetal1 (3 um) to a TopVia1 pad clear of the plate and
+a stack down to metal2; a bottom plate leaves on metal5 to a stack that lands
+away from the plate.
+
+## Cells
+
+| cell | contents as drawn | area (um2) | DRC | LVS |
+|---|---|---|---|---|
+| lna_in | M1 20 x (5 x 1.875 um), M2 6 x (5 x 1.875 um), R1 rppd 0.5 x 10 um, R2 rppd 2 x 1 um, C1 4 x 18 um plates | 4375 | 0 errors | match |
+| lna_gain | M3 20 x (2 x 2 um), M4 32 x (2 x 2 um), C1 4 x 22.5 um plates, R1 rhigh 0.5 x 10 um, R2 rppd 0.5 x 5 um, C2 4 x 25 um plates | 9180 | 0 errors | match |
+| lna_sf | M7 32 x (2 x 2.5 um), M8 14 x (10 x 2.5 um), R1 rppd 60 x 0.5 um, R2 rppd 0.5 x 5 um, C1 4 x 30 um plates | 8050 | 0 errors | match |
+
+The figures are from `signoff run signoff/NAME.toml` (extracted, tt, ss_hot
+and ff_cold). Area is the cell's bounding box, most of it MIM.
+
+In lna_in, M1 is one row of its 20 copies with the gate fed from the left end,
+where R1 brings VB1 up the left side. M2 sits above it on its own source bus
+(CAS), and both rows share one substrate ring. In lna_gain, M3 lies under M4,
+R1 feeds M3's gate strap from the left and C1's bottom plate (G) comes down the
+left edge to the same end; R2 and C2 feed M4's gate strap from the right. In
+lna_sf, M8 lies under M7, R1 (60 um wide and 0.5 um long) lies along M7's gate
+strap and feeds it over its whole length, and R2 and C1 feed M8's gate from the
+right.
+
+### Ports
+
+| cell | ports, in the schematic's order | layer of each label |
+|---|---|---|
+| lna_in | VDD VSS RFIN SRC DRN1 CAS OUT VB1 | VDD, RFIN, SRC, CAS, VB1 on metal2; VSS on metal1 (ring); DRN1, OUT on metal4 |
+| lna_gain | VDD VSS IN OUT VB | VDD, VB on metal2; VSS on metal1 (ring); IN on TopMetal1 (C1's top plate); OUT on metal4 |
+| lna_sf | VDD VSS IN OUT VB | VDD on metal4; VSS on metal1 (ring); IN, VB on metal2; OUT on metal3 |
+
+### Straps and stage currents
+
+The stage currents are 5 mA (lna_in, lna_sf) and 7 mA (lna_gain). The drain
+straps carry them on metal3 and metal4 together, 1.6 um (lna_in), 1.73 um
+(lna_gain) and 2.23 um (lna_sf) tall, so the full current at the end of a strap
+is 1.6 to 2.1 mA per um of each layer. lna_in's SRC and CAS buses are 3 um of
+metal1 doubled on metal2. The follower's and gain stage's VSS buses join the
+ring along their whole length. The kit's current-density limits were not
+checked, and signoff does not check them.
+
+## Block rows
+
+Each cell has a configuration of kind analog (signoff/lna_in.toml,
+lna_gain.toml, lna_sf.toml) with the corners tt, ss_hot and ff_cold and one
+row on the block alone. The bench feeds the block from a 50 ohm source through
+a 100 pF DC block, biases it with the kit's master device from a bench current
+(the masters of lna_bias: VB1 with the scaled L2 loss in its source, VB2, VB4)
+and loads it with its next stage. A tank inductor holds each RF input at the
+supply where the real chain does. lna_in's bench carries T1 and LD1, and its
+configuration lists lna_gain (the load) as a drawn cell too.
+
+| row (bound) | figure | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| lna_in stage_gain (11 dB or more) | Vout/Vin at 14 GHz, schematic | 15.35 | 13.24 | 16.62 |
+| | extracted | 20.78 | 17.90 | 22.11 |
+| lna_gain stage_gain (5 dB or more) | Vout/Vin at 14 GHz, stage A, schematic | 9.02 | 6.87 | 10.05 |
+| | extracted | 7.75 | 5.31 | 9.09 |
+| lna_sf follower_gain (-6.5 dB or more) | Vout/Vin at 14 GHz into 150 fF, schematic | -4.77 | -5.50 | -4.16 |
+| | extracted | -4.77 | -5.61 | -4.09 |
+
+Schematic figures: `signoff sim signoff/NAME.toml BENCH --corner C
+--schematic`, on the leaf schematics without their wire estimates. Extracted
+figures: `signoff sim signoff/NAME.toml BENCH --corner C`, equal to those of
+`signoff run signoff/NAME.toml`. The bounds were set from the schematic with
+1.5 to 2 dB of margin at ss_hot. The input stage gains on the extracted
+netlist, mostly because its fingers are simulated with pre_layout=0 (less Cgd
+and drain capacitance, so LD1's tank sits nearer 14 GHz). Stage A loses 1.0 to
+1.6 dB because its 0.84 nH tank sits below 14 GHz and every femtofarad at OUT
+and at the next stage's input moves it further down. With the drain straps
+on metal3 alone it lost 0.2 dB less (5.50 dB at ss_hot).
+
+## Extracted wiring capacitance
+
+Capacitance per net, the sum of every net-to-net line of
+`signoff extract signoff/NAME.toml NAME` (extracted, Magic's C only):
+
+| cell | net | total (fF) | largest parts (fF) |
+|---|---|---|---|
+| lna_in | RFIN | 38.1 | VSS 15.5, DRN1 12.8, SRC 7.9 |
+| | DRN1 | 56.8 | SRC 36.6, RFIN 12.8, VSS 6.6 |
+| | SRC | 60.1 | DRN1 36.6, VSS 15.5, RFIN 7.9 |
+| | CAS | 18.7 | OUT 10.9 |
+| | OUT | 16.7 | CAS 10.9, CG 3.8 |
+| lna_gain | X | 71.8 | OUT 26.9, VSS 26.3, G 13.9 |
+| | G | 58.5 | VSS 35.5, X 13.9, IN 8.8 |
+| | OUT | 46.1 | X 26.9, CG 12.2, VSS 7.0 |
+| | IN | 16.3 | G 8.8, VSS 6.3 |
+| lna_sf | OUT | 142.7 | VSS 74.3, VDD 34.7, GS 28.6 |
+| | G | 44.5 | VSS 17.0, VDD 13.3, IN 7.4 |
+| | IN | 20.4 | VSS 11.0, G 7.4 |
+
+The schematics carried 5 to 10 fF a net as estimates. Most of the extracted
+figure is the coupling between the drain and source columns inside each
+fingered device (metal1 and the drain stripes 0.25 um apart), which the
+schematic's pre_layout=1 only partly stood for. The wiring totals
+(CELL.wiring_fF) are 143 fF (lna_in), 184 fF (lna_gain) and 261 fF (lna_sf).
+Each resistor leaves one floating piece of 1 to 6 fF in the netlist.
+
+## What extraction gives the RF devices
+
+The extracted netlist has one line a finger, for example
+`sg13_lv_nmos w=1.88u l=0.13u pre_layout=0 rfmode=1` for M1, and ng is not
+kept. signoff adds pre_layout=0 to every MOS and rfmode=1 where the
+schematic's device is an RF one, so every RF finger keeps rfmode=1.
+
+| device | schematic | extracted netlist |
+|---|---|---|
+| M1 | 20 instances, ng=5, w=9.375u, pre_layout=1 | 100 lines of w=1.88u (ext2spice rounds 1.875), pre_layout=0, rfmode=1 |
+| M2 | 6 instances, ng=5 | 30 lines of w=1.88u |
+| M3, M4 | 20 and 32 instances, ng=2, w=4u | 40 and 64 lines of w=2u |
+| M7, M8 | 32 instances ng=2 and 14 instances ng=10, w=5u and 25u | 64 and 140 lines of w=2.5u |
+
+The RF model's gate resistance has a fixed part of about 40 ohm an instance
+(rgo = 40 in the kit's parameters), so splitting into single fingers divides
+it by the finger count. For M1 at VGS 0.45 V and VDS 0.6 V at 14 GHz (model,
+tt, a small ngspice deck of the three forms alone):
+
+| form | Re(Zgate) (ohm) | Cgg (fF) |
+|---|---|---|
+| schematic: 20 x ng=5, pre_layout=1 | 3.05 | 231 |
+| extracted: 100 x ng=1, pre_layout=0 | 2.03 | 185 |
+| 100 x ng=1 with pre_layout=1 | 1.79 | 278 |
+
+So the extracted M1 has about 20 % less intrinsic gate capacitance than the
+schematic's, and Magic adds 36 fF of wiring at RFIN, which brings it back
+near the schematic's total. The architecture's estimate of up to 20 % more
+gate capacitance on extracted RF devices is not what this extraction gives.
+
+## The whole circuit on the extracted core
+
+lna.toml gives the three cells their layout and `parasitics = "c"`, so every
+bench of the macro simulates their extracted netlists. lna_bias and lna_cmp
+are still schematics. `signoff sim signoff/lna.toml sp --corner C` gave:
+
+| figure | tt, schematic with estimates | tt, schematic without estimates | tt, extracted | ss_hot, extracted |
+|---|---|---|---|---|
+| gain, least over 10 to 18 GHz (dB) | 18.38 | 18.66 | 18.81 | 13.52 |
+| gain at 10, 14, 18 GHz (dB) | | 18.66, 22.87, 21.25 | 21.09, 24.96, 23.44 | 15.76, 18.00, 17.03 |
+| S11, greatest over 11 to 17 GHz (dB) | -10.45 | -10.80 | -8.92 | -8.85 |
+| S11 at 18 GHz (dB) | | -16.09 | -8.16 | -7.97 |
+| mu, least over 1 to 40 GHz | 1.22 | 1.234 | 1.133 | 1.130 |
+| flatness (dB) | 5.05 | 4.94 | 6.82 | 5.24 |
+
+The first column is the project's recorded schematic result. The second is
+`--schematic` on the leaf schematics after their wire estimates were dropped
+and their MIMs split into four plates. The extracted core gains a little in
+the middle of the band and loses S11 margin at the top of it, because M1's
+extracted gate capacitance and the Miller part through RFIN to DRN1 shift the
+input resonance. signoff printed "met on the schematic" for these runs,
+although the run folder's cells.spice holds the three extracted netlists
+("extracted by Magic"), with lna_bias and lna_cmp as schematics.
+
+## Planted fault
+
+tests/faults/follower_source_via_missing.patch leaves the via2 row out of the
+follower's source bus in layout/lna_sf.tcl, so M7's sources float apart from
+OUT. The [[fault]] entry in signoff/lna_sf.toml rebuilds with `make layout`
+and expects lvs to fail. `signoff run signoff/lna_sf.toml` shows it caught:
+"8 nets in the layout, 7 in the schematic; in the layout, port OUT lacks 1
+sg13_lv_nmos source/drain".
+
+## Design failures
+
+| failure | cause | fix |
+|---|---|---|
+| The schematics' 36 to 60 um MIMs could not be drawn | Magic's cap_cmim generator stops at 30 um a side | Four plates in the layout, and `m=4` of the unit in the schematic (within 1 % of the old value) |
+| LVS found two MIMs where four were drawn | The generator's array joins the plates down each column only | Both plates joined across the middle on metal5 and TopMetal1 |
+| LVS found each resistor as two or more pieces with both ends on one net | The first resistor script put EXTBlock over GatPoly only, but Magic writes the body on PolyRes alone and GatPoly only under the heads | EXTBlock and the implant cover GatPoly and PolyRes together, 0.18 um wider |
+| The second run of lna_sf drew over the first | `load -force` read the .mag left by the last run | Each cell runs in a fresh folder |
+| 158 M1.b errors in lna_sf | The generator's gate pads of adjacent fingers sit 0.08 um apart | A metal1 strip joins the gate pads of each row |
+| TV1.d errors at C1's top-plate stack | TopMetal1 and metal5 ended at the TopVia1 pad's edge | Both extend 0.5 um round the pad |
+| Port VSS open | Its label box was wider than the ring's metal1 | Label inside the metal |
+| lna_in: SRC shorted to VSS | M1's source bus touched the ring | M1's row raised by 2 um |
+| lna_in: Sal.e errors | R1 lay across the ring | R1 runs up the left side inside it |
+| The gain-stage bench had no operating point | IN floated between the DC block and C1 | The input stage's tank holds IN at the supply |
+
+## Not done
+
+- lna_bias and lna_cmp are not drawn, so the macro's configuration still
+  simulates them as schematics.
+- The current density of the straps has not been checked against the kit's
+  rules.
+- The NF, trim and main benches have not been rerun on the extracted core,
+  and sp only at tt and ss_hot.
