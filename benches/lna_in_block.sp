@@ -1,6 +1,7 @@
 lna_in block: input stage gain and match at 14 GHz with T1 and LD1, loaded by stage A
 
 .include spice/passives.spice
+.include build/xschem/lna_gain.spice
 .option method=gear reltol=1e-4
 
 vsupply vdd 0 {vdd}
@@ -20,7 +21,7 @@ xdut vdd 0 rfin src1 drn1 cas1 out1 vb1 lna_in
 xt1 drn1 cas1 src1 0 xfmr_q10 l1=0.125n l2=0.5n k=0.78
 xld1 vdd out1 ind_q10 l=0.545n
 
-* next stage: stage A on its tank and bias
+* next stage: stage A (its schematic) on its tank and bias
 xld2 vdd out2 ind_q10 l=0.84n
 ibias2 vdd vb2 395u
 xmaster2 vb2 vb2 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=1 rfmode=1

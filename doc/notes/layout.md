@@ -90,13 +90,12 @@ row on the block alone. The bench feeds the block from a 50 ohm source through
 a 100 pF DC block, biases it with the kit's master device from a bench current
 (the masters of lna_bias: VB1 with the scaled L2 loss in its source, VB2, VB4)
 and loads it with its next stage. A tank inductor holds each RF input at the
-supply where the real chain does. lna_in's bench carries T1 and LD1, and its
-configuration lists lna_gain (the load) as a drawn cell too.
+supply where the real chain does. lna_in's bench carries T1 and LD1.
 
 | row (bound) | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | lna_in stage_gain (11 dB or more) | Vout/Vin at 14 GHz, schematic | 15.35 | 13.24 | 16.62 |
-| | extracted | 20.78 | 17.90 | 22.11 |
+| | extracted | 15.75 | 13.53 | 17.10 |
 | lna_gain stage_gain (5 dB or more) | Vout/Vin at 14 GHz, stage A, schematic | 9.02 | 6.87 | 10.05 |
 | | extracted | 7.75 | 5.31 | 9.09 |
 | lna_sf follower_gain (-6.5 dB or more) | Vout/Vin at 14 GHz into 150 fF, schematic | -4.77 | -5.50 | -4.16 |
@@ -106,9 +105,11 @@ Schematic figures: `signoff sim signoff/NAME.toml BENCH --corner C
 --schematic`, on the leaf schematics without their wire estimates. Extracted
 figures: `signoff sim signoff/NAME.toml BENCH --corner C`, equal to those of
 `signoff run signoff/NAME.toml`. The bounds were set from the schematic with
-1.5 to 2 dB of margin at ss_hot. The input stage gains on the extracted
-netlist, mostly because its fingers are simulated with pre_layout=0 (less Cgd
-and drain capacitance, so LD1's tank sits nearer 14 GHz). Stage A loses 1.0 to
+1.5 to 2.2 dB of margin at ss_hot. The input stage's load is stage A's
+schematic, included by the deck, because the configuration has one cell. With
+the extracted stage A as its load the input stage read 20.8 dB at tt, because
+the extracted fingers are simulated with pre_layout=0 (less Cgd and drain
+capacitance at OUT, so LD1's tank sits nearer 14 GHz). Stage A loses 1.0 to
 1.6 dB because its 0.84 nH tank sits below 14 GHz and every femtofarad at OUT
 and at the next stage's input moves it further down. With the drain straps
 on metal3 alone it lost 0.2 dB less (5.50 dB at ss_hot).
@@ -176,14 +177,14 @@ lna.toml gives the three cells their layout and `parasitics = "c"`, so every
 bench of the macro simulates their extracted netlists. lna_bias and lna_cmp
 are still schematics. `signoff sim signoff/lna.toml sp --corner C` gave:
 
-| figure | tt, schematic with estimates | tt, schematic without estimates | tt, extracted | ss_hot, extracted |
-|---|---|---|---|---|
-| gain, least over 10 to 18 GHz (dB) | 18.38 | 18.66 | 18.81 | 13.52 |
-| gain at 10, 14, 18 GHz (dB) | | 18.66, 22.87, 21.25 | 21.09, 24.96, 23.44 | 15.76, 18.00, 17.03 |
-| S11, greatest over 11 to 17 GHz (dB) | -10.45 | -10.80 | -8.92 | -8.85 |
-| S11 at 18 GHz (dB) | | -16.09 | -8.16 | -7.97 |
-| mu, least over 1 to 40 GHz | 1.22 | 1.234 | 1.133 | 1.130 |
-| flatness (dB) | 5.05 | 4.94 | 6.82 | 5.24 |
+| figure | tt, schematic with estimates | tt, schematic | tt, extracted | ss_hot, extracted | ss_cold, extracted | ff_cold, extracted |
+|---|---|---|---|---|---|---|
+| gain, least over 10 to 18 GHz (dB) | 18.38 | 18.66 | 18.81 | 13.52 | 17.32 | 20.87 |
+| gain at 10, 14, 18 GHz (dB) | | 18.66, 22.87, 21.25 | 21.09, 24.96, 23.44 | 15.76, 18.00, 17.03 | 19.31, 23.09, 21.98 | 22.88, 28.63, 26.26 |
+| S11, greatest over 11 to 17 GHz (dB) | -10.45 | -10.80 | -8.92 | -8.85 | -9.48 | -9.51 |
+| S11 at 18 GHz (dB) | | -16.09 | -8.16 | -7.97 | -8.61 | -8.83 |
+| mu, least over 1 to 40 GHz | 1.22 | 1.234 | 1.133 | 1.130 | 1.131 | 1.136 |
+| flatness (dB) | 5.05 | 4.94 | 6.82 | 5.24 | 7.00 | 9.03 |
 
 The first column is the project's recorded schematic result. The second is
 `--schematic` on the leaf schematics after their wire estimates were dropped
@@ -224,5 +225,5 @@ sg13_lv_nmos source/drain".
   simulates them as schematics.
 - The current density of the straps has not been checked against the kit's
   rules.
-- The NF, trim and main benches have not been rerun on the extracted core,
-  and sp only at tt and ss_hot.
+- The NF, trim, main and startup benches have not been rerun on the
+  extracted core.
