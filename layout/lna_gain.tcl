@@ -79,7 +79,8 @@ proc mos_row {prefix count w nf x y} {
         }
     }
     rect metal3 $left [expr {$yc - $stripe}] $right [expr {$yc + $stripe}]
-    rect via3 $left [expr {$yc - $stripe}] $right [expr {$yc + $stripe}]
+    rect metal4 $left [expr {$yc - $stripe}] $right [expr {$yc + $stripe}]
+    rect via3 [expr {$left + 0.1}] [expr {$yc - $stripe}] [expr {$right - 0.1}] [expr {$yc + $stripe}]
     rect metal1 $left [expr {$yg - 0.105}] $right [expr {$yg + 0.105}]
     rect metal2 $left [expr {$yg - 0.145}] $right [expr {$yg - 0.145 + $strap}]
     dict set row left $left
@@ -90,10 +91,15 @@ proc mos_row {prefix count w nf x y} {
     return $row
 }
 
-# Via stack from metal1 (or the lowest layer given) up to metal5
+# Via stack from metal1 (or the lowest layer given) up to metal5. The
+# metal of each level is painted 0.1 um round the cuts, because Magic's cut
+# array can leave less than the endcap enclosure at a corner.
 proc stack {x1 y1 x2 y2 {from 1} {to 4}} {
     for {set v $from} {$v <= $to} {incr v} {
         rect via$v $x1 $y1 $x2 $y2
+        foreach m [list $v [expr {$v + 1}]] {
+            rect metal$m [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+        }
     }
 }
 
@@ -113,6 +119,7 @@ set x_right [dict get $m3 right]
 rect metal3 $x0 [lindex [dict get $m3 drain] 0] $x_right $xb2
 rect via1 [expr {$x0 + 0.2}] [expr {$xb1 + 0.3}] [expr {$x_right - 0.2}] [expr {$xb2 - 0.3}]
 rect via2 [expr {$x0 + 0.2}] [expr {$xb1 + 0.3}] [expr {$x_right - 0.2}] [expr {$xb2 - 0.3}]
+rect metal2 [expr {$x0 + 0.1}] [expr {$xb1 + 0.2}] [expr {$x_right - 0.1}] [expr {$xb2 - 0.2}]
 
 # R1 left of the rows: its lower head on the end of M3's gate strap, VB on top
 lassign [dict get $m3 gate] g1 g2
@@ -196,7 +203,7 @@ stack [expr {$vx - 5}] [expr {$ring_y2 - 1.2}] [expr {$vx + 5}] [expr {$ring_y2 
 lassign [dict get $m4 drain] d1 d2
 set out_x [expr {[dict get $m4 right] + 0.5}]
 rect metal3 [dict get $m4 right] $d1 [expr {$out_x + 1}] $d2
-rect via3 [dict get $m4 right] $d1 [expr {$out_x + 1}] $d2
+rect metal4 [dict get $m4 right] $d1 [expr {$out_x + 1}] $d2
 
 # ports; IN is C1's top plate
 lassign [pin xc1 C1_0] inx iny

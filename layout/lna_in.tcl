@@ -79,7 +79,8 @@ proc mos_row {prefix count w nf x y} {
         }
     }
     rect metal3 $left [expr {$yc - $stripe}] $right [expr {$yc + $stripe}]
-    rect via3 $left [expr {$yc - $stripe}] $right [expr {$yc + $stripe}]
+    rect metal4 $left [expr {$yc - $stripe}] $right [expr {$yc + $stripe}]
+    rect via3 [expr {$left + 0.1}] [expr {$yc - $stripe}] [expr {$right - 0.1}] [expr {$yc + $stripe}]
     rect metal1 $left [expr {$yg - 0.105}] $right [expr {$yg + 0.105}]
     rect metal2 $left [expr {$yg - 0.145}] $right [expr {$yg - 0.145 + $strap}]
     dict set row left $left
@@ -90,10 +91,15 @@ proc mos_row {prefix count w nf x y} {
     return $row
 }
 
-# Via stack from metal1 (or the lowest layer given) up to metal5
+# Via stack from metal1 (or the lowest layer given) up to metal5. The
+# metal of each level is painted 0.1 um round the cuts, because Magic's cut
+# array can leave less than the endcap enclosure at a corner.
 proc stack {x1 y1 x2 y2 {from 1} {to 4}} {
     for {set v $from} {$v <= $to} {incr v} {
         rect via$v $x1 $y1 $x2 $y2
+        foreach m [list $v [expr {$v + 1}]] {
+            rect metal$m [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+        }
     }
 }
 
@@ -109,7 +115,7 @@ set m2 [mos_row m2 $m2_count $m2_w $m2_nf $x0 [expr {$cas_bottom + $bus + 0.4 - 
 # SRC and CAS buses doubled on metal2 for the 5 mA that each carries to its end
 foreach row [list $m1 $m2] {
     lassign [dict get $row bus] b1 b2
-    rect via1 [expr {[dict get $row left] + 0.2}] [expr {$b1 + 0.2}] [expr {[dict get $row right] - 0.2}] [expr {$b2 - 0.2}]
+    stack [expr {[dict get $row left] + 0.2}] [expr {$b1 + 0.2}] [expr {[dict get $row right] - 0.2}] [expr {$b2 - 0.2}] 1 1
 }
 
 # R1 up the left side, its lower head on the end of M1's gate strap

@@ -80,7 +80,8 @@ proc mos_row {prefix count w nf x y} {
         }
     }
     rect metal3 $left [expr {$yc - $stripe}] $right [expr {$yc + $stripe}]
-    rect via3 $left [expr {$yc - $stripe}] $right [expr {$yc + $stripe}]
+    rect metal4 $left [expr {$yc - $stripe}] $right [expr {$yc + $stripe}]
+    rect via3 [expr {$left + 0.1}] [expr {$yc - $stripe}] [expr {$right - 0.1}] [expr {$yc + $stripe}]
     rect metal1 $left [expr {$yg - 0.105}] $right [expr {$yg + 0.105}]
     rect metal2 $left [expr {$yg - 0.145}] $right [expr {$yg - 0.145 + $strap}]
     dict set row left $left
@@ -91,10 +92,15 @@ proc mos_row {prefix count w nf x y} {
     return $row
 }
 
-# Via stack from metal1 (or the lowest layer given) up to metal5
+# Via stack from metal1 (or the lowest layer given) up to metal5. The
+# metal of each level is painted 0.1 um round the cuts, because Magic's cut
+# array can leave less than the endcap enclosure at a corner.
 proc stack {x1 y1 x2 y2 {from 1} {to 4}} {
     for {set v $from} {$v <= $to} {incr v} {
         rect via$v $x1 $y1 $x2 $y2
+        foreach m [list $v [expr {$v + 1}]] {
+            rect metal$m [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+        }
     }
 }
 
@@ -115,6 +121,7 @@ set out_right [expr {min([dict get $m7 right], [dict get $m8 right])}]
 rect metal3 3 [lindex [dict get $m8 drain] 0] $out_right $ob2
 rect via1 3.2 [expr {$ob1 + 0.3}] [expr {$out_right - 0.2}] [expr {$ob2 - 0.3}]
 rect via2 3.2 [expr {$ob1 + 0.3}] [expr {$out_right - 0.2}] [expr {$ob2 - 0.3}]
+rect metal2 3.1 [expr {$ob1 + 0.2}] [expr {$out_right - 0.1}] [expr {$ob2 - 0.2}]
 
 # R1 above the follower's gate strap, fed from IN along its top
 lassign [dict get $m7 gate] g1 g2
@@ -181,7 +188,7 @@ stack [expr {$ring_x1 + 0.3}] [expr {$uy0 - 5}] [expr {$ring_x1 + 1.2}] [expr {$
 # VDD: the follower's drain strap out to the left on metal3
 lassign [dict get $m7 drain] d1 d2
 rect metal3 [expr {$ring_x1 + 0.3}] $d1 3 $d2
-rect via3 [expr {$ring_x1 + 0.3}] $d1 3 $d2
+rect metal4 [expr {$ring_x1 + 0.3}] $d1 3 $d2
 
 # ports
 set ports [list \
