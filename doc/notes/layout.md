@@ -217,6 +217,7 @@ sg13_lv_nmos source/drain".
 | Port VSS open | Its label box was wider than the ring's metal1 | Label inside the metal |
 | lna_in: SRC shorted to VSS | M1's source bus touched the ring | M1's row raised by 2 um |
 | lna_in: Sal.e errors | R1 lay across the ring | R1 runs up the left side inside it |
+| M2.c1 errors at the corners of lna_in's CAS bus with 14 copies of M2 (a trial of a larger M2, not the design) | Magic's via1 cut array left less than the 0.05 um endcap at a corner, and the metal2 was no larger than the via area | Every via array gets its metals painted 0.1 um round the cuts; trials with 9 and 14 copies of M2, 23 of M1, 44 and 52 of M4 and 29 and 34 of M7 then passed DRC and LVS |
 | The gain-stage bench had no operating point | IN floated between the DC block and C1 | The input stage's tank holds IN at the supply |
 
 ## Not done
