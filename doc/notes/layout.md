@@ -175,25 +175,33 @@ gate capacitance on extracted RF devices is not what this extraction gives.
 
 lna.toml gives the three cells their layout and `parasitics = "c"`, so every
 bench of the macro simulates their extracted netlists. lna_bias and lna_cmp
-are still schematics. `signoff sim signoff/lna.toml sp --corner C` gave:
+are still schematics. The sp bench (`signoff sim signoff/lna.toml sp --corner
+C`, with `--schematic` for the schematic rows) gave:
 
-| figure | tt, schematic with estimates | tt, schematic | tt, extracted | ss_hot, extracted | ss_cold, extracted | ff_cold, extracted |
-|---|---|---|---|---|---|---|
-| gain, least over 10 to 18 GHz (dB) | 18.38 | 18.66 | 18.81 | 13.52 | 17.32 | 20.87 |
-| gain at 10, 14, 18 GHz (dB) | | 18.66, 22.87, 21.25 | 21.09, 24.96, 23.44 | 15.76, 18.00, 17.03 | 19.31, 23.09, 21.98 | 22.88, 28.63, 26.26 |
-| S11, greatest over 11 to 17 GHz (dB) | -10.45 | -10.80 | -8.92 | -8.85 | -9.48 | -9.51 |
-| S11 at 18 GHz (dB) | | -16.09 | -8.16 | -7.97 | -8.61 | -8.83 |
-| mu, least over 1 to 40 GHz | 1.22 | 1.234 | 1.133 | 1.130 | 1.131 | 1.136 |
-| flatness (dB) | 5.05 | 4.94 | 6.82 | 5.24 | 7.00 | 9.03 |
+| netlist of the core | corner | least gain (dB) | gain at 10, 14, 18 GHz (dB) | greatest S11, 11 to 17 GHz (dB) | S11 at 18 GHz (dB) | mu | flatness (dB) |
+|---|---|---|---|---|---|---|---|
+| schematic with wire estimates | tt | 18.38 | 18.76, 23.34, 18.86 | -10.45 | -14.29 | 1.221 | 5.05 |
+| schematic without estimates | tt | 18.66 | 18.66, 22.87, 21.25 | -10.80 | -16.09 | 1.234 | 4.94 |
+| extracted | tt | 18.81 | 21.09, 24.96, 23.44 | -8.92 | -8.16 | 1.133 | 6.82 |
+| schematic with wire estimates | ss_hot | 13.06 | 13.06, 16.14, 13.10 | -10.51 | -14.49 | 1.219 | 3.08 |
+| schematic without estimates | ss_hot | 12.50 | 12.50, 16.04, 14.87 | -10.83 | -16.44 | 1.232 | 3.82 |
+| extracted | ss_hot | 13.52 | 15.76, 18.00, 17.03 | -8.85 | -7.97 | 1.130 | 5.24 |
+| extracted | ss_cold | 17.32 | 19.31, 23.09, 21.98 | -9.48 | -8.61 | 1.131 | 7.00 |
+| extracted | ff_cold | 20.87 | 22.88, 28.63, 26.26 | -9.51 | -8.83 | 1.136 | 9.03 |
 
-The first column is the project's recorded schematic result. The second is
-`--schematic` on the leaf schematics after their wire estimates were dropped
-and their MIMs split into four plates. The extracted core gains a little in
-the middle of the band and loses S11 margin at the top of it, because M1's
-extracted gate capacitance and the Miller part through RFIN to DRN1 shift the
-input resonance. signoff printed "met on the schematic" for these runs,
-although the run folder's cells.spice holds the three extracted netlists
-("extracted by Magic"), with lna_bias and lna_cmp as schematics.
+"Schematic with wire estimates" is the leaf schematics as they were before
+this layout (the project's recorded figures), and "without estimates" the same
+schematics with the estimates dropped and the MIMs split into four plates.
+Every row of the specification that sp judges (gain, S11, mu) holds at every
+corner on the extracted core. The extracted core gains 1 to 2.5 dB at 10 GHz
+and at 14 GHz and loses S11 margin at the top of the band (about 1.6 dB of
+margin left at 11 to 17 GHz, and -7.97 dB at 18 GHz at ss_hot). M1's extracted
+gate capacitance is 46 fF below the schematic's intrinsic figure and the
+wiring adds 36 fF, so the input resonance and the Miller part through RFIN to
+DRN1 move, and the input wants recentring on the extracted netlist. mu falls
+from 1.22 to 1.13. signoff printed "met on the schematic" for the extracted
+runs, although the run folder's cells.spice holds the three extracted
+netlists ("extracted by Magic") with lna_bias and lna_cmp as schematics.
 
 ## Planted fault
 
