@@ -1,29 +1,30 @@
-lna_gain block: stage A's gain at 14 GHz on its own tank, loaded by stage B
+lna_gain block: gain stage at 14 GHz on a choke, loaded by the next stage
 
 .include spice/passives.spice
 .option method=gear reltol=1e-4
 
 vsupply vdd 0 {vdd}
 
-* the input stage's tank holds IN at the supply and the source drives it
-* through 50 ohm, stage A's tank sits on OUT
-xld1 vdd in ind_q10 l=0.545n
+* 50 ohm source through a DC block. 5 nH chokes stand in for the tanks, so
+* that the figure follows the stage's gm over its capacitance and not the
+* tuning of the lumped inductors outside the core.
 vsource src 0 dc 0 ac 1
 rsource src drive 50
 cblock drive in 100p
-xld2 vdd out ind_q10 l=0.84n
+xchoke_in vdd in ind_q10 l=5n
+xchoke_out vdd out ind_q10 l=5n
 
-* gain-stage master of the bias block (VB2) from a bench current
-ibias vdd vb 395u
+* gain-stage master of the bias block from a bench current
+ibias vdd vb 350u
 xmaster vb vb 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=1 rfmode=1
 
 xdut vdd 0 in out vb lna_gain
 
-* next stage: stage B on its own tank and bias
-xld3 vdd out3 ind_q10 l=0.252n
-ibias3 vdd vb3 395u
-xmaster3 vb3 vb3 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=1 rfmode=1
-xload vdd 0 out out3 vb3 lna_gain
+* next stage, a second gain stage on its own choke and bias
+xchoke_next vdd next ind_q10 l=5n
+ibias_next vdd vb_next 350u
+xmaster_next vb_next vb_next 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=1 rfmode=1
+xnext vdd 0 out next vb_next lna_gain
 
 .control
 op

@@ -1,15 +1,16 @@
-lna_sf block: follower gain at 14 GHz from stage B's tank into the mixer
+lna_sf block: follower gain at 14 GHz into the mixer
 
 .include spice/passives.spice
 .option method=gear reltol=1e-4
 
 vsupply vdd 0 {vdd}
 
-* stage B's tank holds IN at the supply, the source drives it through 50 ohm
-xld3 vdd in ind_q10 l=0.252n
+* 50 ohm source through a DC block; a 5 nH choke holds IN at the supply, as
+* stage B's tank does in the chain
 vsource src 0 dc 0 ac 1
 rsource src drive 50
 cblock drive in 100p
+xchoke vdd in ind_q10 l=5n
 
 * sink master of the bias block (VB4) from a bench current
 ibias vdd vb 260u
