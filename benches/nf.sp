@@ -27,5 +27,9 @@ wrdata nf.dat onoise_spectrum onoise_rsig
 + onoise_r.xdut.xt1.rser1 onoise_r.xdut.xt1.rpar1 onoise_r.xdut.xt1.rser2 onoise_r.xdut.xt1.rpar2
 + onoise_r.xdut.xld1.rser onoise_r.xdut.xld1.rpar
 + onoise_n.xdut.xga.xm3.nsg13_lv_nmos onoise_n.xdut.xga.xm4.nsg13_lv_nmos
++ onoise_r.xdut.xls.rser onoise_r.xdut.xls.rpar
++ onoise_r.xdut.xld2.rser onoise_r.xdut.xld2.rpar onoise_r.xdut.xld3.rser onoise_r.xdut.xld3.rpar
++ onoise_n.xdut.xgb.xm3.nsg13_lv_nmos onoise_n.xdut.xgb.xm4.nsg13_lv_nmos
++ onoise_n.xdut.xsf.xm7.nsg13_lv_nmos onoise_n.xdut.xsf.xm8.nsg13_lv_nmos
 .endc
 .end

@@ -1,22 +1,34 @@
-* whisper-ku LNA macro: leaf cells, T1, tanks and supply decoupling
+* whisper-ku LNA macro: leaf cells, T1, tanks, supply network and route estimates
+
+* Route estimates, scaled together by route_scale (the supply target runs 0.5
+* and 1.5). tank_route is the wire from each tank node to its inductor, which
+* sits outside the drawn core.
+.param route_scale=1 tank_route=30f
 
 .subckt lna_top VDD VSS RFIN RFOUT IREF CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMP
 
 * input stage and T1
-xin VDD VSS RFIN src1 drn1 cas1 out1 vb1 lna_in
+xin vdd1 VSS RFIN src1 drn1 cas1 out1 vb1 lna_in
 * L1 from M1's drain to M2's source, L2 from M1's source to ground, wound
-* so that the drain current enters L1 undotted and L2 dotted and M opposes
-xt1 drn1 cas1 src1 VSS xfmr_q10 l1=0.125n l2=0.5n k=0.78
-xld1 VDD out1 ind_q10 l=0.545n
+* so that the drain current enters L1 undotted and L2 dotted and M opposes.
+* xls is a short series inductance between M1's drain and L1 for NF.
+xls drn1 drn1s ind_q10 l=0.15n
+xt1 drn1s cas1 src1 VSS xfmr_q10 l1=0.127n l2=0.507n k=0.78
+xld1 vdd1 out1 ind_q10 l=0.364n
 
 * stagger-tuned gain stages
-xga VDD VSS out1 out2 vb2 lna_gain
-xld2 VDD out2 ind_q10 l=0.84n
-xgb VDD VSS out2 out3 vb3 lna_gain
-xld3 VDD out3 ind_q10 l=0.252n
+xga vdda VSS out1 out2 vb2 lna_gain
+xld2 vdda out2 ind_q10 l=0.607n
+xgb vddb VSS out2 out3 vb3 lna_gain
+xld3 vddb out3 ind_q10 l=0.2n
 
-* output follower
-xsf VDD VSS out3 RFOUT vb4 lna_sf
+* output follower, on a supply branch of its own
+xsf vddf VSS out3 RFOUT vb4 lna_sf
+
+* tank route estimates
+ctank1 out1 VSS {tank_route}
+ctank2 out2 VSS {tank_route}
+ctank3 out3 VSS {tank_route}
 
 * bias, replica and comparator
 xbias VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREF vb1 vb2 vb3 vb4 irep lna_bias
@@ -33,5 +45,35 @@ xcdamp2 VDD damp cap_cmim w=70u l=70u
 xcdamp3 VDD damp cap_cmim w=70u l=70u
 xcdamp4 VDD damp cap_cmim w=70u l=70u
 xrdamp damp VSS VSS rppd w=40u l=0.5u b=0
+
+* Supply route estimates from the decoupling node to each stage's tap. Each
+* tap has 16 pF of low-loss MIM and, in a branch of its own, 8 pF behind about
+* 3 ohm that damps the route's resonance near 7 GHz. The damper is never in
+* series with the tap capacitor, because it would then sit in the tank's
+* current path. A 3 pF tap capacitor left the damper carrying the band and
+* cost 6 dB at 14 GHz.
+lroute1 VDD route1 {50p*route_scale}
+rroute1 route1 vdd1 {0.1*route_scale}
+xctap1 vdd1 VSS cap_cmim w=73u l=73u m=2
+xcdtap1 vdd1 dtap1 cap_cmim w=73u l=73u
+xrdtap1 dtap1 VSS VSS rppd w=40u l=0.5u b=0
+
+lroutea VDD routea {50p*route_scale}
+rroutea routea vdda {0.1*route_scale}
+xctapa vdda VSS cap_cmim w=73u l=73u m=2
+xcdtapa vdda dtapa cap_cmim w=73u l=73u
+xrdtapa dtapa VSS VSS rppd w=40u l=0.5u b=0
+
+lrouteb VDD routeb {50p*route_scale}
+rrouteb routeb vddb {0.1*route_scale}
+xctapb vddb VSS cap_cmim w=73u l=73u m=2
+xcdtapb vddb dtapb cap_cmim w=73u l=73u
+xrdtapb dtapb VSS VSS rppd w=40u l=0.5u b=0
+
+lroutef VDD routef {50p*route_scale}
+rroutef routef vddf {0.1*route_scale}
+xctapf vddf VSS cap_cmim w=73u l=73u m=2
+xcdtapf vddf dtapf cap_cmim w=73u l=73u
+xrdtapf dtapf VSS VSS rppd w=40u l=0.5u b=0
 
 .ends lna_top
