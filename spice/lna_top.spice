@@ -49,10 +49,10 @@ xrdamp damp VSS VSS rppd w=40u l=0.5u b=0
 
 * Supply route estimates from the decoupling node to each stage's tap. Each
 * tap has 16 pF of low-loss MIM and, in a branch of its own, 8 pF behind about
-* 3 ohm that damps the route's resonance near 7 GHz. The damper is never in
-* series with the tap capacitor, because it would then sit in the tank's
+* 3 ohm that damps the route's resonance below the band. The damper is never
+* in series with the tap capacitor, because it would then sit in the tank's
 * current path. A 3 pF tap capacitor left the damper carrying the band and
-* cost 6 dB at 14 GHz.
+* cost 7 dB at 14 GHz.
 lroute1 VDD route1 {50p*route_scale}
 rroute1 route1 vdd1 {0.1*route_scale}
 xctap1 vdd1 VSS cap_cmim w=73u l=73u m=2

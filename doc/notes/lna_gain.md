@@ -16,10 +16,10 @@ copies of two or ten fingers.
 
 | device | cell | w (per copy) | l | ng | m | total width | current | first cut |
 |---|---|---|---|---|---|---|---|---|
-| M3 (CS) | lna_gain | 4 um | 0.13 um | 2 | 20 | 80 um | 7 mA (A and B) | 80 um, 4 mA (A), 5 mA (B) |
-| M4 (CG) | lna_gain | 4 um | 0.13 um | 2 | 32 | 128 um | same | 80 um |
-| M7 (follower) | lna_sf | 5 um | 0.13 um | 2 | 32 | 160 um | 5 mA | 400 um, 10 mA |
-| M8 (sink) | lna_sf | 25 um | 0.13 um | 10 | 14 | 350 um | 5 mA | 500 um, 10 mA |
+| M3 (CS) | lna_gain | 4 um | 0.13 um | 2 | 22 | 88 um | 6.4 mA (A and B) | 80 um, 4 mA (A), 5 mA (B) |
+| M4 (CG) | lna_gain | 4 um | 0.13 um | 2 | 48 | 192 um | same | 80 um |
+| M7 (follower) | lna_sf | 5 um | 0.13 um | 2 | 32 | 160 um | 5.7 mA | 400 um, 10 mA |
+| M8 (sink) | lna_sf | 25 um | 0.13 um | 10 | 12 | 300 um | 5.7 mA | 500 um, 10 mA |
 
 | part | cell | kit device | value |
 |---|---|---|---|
@@ -32,15 +32,18 @@ copies of two or ten fingers.
 | C1, sink gate decoupling | lna_sf | cap_cmim 60 x 60 um | 5.4 pF |
 | wire estimates | lna_gain | C | OUT 10 fF, cascode node 5 fF, gate 5 fF |
 | wire estimates | lna_sf | C | OUT 10 fF, M7 gate 5 fF |
+| CE3, gate estimate | lna_gain | C | 35 fF from G to VSS, 20 % of M3's 172 fF at tt |
+| CE7, gate estimate | lna_sf | C | 55 fF from G to OUT, 20 % of M7's 280 fF at tt |
 
 Each VB line is the gate of a diode-connected master with the stage device's
-L and finger width and 1/20 of its fingers.
+L and finger width. The copies of the common trimmed master MPM (25 uA a
+unit at the nominal base) set each master's current.
 
-| line | stage device | master | master current for the nominal stage current at tt |
-|---|---|---|---|
-| VB2 | stage A's M3 | sg13_lv_nmos w=4u l=0.13u ng=2 | 395 uA (7 mA) |
-| VB3 | stage B's M3 | sg13_lv_nmos w=4u l=0.13u ng=2 | 395 uA (7 mA) |
-| VB4 | M8 | sg13_lv_nmos w=17.5u l=0.13u ng=7 | 260 uA (5 mA) |
+| line | stage device | master | ratio | MPM units |
+|---|---|---|---|---|
+| VB2 | stage A's M3, 22 x 4 um | sg13_lv_nmos w=4u l=0.13u ng=2 | 1/22 | 13 |
+| VB3 | stage B's M3, 22 x 4 um | sg13_lv_nmos w=4u l=0.13u ng=2 | 1/22 | 13 |
+| VB4 | M8, 12 x 25 um | sg13_lv_nmos w=17.5u l=0.13u ng=7 | 1/17.1 | 14 |
 
 The master currents are above 1/20 of the stage currents because the stage
 devices sit at a lower VDS than their diode-connected masters. The section on
@@ -209,6 +212,86 @@ stopper trades 0.8 dB at ss_hot for a ringdown of 37 dB in 1 ns instead of
 40 dB at ff_cold. A larger stopper is the first thing to try if the extracted
 follower rings.
 
+## Layout estimates
+
+The chain now carries the estimates that the drawn core will bring: the
+supply routes and taps and 30 fF on each tank node (upper level notes), and
+20 % more gate capacitance on M1, M3 and M7 (CE1, CE3, CE7, each beside its
+device and removed once the cell is drawn). CE3 sits beside M3's Cgs from G
+to VSS. CE7 sits beside M7's Cgs from G to OUT, where the follower bootstraps
+it as it does its own Cgs. The sp bench prints each estimate over the gate
+capacitance of its device at every corner (`m3a_gate_estimate_ratio`,
+`m3b_gate_estimate_ratio`, `m7_gate_estimate_ratio`, 0.185 to 0.205 over the
+four corners).
+
+These estimates cost far more than the margins of the first build. With the
+first build's sizes and the tanks retuned for the least gain at ss_hot, the
+least gain fell from 13.07 dB to 6.17 dB at ss_hot (attempt 1 below). Taken
+one at a time before a retune, the supply routes cost 1.0 dB, the tank
+estimates alone took the least gain to 7.5 dB at 18 GHz, and CE3 and CE7
+cost 2.9 and 2.3 dB at 18 GHz. The extra capacitance lowers the Rp of every tank (Rp = Q/(ωC) at a
+fixed Q of 10), so a retune brings the centre back but not the gain.
+
+### Headroom
+
+Every cascode gate sits at VDD, so M3's VDS is VDD less M4's VGS. M4 is now
+48 copies (33 uA/um) and M3 22 copies at 6.4 mA (73 uA/um, against 88 uA/um
+before), which leaves M3 51 mV at ss_cold. M8 is 12 copies at 5.7 mA. The
+sp bench prints the current and VDS - VDSAT of every RF device:
+
+| device | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| stage A's M3 | 6.40 mA, 220 mV | 6.54 mA, 64 mV | 6.36 mA, 51 mV | 6.23 mA, 371 mV |
+| stage A's M4 | 470 mV | 480 mV | 549 mV | 466 mV |
+| stage B's M3 | 6.40 mA, 221 mV | 6.55 mA, 64 mV | 6.36 mA, 51 mV | 6.23 mA, 372 mV |
+| stage B's M4 | 481 mV | 492 mV | 560 mV | 476 mV |
+| M7 | 5.68 mA, 490 mV | 5.87 mA, 502 mV | 5.60 mA, 569 mV | 5.66 mA, 486 mV |
+| M8 | 306 mV | 150 mV | 140 mV | 454 mV |
+
+### Results
+
+Schematic, every estimate in place, from
+`signoff sim signoff/lna.toml sp --corner CORNER --samples 0` and the nf
+bench in the same way. Gain is 2·Vout/Vs into the 150 fF mixer.
+
+| corner | code | least gain, 10 to 18 GHz | gain at 10 / 14 / 18 GHz | S11 worst, 11 to 17 GHz | mu, 1 to 40 GHz | mu in the band | NF at 10 / 14 / 18 GHz |
+|---|---|---|---|---|---|---|---|
+| tt | 11 | 11.70 dB | 12.2 / 14.2 / 11.7 dB | -10.30 dB | 1.232 | 1.451 | 6.00 / 5.64 / 9.86 dB |
+| ss_hot | 23 | 7.47 dB | 7.7 / 10.4 / 7.5 dB | -10.17 dB | 1.231 | 1.472 | 7.62 / 6.94 / 12.51 dB |
+| ss_cold | 24 | 11.89 dB | 12.2 / 14.2 / 11.9 dB | -10.14 dB | 1.230 | 1.421 | not run |
+| ff_cold | 3 | 13.43 dB | 14.7 / 16.2 / 13.8 dB | -10.55 dB | 1.232 | 1.420 | not run |
+
+The least gain misses the specification's 13 dB at tt, ss_hot and ss_cold,
+and the 14.5 dB target at every corner. S11, mu, the headroom and the power
+(34.1 mW at tt from the trim bench) meet their targets. The main bench gives
+14.0 dB at 14 GHz at tt, against 14.2 dB from sp.
+
+Stage gains with the 50 ohm ports in place (sp bench, in dB, 10 / 14 / 18 GHz):
+
+| stage | tt | ss_hot |
+|---|---|---|
+| stage 1, v(out1)/v(rfin) | 5.4 / 11.7 / 2.3 | 4.1 / 11.1 / 1.8 |
+| stage A | 15.8 / 5.0 / -0.5 | 14.4 / 3.6 / -1.9 |
+| stage B | -5.3 / 1.6 / 11.5 | -6.7 / -0.2 / 10.5 |
+| follower into the 50 ohm port | -6.3 / -4.8 / -6.6 | -7.4 / -4.8 / -7.0 |
+
+### Attempts at the gain target
+
+| attempt | change | least gain tt | least gain ss_hot | S11 worst, ss_hot | headroom at ss_cold |
+|---|---|---|---|---|---|
+| 1 | first build's sizes, every estimate, LD1 to LD3 retuned at ss_hot (0.415, 0.708, 0.206 nH) | not run | 6.17 dB | -11.50 dB | M1 -5 mV, M3 -13 mV |
+| 2 | joint coordinate search at ss_hot over the copies of M1, M2, M3, M4, M7 and M8, the master units, LD1 to LD3, L2 and the series inductor, with 65 mV of headroom at ss_hot and 24.5 mA in the RF stages (adopted, then L2 raised for S11) | 12.01 dB | 7.75 dB | -9.50 dB | M1 84 mV, M3 51 mV |
+| 3 | as 2 with the gain stages at 7.3 mA (MPV2 and MPV3 at 15 units, 25.5 mA in the RF stages) | 13.06 dB | 8.20 dB | -9.50 dB | M3 28 mV |
+| 3a | as 2 with 24 pF tap capacitors | 12.06 dB | not run | | |
+| 3b | search as 2 at tt with 25 mA in the RF stages and tt headroom floors that stand for 50 mV at ss_cold | 12.56 dB at 24.5 mA, back to 11.9 dB once M3 kept its headroom | not run | | |
+
+Attempt 3 meets 13 dB at tt only by spending 2 mA that the power budget does
+not have and the 50 mV of M3's headroom. None of the attempts comes within
+4.5 dB of 13 dB at ss_hot. The gain-bandwidth of three Q = 10 tanks loaded by
+the estimated capacitance is the limit, so the gain at ss_hot needs a change
+of the plan (for example a fourth gain stage, or more current) and goes back
+to design review.
+
 ## Design failures
 
 - The first follower lost 5 dB at 10 GHz. It was one instance with 160
@@ -245,6 +328,10 @@ follower rings.
   the load. The follower runs 5 mA.
 
 ## Open points
+
+- With every estimate in place the least gain misses 13 dB at tt, ss_hot and
+  ss_cold (Layout estimates, Attempts). The notes below are from the ideal
+  supply and no estimates.
 
 - The stage currents depend on VDS, which the diode-connected masters do not
   share. The master currents above are 4 to 13 % more than 1/20 of the stage

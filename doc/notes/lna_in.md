@@ -11,13 +11,15 @@ as in the architecture (Input stage).
 | item | value | why |
 |---|---|---|
 | M1 | 20 instances of w=9.375u l=0.13u ng=5 (187.5 um, 1.875 um fingers), rfmode=1 | see below |
-| M2 | 6 instances of w=9.375u l=0.13u ng=5 (56.25 um), rfmode=1 | narrow, see below |
+| M2 | 14 instances of w=9.375u l=0.13u ng=5 (131 um), rfmode=1 | sets M1's VDS at 1.08 V, see Headroom |
 | R1, gate bias feed | rppd w=0.5u l=10u, 5.3 kohm, VB1 to RFIN | no DC current |
 | C1, cascode gate decoupling | cap_cmim 36 um x 36 um, 1.9 pF, CG to VSS | holds CG at AC ground on the cell |
 | R2, cascode gate feed | rppd w=2u l=1u, 160 ohm, VDD to CG | keeps the bond wire out of CG |
 | wire estimates | 10 fF at RFIN and OUT, 5 fF at DRN1 and CAS | |
-| T1 | xfmr_q10 l1=0.125n l2=0.5n k=0.78 (n = 2) | match at 11 to 17 GHz |
-| LD1 | ind_q10 l=0.53n, undamped (0.48n with stage A alone) | retuned with the whole chain, see below |
+| CE1, gate estimate | 55 fF from RFIN to SRC, 20 % of M1's gate capacitance at tt | removed once the cell is drawn |
+| T1 | xfmr_q10 l1=0.1375n l2=0.55n k=0.78 (n = 2) | match at 11 to 17 GHz with CE1 in place |
+| series inductor (lna_top) | ind_q10 l=0.15n between DRN1 and L1 | 0.9 dB of least gain and 0.7 dB of NF at tt |
+| LD1 | ind_q10 l=0.364n, undamped | retuned with the whole chain and the tank estimates |
 | VB1 master (in lna_bias) | sg13_lv_nmos w=9.375u l=0.13u ng=5, diode, 250 uA, 44 ohm in its source | 1/20 of M1, 20 times L2's 2.2 ohm |
 
 T1 is connected as `xfmr_q10 DRN1 CAS SRC VSS`. The dots of xfmr_q10 are at p1
@@ -36,6 +38,89 @@ loads OUT and CAS more than it lowers the Miller gain. We swept M1, M2, L2, k an
 LD1 together at tt, holding S11 at -10.5 dB or less from 11 to 17 GHz, and took
 the least NF at 18 GHz.
 
+## With the layout estimates
+
+The cell now carries CE1, an estimate of the gate capacitance that the drawn
+M1 will add (20 % of the device's own 274 fF at tt). It sits from RFIN to SRC,
+beside Cgs, so it lowers ωT·Ls and the branch resonance as the extracted
+device will. The sp bench prints its ratio to M1's gate capacitance at every
+corner (`m1_gate_estimate_ratio`, 0.19 to 0.20), measured on a probe copy of
+one M1 unit biased at M1's own VGS, VDS and VSB. When M1 changes and the
+estimate goes stale, that ratio moves away from 0.2.
+
+With CE1, the tank estimates of lna_top and the supply routes in place, the
+input was re-centred with L2 = 0.55 nH (L1 = 0.1375 nH, so n stays 2). The
+real part of Zin is then 44 to 48 ohm from 14 to 18 GHz at every corner, and
+the reactance stays between -12 and -16 ohm there, so the worst S11 sits at
+the 11 GHz edge. At L2 = 0.507 nH the worst S11 was -9.50 dB at ss_hot, which
+left no margin on the -9.5 dB target, and the 0.3 dB of least gain it gave
+back was not worth that.
+
+The 0.15 nH inductor between M1's drain and L1 (xls in lna_top) is kept. At
+tt it raises the least gain from 10.75 to 11.70 dB and lowers NF at 18 GHz
+from 10.55 to 9.86 dB, for S11 of -10.30 instead of -10.93 dB.
+
+### Headroom
+
+M1's VDS is VDD less M2's VGS, so M2 is now 14 copies (38 uA/um) instead of 6
+(85 uA/um). VDS - VDSAT of M1 was -9 mV at ss_hot with 6 copies; it is now:
+
+| corner | M1 current | M1 VDS - VDSAT | M2 VDS - VDSAT |
+|---|---|---|---|
+| tt | 5.03 mA | 257 mV | 485 mV |
+| ss_hot | 5.30 mA | 95 mV | 499 mV |
+| ss_cold | 5.12 mA | 85 mV | 564 mV |
+| ff_cold | 4.90 mA | 410 mV | 480 mV |
+
+Every figure in this section is schematic, from
+`signoff sim signoff/lna.toml sp --corner CORNER --samples 0` and
+`signoff sim signoff/lna.toml nf --corner CORNER --samples 0`, with every
+estimate of the upper level in place. The whole chain's figures are in the
+gain stages' notes (Layout estimates).
+
+### Noise budget
+
+Each entry is that contributor's output noise power over the source
+resistor's, so the entries add up to F - 1. "Stages after" holds stage A with
+LD2, and stage B with LD3 and the follower. The rest is the gate feeds, the
+supply network and the bias.
+
+| contributor | tt 10 GHz | tt 14 GHz | tt 18 GHz | ss_hot 10 GHz | ss_hot 14 GHz | ss_hot 18 GHz |
+|---|---|---|---|---|---|---|
+| M1 | 0.50 | 0.80 | 1.44 | 0.66 | 1.10 | 1.98 |
+| M2 | 0.37 | 0.89 | 1.73 | 0.52 | 1.29 | 2.49 |
+| L1 | 0.03 | 0.06 | 0.09 | 0.03 | 0.07 | 0.12 |
+| L2 | 0.07 | 0.07 | 0.07 | 0.09 | 0.09 | 0.08 |
+| series inductor | 0.01 | 0.03 | 0.07 | 0.01 | 0.04 | 0.10 |
+| LD1 | 0.29 | 0.32 | 0.40 | 0.38 | 0.43 | 0.54 |
+| stages after: stage A, LD2 | 1.45 | 0.34 | 1.65 | 2.49 | 0.57 | 3.12 |
+| stages after: stage B, LD3, follower | 0.15 | 0.10 | 3.07 | 0.44 | 0.28 | 7.97 |
+| rest | 0.11 | 0.05 | 0.18 | 0.15 | 0.08 | 0.42 |
+| F - 1 | 2.98 | 2.67 | 8.69 | 4.78 | 3.94 | 16.82 |
+| NF | 6.00 dB | 5.64 dB | 9.86 dB | 7.62 dB | 6.94 dB | 12.51 dB |
+
+NF is worse than the first build's 7.75 dB (tt) and 10.45 dB (ss_hot) at
+18 GHz. M1 and M2 alone already use 3.2 (tt) and 4.5 (ss_hot) against the
+budget of 2.16 at 5.0 dB, and the stages after add 4.7 and 11.1 at 18 GHz,
+because stage 1 and stage A together now give only 0 to 2 dB of gain there
+(stage 1 with the gate estimate and the wider M2, stage A far from its
+tank). The wider M2 is needed for the headroom, which the noise may not be
+traded against.
+
+### Why a turns ratio near 1 is outside the technique
+
+The specification gives the degeneration as Ls = (1-k)·L2 + 2k·L1. The
+physical degeneration of T1 is L2 - M with M = k·sqrt(L1·L2), and the two
+agree only when L2 = 4·L1, which is n = 2. At n = 2 the match fixes ωT·Ls at
+50 ohm and the resonance fixes L2, and Ls cannot fall below L2/2, so M1's
+transconductance from the source is about 1/(2ω·Ls) whatever its width and
+its optimum source resistance (13 to 16 ohm) stays far from the 50 ohm that
+the match presents. A turns ratio near 1 would let a narrower M1 see its
+optimum near 50 ohm, but there the specification's formula no longer
+describes the circuit (at n = 1.75, attempt 4 below, it gives 0.375 nH where
+the circuit has 0.30 nH), so the variant is outside the technique. Its
+estimate of 5.2 to 6.2 dB at ss_hot would still miss 5.0 dB.
+
 ## Passive models
 
 ind_q10 puts R = w0·L/20 in series and R = 20·w0·L across the winding, with w0
@@ -52,7 +137,7 @@ the open winding is reflected into the driven one, so a winding of T1 measured
 alone reads Q of 7 to 7.8. The mutual inductance measured 0.193 nH against
 k·sqrt(L1·L2) = 0.195 nH.
 
-## Results
+## Results of the first cut
 
 The testbench drives RFIN through 100 pF from a 50 ohm port and loads OUT with
 lna_gain (stage A, its own LD2 of 1.0 nH, VB from a 1/20 master at 200 uA,

@@ -2,8 +2,46 @@
 
 lna_top.spice places the leaf cells, T1 and the three tanks, and decouples the
 supply. The benches feed it through the bond wire (0.5 nH and 0.2 ohm) from
-the tester's supply. This note keeps the failures met while putting the macro
-together, each with its cause and fix.
+the tester's supply. This note describes the supply network and the
+estimates that the upper level carries, and keeps the failures met while
+putting the macro together, each with its cause and fix.
+
+## Supply network and estimates
+
+VDD is the decoupling node (60 pF of MIM, half of it damped against the bond
+wire). The bias and the comparator sit on it. Each RF stage has a tap of its
+own (vdd1, vdda, vddb and vddf for the follower), fed from VDD through a
+route estimate. Each tap has a low-loss capacitor and, in a parallel branch,
+a damped one. The route estimates are global parameters, so a run can scale
+them (`--at route_scale=1.5`).
+
+| estimate | where | value |
+|---|---|---|
+| supply route, each tap | lroute, rroute | 50 pH and 0.1 ohm, times route_scale (default 1) |
+| tap capacitor, each tap | xctap | cap_cmim 73 x 73 um, m=2 (16 pF) |
+| tap damper, each tap | xcdtap with xrdtap | cap_cmim 73 x 73 um (8 pF) in series with rppd 40 x 0.5 um (about 3 ohm) |
+| tank route | ctank1 to ctank3 on out1, out2, out3 | tank_route, 30 fF |
+| gate estimates | CE1, CE3, CE7 in the leaf cells | 20 % of the gate capacitance of M1, M3 and M7 |
+| in-cell wire estimates | leaf cells | 5 to 10 fF, as before |
+
+The route resonates with the 24 pF of each tap near 5 GHz (computed), below
+the band. With the routes scaled, from
+`signoff sim signoff/lna.toml sp --corner CORNER --samples 0 --at route_scale=S`
+(schematic):
+
+| corner | route_scale | least gain | gain at 10 / 14 / 18 GHz | S11 worst | mu | mu in the band |
+|---|---|---|---|---|---|---|
+| tt | 0.5 | 9.13 dB | 9.1 / 13.1 / 11.5 dB | -10.30 dB | 1.232 | 1.393 |
+| tt | 1 | 11.70 dB | 12.2 / 14.2 / 11.7 dB | -10.30 dB | 1.232 | 1.451 |
+| tt | 1.5 | 11.45 dB | 11.4 / 14.3 / 11.7 dB | -10.26 dB | 1.232 | 1.448 |
+| ff_cold | 0.5 | 10.53 dB | 10.5 / 14.7 / 13.5 dB | -10.50 dB | 1.232 | 1.332 |
+| ff_cold | 1 | 13.43 dB | 14.7 / 16.2 / 13.8 dB | -10.55 dB | 1.232 | 1.420 |
+| ff_cold | 1.5 | 13.64 dB | 13.6 / 16.3 / 13.8 dB | -10.46 dB | 1.232 | 1.417 |
+
+mu stays at 1.23 over 1 to 40 GHz and at 1.33 or more in the band. Note that
+at half the route inductance the resonance moves up toward the band and
+takes 3 dB off the 10 GHz edge. Twice the damper (16 pF behind 2 ohm) gave
+back only 0.5 dB of it, so it was not adopted.
 
 ## Design failures
 
@@ -17,6 +55,7 @@ together, each with its cause and fix.
 | An alterparam changed nothing | ngspice's alterparam silently ignores `name = value` with spaces | The search writes `alterparam trim4=$&level4` |
 | NF read 0.2 to 0.3 dB low | ngspice 45 reads a resistor's instance temp as an offset from 27 C, so temp=16.85 put the source at 317 K | The source resistor carries temp=-10.15, which holds it at 290 K at -40, 27 and 85 C |
 | A trim run took over 2.5 minutes instead of one | The same under-decoupled supply let the chain oscillate in the transient, which forced tiny time steps | Fixed by the decoupling above |
+| Gain at 14 GHz fell from 23.3 to 16.0 dB at tt once each stage had its own route and tap, before any other estimate | Each tap had only 3 pF of low-loss MIM, so at 14 GHz the damper branch (3 ohm and 10.8 pF) carried the tank current, in series with LD3 (22 ohm at 14 GHz, 2.2 ohm of its own loss) | 16 pF of low-loss MIM at each tap, with the damper's 8 pF and 3 ohm in parallel, so the tap resonance falls below the band. The route estimates then cost 1.0 dB of least gain at ss_hot |
 
 ## Tanks against the least gain at ss_hot
 
