@@ -13,7 +13,7 @@ cblock drive in 100p
 xchoke vdd in ind_q10 l=5n
 
 * sink master of the bias block (VB4) from a bench current
-ibias vdd vb 260u
+ibias vdd vb 330u
 xmaster vb vb 0 0 sg13_lv_nmos w=17.5u l=0.13u ng=7 m=1 rfmode=1
 
 xdut vdd 0 in out vb lna_sf

@@ -22,10 +22,12 @@ setplot previous
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+* The devices of the drawn cells are extracted finger by finger under other
+* names, so only the contributions outside the core are written.
 wrdata nf.dat onoise_spectrum onoise_rsig
-+ onoise_n.xdut.xin.xm1.nsg13_lv_nmos onoise_n.xdut.xin.xm2.nsg13_lv_nmos
 + onoise_r.xdut.xt1.rser1 onoise_r.xdut.xt1.rpar1 onoise_r.xdut.xt1.rser2 onoise_r.xdut.xt1.rpar2
 + onoise_r.xdut.xld1.rser onoise_r.xdut.xld1.rpar
-+ onoise_n.xdut.xga.xm3.nsg13_lv_nmos onoise_n.xdut.xga.xm4.nsg13_lv_nmos
++ onoise_r.xdut.xls.rser onoise_r.xdut.xls.rpar
++ onoise_r.xdut.xld2.rser onoise_r.xdut.xld2.rpar onoise_r.xdut.xld3.rser onoise_r.xdut.xld3.rpar
 .endc
 .end

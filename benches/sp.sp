@@ -12,6 +12,46 @@ cblock1 p1 rfin 100p
 cblock2 rfout p2 100p
 vport2 p2 0 dc 0 ac 1 portnum 2 z0 50
 
+* Headroom probes: one unit of each RF device, set after the search to the
+* terminal voltages of the device it stands for. The devices inside the
+* drawn cells are extracted finger by finger under other names, so they are
+* read through these probes and the inductor currents of lna_top instead.
+* The probes' nets touch nothing else, so the ports do not see them.
+.param unit_w_in=9.375u unit_ng_in=5 unit_w_gain=4u unit_ng_gain=2
+.param unit_w_m7=5u unit_ng_m7=2 unit_w_m8=25u unit_ng_m8=10
+vprobe_m1g probe_m1g probe_m1s dc 0
+vprobe_m1d probe_m1d probe_m1s dc 0
+vprobe_m1s probe_m1s 0 dc 0
+xprobe_m1 probe_m1d probe_m1g probe_m1s 0 sg13_lv_nmos w={unit_w_in} l=0.13u ng={unit_ng_in} m=1 rfmode=1
+vprobe_m2g probe_m2g probe_m2s dc 0
+vprobe_m2d probe_m2d probe_m2s dc 0
+vprobe_m2s probe_m2s 0 dc 0
+xprobe_m2 probe_m2d probe_m2g probe_m2s 0 sg13_lv_nmos w={unit_w_in} l=0.13u ng={unit_ng_in} m=1 rfmode=1
+vprobe_m3ag probe_m3ag probe_m3as dc 0
+vprobe_m3ad probe_m3ad probe_m3as dc 0
+vprobe_m3as probe_m3as 0 dc 0
+xprobe_m3a probe_m3ad probe_m3ag probe_m3as 0 sg13_lv_nmos w={unit_w_gain} l=0.13u ng={unit_ng_gain} m=1 rfmode=1
+vprobe_m4ag probe_m4ag probe_m4as dc 0
+vprobe_m4ad probe_m4ad probe_m4as dc 0
+vprobe_m4as probe_m4as 0 dc 0
+xprobe_m4a probe_m4ad probe_m4ag probe_m4as 0 sg13_lv_nmos w={unit_w_gain} l=0.13u ng={unit_ng_gain} m=1 rfmode=1
+vprobe_m3bg probe_m3bg probe_m3bs dc 0
+vprobe_m3bd probe_m3bd probe_m3bs dc 0
+vprobe_m3bs probe_m3bs 0 dc 0
+xprobe_m3b probe_m3bd probe_m3bg probe_m3bs 0 sg13_lv_nmos w={unit_w_gain} l=0.13u ng={unit_ng_gain} m=1 rfmode=1
+vprobe_m4bg probe_m4bg probe_m4bs dc 0
+vprobe_m4bd probe_m4bd probe_m4bs dc 0
+vprobe_m4bs probe_m4bs 0 dc 0
+xprobe_m4b probe_m4bd probe_m4bg probe_m4bs 0 sg13_lv_nmos w={unit_w_gain} l=0.13u ng={unit_ng_gain} m=1 rfmode=1
+vprobe_m7g probe_m7g probe_m7s dc 0
+vprobe_m7d probe_m7d probe_m7s dc 0
+vprobe_m7s probe_m7s 0 dc 0
+xprobe_m7 probe_m7d probe_m7g probe_m7s 0 sg13_lv_nmos w={unit_w_m7} l=0.13u ng={unit_ng_m7} m=1 rfmode=1
+vprobe_m8g probe_m8g probe_m8s dc 0
+vprobe_m8d probe_m8d probe_m8s dc 0
+vprobe_m8s probe_m8s 0 dc 0
+xprobe_m8 probe_m8d probe_m8g probe_m8s 0 sg13_lv_nmos w={unit_w_m8} l=0.13u ng={unit_ng_m8} m=1 rfmode=1
+
 .include benches/trim_search.inc
 .include benches/bias_report.inc
 
@@ -50,6 +90,60 @@ let m1_over_replica = m1_ma / (replica_ma * 187.5 / 131.25)
 echo "m1_ma = $&m1_ma"
 echo "replica_ma = $&replica_ma"
 echo "m1_over_replica = $&m1_over_replica"
+
+* current and VDS - VDSAT of every RF device. The stage currents are read in
+* the inductors that feed them (L2 carries M1's, LD1 M2's, LD2 and LD3 the
+* gain stages', the follower's supply route M7 and M8's).
+let m1_ids_ma = 1e3 * abs(l.xdut.xt1.lsec#branch)
+let m2_ids_ma = 1e3 * abs(l.xdut.xld1.lwind#branch)
+let m3a_ids_ma = 1e3 * abs(l.xdut.xld2.lwind#branch)
+let m4a_ids_ma = m3a_ids_ma
+let m3b_ids_ma = 1e3 * abs(l.xdut.xld3.lwind#branch)
+let m4b_ids_ma = m3b_ids_ma
+let m7_ids_ma = 1e3 * abs(l.xdut.lroutef#branch)
+let m8_ids_ma = m7_ids_ma
+foreach device m1 m2 m3a m4a m3b m4b m7 m8
+  let value = {$device}_ids_ma
+  echo "{$device}_ids_ma = $&value"
+end
+* gate, drain and source of each device, source to bulk for the probe
+let m1_vgs = v(rfin) - v(xdut.src1)
+let m1_vds = v(xdut.drn1) - v(xdut.src1)
+let m1_vsb = v(xdut.src1)
+let m2_vgs = v(xdut.xin.cg) - v(xdut.cas1)
+let m2_vds = v(xdut.out1) - v(xdut.cas1)
+let m2_vsb = v(xdut.cas1)
+let m3a_vgs = v(xdut.xga.g)
+let m3a_vds = v(xdut.xga.x)
+let m3a_vsb = 0
+let m4a_vgs = v(xdut.xga.cg) - v(xdut.xga.x)
+let m4a_vds = v(xdut.out2) - v(xdut.xga.x)
+let m4a_vsb = v(xdut.xga.x)
+let m3b_vgs = v(xdut.xgb.g)
+let m3b_vds = v(xdut.xgb.x)
+let m3b_vsb = 0
+let m4b_vgs = v(xdut.xgb.cg) - v(xdut.xgb.x)
+let m4b_vds = v(xdut.out3) - v(xdut.xgb.x)
+let m4b_vsb = v(xdut.xgb.x)
+let m7_vgs = v(xdut.xsf.g) - v(rfout)
+let m7_vds = v(xdut.vddf) - v(rfout)
+let m7_vsb = v(rfout)
+let m8_vgs = v(xdut.xsf.gs)
+let m8_vds = v(rfout)
+let m8_vsb = 0
+foreach device m1 m2 m3a m4a m3b m4b m7 m8
+  let value = {$device}_vgs
+  alter vprobe_{$device}g dc = $&value
+  let value = {$device}_vds
+  alter vprobe_{$device}d dc = $&value
+  let value = {$device}_vsb
+  alter vprobe_{$device}s dc = $&value
+end
+op
+foreach device m1 m2 m3a m4a m3b m4b m7 m8
+  let value = @n.xprobe_{$device}.nsg13_lv_nmos[vds] - @n.xprobe_{$device}.nsg13_lv_nmos[vdss]
+  echo "{$device}_headroom_v = $&value"
+end
 
 * codes 0 and 31 must move the supply current and the gain
 foreach code 0 31

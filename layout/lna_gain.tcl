@@ -3,10 +3,10 @@
 # devices (unit finger width in um, fingers a copy, copies)
 set m3_w 2
 set m3_nf 2
-set m3_count 20
+set m3_count 22
 set m4_w 2
 set m4_nf 2
-set m4_count 32
+set m4_count 48
 set r1_w 0.5
 set r1_l 10
 set r2_w 0.5

@@ -7,7 +7,7 @@ set m1_nf 5
 set m1_count 20
 set m2_w 1.875
 set m2_nf 5
-set m2_count 6
+set m2_count 14
 set r1_w 0.5
 set r1_l 10
 set r2_w 2

@@ -6,7 +6,7 @@ set m7_nf 2
 set m7_count 32
 set m8_w 2.5
 set m8_nf 10
-set m8_count 14
+set m8_count 12
 set r1_w 60
 set r1_l 0.5
 set r2_w 0.5
