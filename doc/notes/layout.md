@@ -30,7 +30,8 @@ A cascode is two rows. The upper row's source bus lies above the lower row's
 gate strap, and a metal3 plate from the lower drain strap reaches over the gate
 strap to that bus, with via1 and via2 along it. Source-side via1 and metal2
 are left off (`viasrc 0`), because on the follower they doubled the drain to
-source coupling (OUT to VSS went from 120 to 71 fF) and carried no current.
+source coupling (OUT to VSS went from 120 to 71 fF with 14 copies of M8)
+and carried no current.
 
 Every cell sits in a substrate ring (psubdiff with contacts, metal1, 1.5 um)
 that is VSS. The MOS copies have no guard ring of their own and the resistors
@@ -48,9 +49,9 @@ away from the plate.
 
 | cell | contents as drawn | area (um2) | DRC | LVS |
 |---|---|---|---|---|
-| lna_in | M1 20 x (5 x 1.875 um), M2 6 x (5 x 1.875 um), R1 rppd 0.5 x 10 um, R2 rppd 2 x 1 um, C1 4 x 18 um plates | 4375 | 0 errors | match |
-| lna_gain | M3 20 x (2 x 2 um), M4 32 x (2 x 2 um), C1 4 x 22.5 um plates, R1 rhigh 0.5 x 10 um, R2 rppd 0.5 x 5 um, C2 4 x 25 um plates | 9180 | 0 errors | match |
-| lna_sf | M7 32 x (2 x 2.5 um), M8 14 x (10 x 2.5 um), R1 rppd 60 x 0.5 um, R2 rppd 0.5 x 5 um, C1 4 x 30 um plates | 8050 | 0 errors | match |
+| lna_in | M1 20 x (5 x 1.875 um), M2 14 x (5 x 1.875 um), R1 rppd 0.5 x 10 um, R2 rppd 2 x 1 um, C1 4 x 18 um plates | 5818 | 0 errors | match |
+| lna_gain | M3 22 x (2 x 2 um), M4 48 x (2 x 2 um), C1 4 x 22.5 um plates, R1 rhigh 0.5 x 10 um, R2 rppd 0.5 x 5 um, C2 4 x 25 um plates | 9180 | 0 errors | match |
+| lna_sf | M7 32 x (2 x 2.5 um), M8 12 x (10 x 2.5 um), R1 rppd 60 x 0.5 um, R2 rppd 0.5 x 5 um, C1 4 x 30 um plates | 7013 | 0 errors | match |
 
 The figures are from `signoff run signoff/NAME.toml` (extracted, tt, ss_hot
 and ff_cold). Area is the cell's bounding box, most of it MIM.
@@ -121,16 +122,16 @@ Capacitance per net, the sum of every net-to-net line of
 
 | cell | net | total (fF) | largest parts (fF) |
 |---|---|---|---|
-| lna_in | RFIN | 38.1 | VSS 15.5, DRN1 12.8, SRC 7.9 |
-| | DRN1 | 56.8 | SRC 36.6, RFIN 12.8, VSS 6.6 |
-| | SRC | 60.1 | DRN1 36.6, VSS 15.5, RFIN 7.9 |
-| | CAS | 18.7 | OUT 10.9 |
-| | OUT | 16.7 | CAS 10.9, CG 3.8 |
-| lna_gain | X | 71.8 | OUT 26.9, VSS 26.3, G 13.9 |
-| | G | 58.5 | VSS 35.5, X 13.9, IN 8.8 |
-| | OUT | 46.1 | X 26.9, CG 12.2, VSS 7.0 |
+| lna_in | RFIN | 38.6 | VSS 13.8, DRN1 12.8, SRC 8.0 |
+| | DRN1 | 56.1 | SRC 36.7, RFIN 12.8, VSS 5.2 |
+| | SRC | 60.0 | DRN1 36.7, VSS 15.3, RFIN 8.0 |
+| | CAS | 43.6 | OUT 25.6, VSS 8.2, CG 5.6 |
+| | OUT | 39.0 | CAS 25.6, CG 9.0, VSS 3.5 |
+| lna_gain | X | 93.2 | OUT 38.8, VSS 32.1, G 15.4 |
+| | G | 61.1 | VSS 36.5, X 15.4, IN 8.8 |
+| | OUT | 68.1 | X 38.8, CG 18.3, VSS 10.9 |
 | | IN | 16.3 | G 8.8, VSS 6.3 |
-| lna_sf | OUT | 142.7 | VSS 74.3, VDD 34.7, GS 28.6 |
+| lna_sf | OUT | 130.6 | VSS 64.5, VDD 34.9, GS 26.2 |
 | | G | 44.5 | VSS 17.0, VDD 13.3, IN 7.4 |
 | | IN | 20.4 | VSS 11.0, G 7.4 |
 
@@ -138,7 +139,7 @@ The schematics carried 5 to 10 fF a net as estimates. Most of the extracted
 figure is the coupling between the drain and source columns inside each
 fingered device (metal1 and the drain stripes 0.25 um apart), which the
 schematic's pre_layout=1 only partly stood for. The wiring totals
-(CELL.wiring_fF) are 143 fF (lna_in), 184 fF (lna_gain) and 261 fF (lna_sf).
+(CELL.wiring_fF) are 179 fF (lna_in), 220 fF (lna_gain) and 244 fF (lna_sf).
 Each resistor leaves one floating piece of 1 to 6 fF in the netlist.
 
 ## What extraction gives the RF devices
@@ -151,25 +152,31 @@ schematic's device is an RF one, so every RF finger keeps rfmode=1.
 | device | schematic | extracted netlist |
 |---|---|---|
 | M1 | 20 instances, ng=5, w=9.375u, pre_layout=1 | 100 lines of w=1.88u (ext2spice rounds 1.875), pre_layout=0, rfmode=1 |
-| M2 | 6 instances, ng=5 | 30 lines of w=1.88u |
-| M3, M4 | 20 and 32 instances, ng=2, w=4u | 40 and 64 lines of w=2u |
-| M7, M8 | 32 instances ng=2 and 14 instances ng=10, w=5u and 25u | 64 and 140 lines of w=2.5u |
+| M2 | 14 instances, ng=5 | 70 lines of w=1.88u |
+| M3, M4 | 22 and 48 instances, ng=2, w=4u | 44 and 96 lines of w=2u |
+| M7, M8 | 32 instances ng=2 and 12 instances ng=10, w=5u and 25u | 64 and 120 lines of w=2.5u |
 
 The RF model's gate resistance has a fixed part of about 40 ohm an instance
 (rgo = 40 in the kit's parameters), so splitting into single fingers divides
-it by the finger count. For M1 at VGS 0.45 V and VDS 0.6 V at 14 GHz (model,
-tt, a small ngspice deck of the three forms alone):
+it by the finger count. pre_layout=0 also drops the model's own estimate of
+layout capacitance, which Magic's wiring capacitance then stands in for. A
+small ngspice deck of each device alone (model, tt, VGS 0.5 V, VDS 0.6 V,
+14 GHz) gives:
 
-| form | Re(Zgate) (ohm) | Cgg (fF) |
-|---|---|---|
-| schematic: 20 x ng=5, pre_layout=1 | 3.05 | 231 |
-| extracted: 100 x ng=1, pre_layout=0 | 2.03 | 185 |
-| 100 x ng=1 with pre_layout=1 | 1.79 | 278 |
+| device | form | Re(Zgate) (ohm) | Cgg (fF) | extracted wiring on the gate net (fF) |
+|---|---|---|---|---|
+| M1 | schematic, 20 x ng=5, pre_layout=1 | 3.00 | 246 | |
+| | extracted, 100 x ng=1, pre_layout=0 | 2.00 | 205 | 38.6 (RFIN) |
+| M3 | schematic, 22 x ng=2 | 5.02 | 137 | |
+| | extracted, 44 x ng=1 | 4.31 | 95 | 61.1 (G), 36.5 of it to VSS through C1's bottom plate |
+| M7 | schematic, 32 x ng=2 | 3.02 | 241 | |
+| | extracted, 64 x ng=1 | 2.50 | 167 | 44.5 (G) |
 
-So the extracted M1 has about 20 % less intrinsic gate capacitance than the
-schematic's, and Magic adds 36 fF of wiring at RFIN, which brings it back
-near the schematic's total. The architecture's estimate of up to 20 % more
-gate capacitance on extracted RF devices is not what this extraction gives.
+So the extracted devices carry 17 to 31 % less intrinsic gate capacitance
+than the schematic's, and the wiring brings M1's total back to the
+schematic's figure (244 against 246 fF). The schematic estimate of 20 % more
+gate capacitance on the drawn M1, M3 and M7 (CE1, CE3 and CE7, now removed)
+is not what this extraction gives: for M1 it is 55 fF too much.
 
 ## The whole circuit on the extracted core
 
