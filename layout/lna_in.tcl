@@ -46,10 +46,10 @@ proc pin {name label} {
 }
 
 # A row of MOS copies: sources strapped to a metal1 bus below, drains by
-# via2 to a metal3 and metal4 strap over the row, gates to a metal2 strap above. The
-# bottom gate contacts are left off because they would short the source
-# extensions, and metal1 joins the top ones because their pads sit closer
-# than M1.b allows.
+# via2 to a metal3 and metal4 strap over the row, gates to a metal2 strap
+# above. The bottom gate contacts are left off because they would short the
+# source extensions, and metal1 joins the top ones because their pads sit
+# closer than M1.b allows.
 proc mos_row {prefix count w nf x y} {
     global gap bus strap
     set row [dict create]
