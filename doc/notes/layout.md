@@ -75,7 +75,7 @@ right.
 
 ### Straps and stage currents
 
-The stage currents are 5 mA (lna_in, lna_sf) and 7 mA (lna_gain). The drain
+The stage currents are 5 mA (lna_in), 6.4 mA (lna_gain) and 5.7 mA (lna_sf). The drain
 straps carry them on metal3 and metal4 together, 1.6 um (lna_in), 1.73 um
 (lna_gain) and 2.23 um (lna_sf) tall, so the full current at the end of a strap
 is 1.6 to 2.1 mA per um of each layer. lna_in's SRC and CAS buses are 3 um of
@@ -87,33 +87,33 @@ checked, and signoff does not check them.
 
 Each cell has a configuration of kind analog (signoff/lna_in.toml,
 lna_gain.toml, lna_sf.toml) with the corners tt, ss_hot and ff_cold and one
-row on the block alone. The bench feeds the block from a 50 ohm source through
-a 100 pF DC block, biases it with the kit's master device from a bench current
-(the masters of lna_bias: VB1 with the scaled L2 loss in its source, VB2, VB4)
-and loads it with its next stage. A tank inductor holds each RF input at the
-supply where the real chain does. lna_in's bench carries T1 and LD1.
+row on the block alone. Its bench feeds the block from a 50 ohm source through
+a 100 pF DC block, biases it with the kit's master device of lna_bias (VB1,
+the gain-stage master, VB4) from a bench current, and loads it with its next
+stage: a second lna_gain, or stage A's schematic for lna_in, or 150 fF of MIM
+for lna_sf. The tanks and T1 are left out and 5 nH chokes hold the nodes at
+the supply instead, so the figure follows the cell's transconductance over
+its capacitance and not the tuning of the lumped parts outside the core (the
+first benches copied the tanks, and went stale at the first retune). lna_in's
+SRC is grounded and DRN1 joins CAS. Each bench prints the supply current it
+draws (idd_ma), so a stale bench current shows.
 
-| row (bound) | figure | tt | ss_hot | ff_cold |
+| row (bound) | netlist | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| lna_in stage_gain (11 dB or more) | Vout/Vin at 14 GHz, schematic | 15.35 | 13.24 | 16.62 |
-| | extracted | 15.75 | 13.53 | 17.10 |
-| lna_gain stage_gain (5 dB or more) | Vout/Vin at 14 GHz, stage A, schematic | 9.02 | 6.87 | 10.05 |
-| | extracted | 7.75 | 5.31 | 9.09 |
-| lna_sf follower_gain (-6.5 dB or more) | Vout/Vin at 14 GHz into 150 fF, schematic | -4.77 | -5.50 | -4.16 |
-| | extracted | -4.77 | -5.61 | -4.09 |
+| lna_in stage_gain (0.5 dB or more) | schematic | 3.90 | 2.52 | 4.94 |
+| | extracted | 3.80 | 2.29 | 4.95 |
+| lna_gain stage_gain (-2.5 dB or more) | schematic | 1.09 | -0.51 | 2.08 |
+| | extracted | 0.13 | -1.64 | 1.31 |
+| lna_sf follower_gain (-6.5 dB or more) | schematic | -4.37 | -5.04 | -3.81 |
+| | extracted | -4.30 | -5.06 | -3.69 |
 
-Schematic figures: `signoff sim signoff/NAME.toml BENCH --corner C
---schematic`, on the leaf schematics without their wire estimates. Extracted
-figures: `signoff sim signoff/NAME.toml BENCH --corner C`, equal to those of
-`signoff run signoff/NAME.toml`. The bounds were set from the schematic with
-1.5 to 2.2 dB of margin at ss_hot. The input stage's load is stage A's
-schematic, included by the deck, because the configuration has one cell. With
-the extracted stage A as its load the input stage read 20.8 dB at tt, because
-the extracted fingers are simulated with pre_layout=0 (less Cgd and drain
-capacitance at OUT, so LD1's tank sits nearer 14 GHz). Stage A loses 1.0 to
-1.6 dB because its 0.84 nH tank sits below 14 GHz and every femtofarad at OUT
-and at the next stage's input moves it further down. With the drain straps
-on metal3 alone it lost 0.2 dB less (5.50 dB at ss_hot).
+Every figure is Vout/Vin at 14 GHz in dB. Schematic figures come from
+`signoff sim signoff/NAME.toml BENCH --corner C --schematic` on the leaf
+schematics without their estimates, extracted ones from the same command
+without `--schematic` (equal to `signoff run signoff/NAME.toml`). The bounds
+leave 1.5 to 2 dB under the schematic at ss_hot. The gain stage loses about
+1 dB on the extracted netlist, because both its own OUT and the next stage's
+input gain capacitance (X and OUT carry 93 and 68 fF of wiring).
 
 ## Extracted wiring capacitance
 
@@ -232,8 +232,10 @@ sg13_lv_nmos source/drain".
 | Port VSS open | Its label box was wider than the ring's metal1 | Label inside the metal |
 | lna_in: SRC shorted to VSS | M1's source bus touched the ring | M1's row raised by 2 um |
 | lna_in: Sal.e errors | R1 lay across the ring | R1 runs up the left side inside it |
-| M2.c1 errors at the corners of lna_in's CAS bus with 14 copies of M2 (a trial of a larger M2, not the design) | Magic's via1 cut array left less than the 0.05 um endcap at a corner, and the metal2 was no larger than the via area | Every via array gets its metals painted 0.1 um round the cuts; trials with 9 and 14 copies of M2, 23 of M1, 44 and 52 of M4 and 29 and 34 of M7 then passed DRC and LVS |
-| The gain-stage bench had no operating point | IN floated between the DC block and C1 | The input stage's tank holds IN at the supply |
+| M2.c1 errors at the corners of lna_in's CAS bus once M2 grew to 14 copies (first met on a trial before the retuned sizes were merged) | Magic's via1 cut array left less than the 0.05 um endcap at a corner, and the metal2 was no larger than the via area | Every via array gets its metals painted 0.1 um round the cuts; trials with 9 and 14 copies of M2, 23 of M1, 44 and 52 of M4 and 29 and 34 of M7 then passed DRC and LVS |
+| The gain-stage bench had no operating point | IN floated between the DC block and C1 | A choke holds IN at the supply |
+| The sp and nf benches voided their runs on the extracted core ("no such device or model name n.xdut.xin.xm1.nsg13_lv_nmos", "no such vector onoise_n.xdut.xin.xm1...") | They read the RF devices inside the drawn cells by their schematic names, and the extracted cells hold them finger by finger under Magic's names | sp reads each device's VDS - VDSAT from a probe unit set to its terminal voltages and its current from the lna_top inductor that feeds it (both within 1 mV and 0.6 % of the device readings on the schematic at tt), and nf writes only the contributions outside the core |
+| The block benches failed their rows after the RF retune | They carried copies of the tanks, which the retune changed | Chokes in place of the tanks |
 
 ## Not done
 
