@@ -140,7 +140,9 @@ figure is the coupling between the drain and source columns inside each
 fingered device (metal1 and the drain stripes 0.25 um apart), which the
 schematic's pre_layout=1 only partly stood for. The wiring totals
 (CELL.wiring_fF) are 179 fF (lna_in), 220 fF (lna_gain) and 244 fF (lna_sf).
-Each resistor leaves one floating piece of 1 to 6 fF in the netlist.
+Each resistor's body comes out as a node of its own (an `Rfloat` line to
+ground), so its 1 to 6 fF to the substrate and to the nets nearby reach
+neither end of the resistor.
 
 ## What extraction gives the RF devices
 
