@@ -131,9 +131,10 @@ rect metal2 3 $g1 [expr {3 + $r1_w}] [expr {$ry + 0.1}]
 lassign [pin xr1 R1] rx in_y
 rect metal2 3 [expr {$in_y - 0.1}] [expr {3 + $r1_w}] [expr {$in_y + 1.0}]
 
-# R2 right of the rows, on the end of the sink's gate strap
+# R2 right of the rows and of R1, on the end of the sink's gate strap
 lassign [dict get $m8 gate] gs1 gs2
-set r2 [place rppd xr2 [expr {$right + 2}] [expr {$gs1 - 0.5}] w $r2_w l $r2_l bar 0 guard 0]
+set r2_x [expr {max($right, [lindex $r1 2]) + 2}]
+set r2 [place rppd xr2 $r2_x [expr {$gs1 - 0.5}] w $r2_w l $r2_l bar 0 guard 0]
 lassign [pin xr2 R2] r2x r2y
 rect metal2 [dict get $m8 right] $gs1 [expr {$r2x + 0.3}] $gs2
 rect metal2 [expr {$r2x - 0.3}] $gs1 [expr {$r2x + 0.3}] [expr {$r2y + 0.1}]
