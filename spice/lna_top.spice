@@ -11,17 +11,17 @@
 xin vdd1 VSS RFIN src1 drn1 cas1 out1 vb1 lna_in
 * L1 from M1's drain to M2's source, L2 from M1's source to ground, wound
 * so that the drain current enters L1 undotted and L2 dotted and M opposes.
-* xls between M1's drain and L1 lifts the least gain by 0.9 dB and takes
-* 0.7 dB off NF at tt.
-xls drn1 drn1s ind_q10 l=0.15n
+* xls between M1's drain and L1 lifts the least gain by 0.6 dB and takes
+* 0.7 dB off NF at 18 GHz at tt.
+xls drn1 drn1s ind_q10 l=0.165n
 xt1 drn1s cas1 src1 VSS xfmr_q10 l1=0.1375n l2=0.55n k=0.78
-xld1 vdd1 out1 ind_q10 l=0.364n
+xld1 vdd1 out1 ind_q10 l=0.342n
 
 * stagger-tuned gain stages
 xga vdda VSS out1 out2 vb2 lna_gain
-xld2 vdda out2 ind_q10 l=0.607n
+xld2 vdda out2 ind_q10 l=0.537n
 xgb vddb VSS out2 out3 vb3 lna_gain
-xld3 vddb out3 ind_q10 l=0.2n
+xld3 vddb out3 ind_q10 l=0.212n
 
 * output follower, on a supply branch of its own
 xsf vddf VSS out3 RFOUT vb4 lna_sf

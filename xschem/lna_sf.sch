@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {Source-follower output into the mixer (RFOUT), 5 mA} -400 -420 0 0 0.4 0.4 {}
-T {M7: 160 um, 35 uA/um, as 32 copies so that the RF model's
+T {M7: 150 um, 38 uA/um, as 30 copies so that the RF model's
 gate resistance (40 ohm an instance) falls to 1.3 ohm.
 Kept small because its input loads stage B's tank. Its VGS
 sets RFOUT, about VDD - 0.76 V at ss_cold.} 60 -220 0 0 0.25 0.25 {}
-T {M8: 300 um (12 copies), 19 uA/um at 5.7 mA. Its drain is most
+T {M8: 225 um (9 copies), 25 uA/um at 5.7 mA. Its drain is most
 of the load on RFOUT, so it is no wider than headroom needs.
 Master on VB: w=17.5u ng=7 (seven 2.5 um fingers).} 60 -20 0 0 0.25 0.25 {}
 T {R1: gate stopper, 3.3 ohm (rppd holds it within 10 %).
@@ -26,12 +26,12 @@ C {devices/iopin.sym} -380 -320 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -380 -300 0 0 {name=p3 lab=IN}
 C {devices/opin.sym} -300 -340 0 0 {name=p4 lab=OUT}
 C {devices/ipin.sym} -300 -320 0 0 {name=p5 lab=VB}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 -160 0 0 {name=M7 l=0.13u w=5u ng=2 m=32 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 -160 0 0 {name=M7 l=0.13u w=5u ng=2 m=30 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -160 0 0 {name=p6 lab=G}
 C {devices/lab_pin.sym} 20 -190 0 1 {name=p7 lab=VDD}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=p8 lab=OUT}
 C {devices/lab_pin.sym} 20 -160 0 1 {name=p9 lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=M8 l=0.13u w=25u ng=10 m=12 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=M8 l=0.13u w=25u ng=10 m=9 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=p10 lab=GS}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=p11 lab=OUT}
 C {devices/lab_pin.sym} 20 30 0 1 {name=p12 lab=VSS}
@@ -51,9 +51,9 @@ C {devices/lab_pin.sym} 300 -210 0 0 {name=p21 lab=VSS}
 C {devices/capa.sym} 380 -240 0 0 {name=C3 m=1 value=5f}
 C {devices/lab_pin.sym} 380 -270 0 0 {name=p22 lab=G}
 C {devices/lab_pin.sym} 380 -210 0 0 {name=p23 lab=VSS}
-C {devices/capa.sym} 460 -240 0 0 {name=CE7 m=1 value=55f}
+C {devices/capa.sym} 460 -240 0 0 {name=CE7 m=1 value=52f}
 C {devices/lab_pin.sym} 460 -270 0 0 {name=p24 lab=G}
 C {devices/lab_pin.sym} 460 -210 0 0 {name=p25 lab=OUT}
 T {CE7: estimate of the extra gate capacitance of the drawn M7,
-20 % of its 277 fF at tt (sp prints the ratio). Removed
+20 % of its 262 fF at tt (sp prints the ratio). Removed
 once the cell is drawn.} 440 -180 0 0 0.25 0.25 {}
