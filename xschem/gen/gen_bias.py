@@ -50,16 +50,16 @@ s.place("nmos", "MCD", "w=1u l=5u ng=1 m=1", n("VCAS", "VCAS", "VSS"), "cascode 
 # common trimmed master
 s.place("pmos", "MPM", "w=5u l=0.5u ng=1 m=2", p("SUM", "SUM"), "common trimmed master, 50 uA at nominal base")
 s.place("pmos", "MPV1", "w=5u l=0.5u ng=1 m=11", p("VB1", "SUM"), "275 uA, M1 at 5 mA below its master VDS")
-s.place("pmos", "MPV2", "w=5u l=0.5u ng=1 m=13", p("VB2", "SUM"), "325 uA, stage A at 6.4 mA")
-s.place("pmos", "MPV3", "w=5u l=0.5u ng=1 m=13", p("VB3", "SUM"), "325 uA, stage B at 6.4 mA")
-s.place("pmos", "MPV4", "w=5u l=0.5u ng=1 m=14", p("VB4", "SUM"), "350 uA, follower sink at 5.7 mA")
+s.place("pmos", "MPV2", "w=5u l=0.5u ng=1 m=10", p("VB2", "SUM"), "250 uA, stage A at 6.3 mA")
+s.place("pmos", "MPV3", "w=5u l=0.5u ng=1 m=10", p("VB3", "SUM"), "250 uA, stage B at 6.3 mA")
+s.place("pmos", "MPV4", "w=5u l=0.5u ng=1 m=19", p("VB4", "SUM"), "475 uA, follower sink at 5.7 mA")
 
 # stage masters, 1/20 of each stage device
 s.place("rfnmos", "MV1", "w=9.375u l=0.13u ng=5 m=1", n("VB1", "VB1", "S1"), "1/20 of M1 (20 x 9.375 um, ng=5)")
 s.place("rppd", "RV1", "w=1u l=1.13u m=8", {"P": "S1", "M": "VSS"}, "45 ohm, 20 x the 2.2 ohm of L2")
-s.place("rfnmos", "MV2", "w=4u l=0.13u ng=2 m=1", n("VB2", "VB2", "VSS"), "1/22 of stage A's M3 (22 x 4 um, ng=2)")
-s.place("rfnmos", "MV3", "w=4u l=0.13u ng=2 m=1", n("VB3", "VB3", "VSS"), "1/22 of stage B's M3 (22 x 4 um, ng=2)")
-s.place("rfnmos", "MV4", "w=17.5u l=0.13u ng=7 m=1", n("VB4", "VB4", "VSS"), "1/17 of M8 (12 x 25 um, ng=10)")
+s.place("rfnmos", "MV2", "w=4u l=0.13u ng=2 m=1", n("VB2", "VB2", "VSS"), "1/28 of stage A's M3 (28 x 4 um, ng=2)")
+s.place("rfnmos", "MV3", "w=4u l=0.13u ng=2 m=1", n("VB3", "VB3", "VSS"), "1/28 of stage B's M3 (28 x 4 um, ng=2)")
+s.place("rfnmos", "MV4", "w=17.5u l=0.13u ng=7 m=1", n("VB4", "VB4", "VSS"), "1/13 of M8 (9 x 25 um, ng=10)")
 
 # replica, separate instances so that each draws its own L
 for k in range(35):
