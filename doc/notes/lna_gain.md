@@ -6,7 +6,7 @@ Stages A and B are the same cell, lna_gain. Each is a common-source device M3
 under a common-gate cascode M4, with a coupling MIM from the previous tank into
 M3's gate and a bias feed resistor from VB. The cascode gate goes to VDD through
 R2 and is decoupled on the cell by C2. The load inductor sits in lna_top (LD2
-for stage A, LD3 for stage B). Both stages run 7 mA in the same device, so one
+for stage A, LD3 for stage B). Both stages run 6.3 mA in the same device, so one
 cell serves both. The follower, lna_sf, is an NMOS M7 with a gate
 stopper, over a mirrored sink M8 whose gate is decoupled on the cell.
 
@@ -16,10 +16,10 @@ copies of two or ten fingers.
 
 | device | cell | w (per copy) | l | ng | m | total width | current | first cut |
 |---|---|---|---|---|---|---|---|---|
-| M3 (CS) | lna_gain | 4 um | 0.13 um | 2 | 22 | 88 um | 6.4 mA (A and B) | 80 um, 4 mA (A), 5 mA (B) |
-| M4 (CG) | lna_gain | 4 um | 0.13 um | 2 | 48 | 192 um | same | 80 um |
-| M7 (follower) | lna_sf | 5 um | 0.13 um | 2 | 32 | 160 um | 5.7 mA | 400 um, 10 mA |
-| M8 (sink) | lna_sf | 25 um | 0.13 um | 10 | 12 | 300 um | 5.7 mA | 500 um, 10 mA |
+| M3 (CS) | lna_gain | 4 um | 0.13 um | 2 | 28 | 112 um | 6.3 mA (A and B) | 80 um, 4 mA (A), 5 mA (B) |
+| M4 (CG) | lna_gain | 4 um | 0.13 um | 2 | 44 | 176 um | same | 80 um |
+| M7 (follower) | lna_sf | 5 um | 0.13 um | 2 | 30 | 150 um | 5.7 mA | 400 um, 10 mA |
+| M8 (sink) | lna_sf | 25 um | 0.13 um | 10 | 9 | 225 um | 5.7 mA | 500 um, 10 mA |
 
 | part | cell | kit device | value |
 |---|---|---|---|
@@ -32,8 +32,8 @@ copies of two or ten fingers.
 | C1, sink gate decoupling | lna_sf | cap_cmim 60 x 60 um | 5.4 pF |
 | wire estimates | lna_gain | C | OUT 10 fF, cascode node 5 fF, gate 5 fF |
 | wire estimates | lna_sf | C | OUT 10 fF, M7 gate 5 fF |
-| CE3, gate estimate | lna_gain | C | 35 fF from G to VSS, 20 % of M3's 172 fF at tt |
-| CE7, gate estimate | lna_sf | C | 55 fF from G to OUT, 20 % of M7's 280 fF at tt |
+| CE3, gate estimate | lna_gain | C | 44 fF from G to VSS, 20 % of M3's 215 fF at tt |
+| CE7, gate estimate | lna_sf | C | 52 fF from G to OUT, 20 % of M7's 263 fF at tt |
 
 Each VB line is the gate of a diode-connected master with the stage device's
 L and finger width. The copies of the common trimmed master MPM (25 uA a
@@ -41,13 +41,13 @@ unit at the nominal base) set each master's current.
 
 | line | stage device | master | ratio | MPM units |
 |---|---|---|---|---|
-| VB2 | stage A's M3, 22 x 4 um | sg13_lv_nmos w=4u l=0.13u ng=2 | 1/22 | 13 |
-| VB3 | stage B's M3, 22 x 4 um | sg13_lv_nmos w=4u l=0.13u ng=2 | 1/22 | 13 |
-| VB4 | M8, 12 x 25 um | sg13_lv_nmos w=17.5u l=0.13u ng=7 | 1/17.1 | 14 |
+| VB2 | stage A's M3, 28 x 4 um | sg13_lv_nmos w=4u l=0.13u ng=2 | 1/28 | 10 |
+| VB3 | stage B's M3, 28 x 4 um | sg13_lv_nmos w=4u l=0.13u ng=2 | 1/28 | 10 |
+| VB4 | M8, 9 x 25 um | sg13_lv_nmos w=17.5u l=0.13u ng=7 | 1/12.9 | 19 |
 
-The master currents are above 1/20 of the stage currents because the stage
-devices sit at a lower VDS than their diode-connected masters. The section on
-the chain retune gives them at every corner.
+The stage currents are not exactly the ratio times the master currents,
+because the stage devices sit at a lower VDS than their diode-connected
+masters. The currents that the sp bench prints are in Layout estimates.
 
 The rest of this section and the Results below describe the first cut
 (stages at 4 and 5 mA, follower at 10 mA, LD2 1.02 nH, LD3 0.16 nH).
@@ -234,19 +234,21 @@ fixed Q of 10), so a retune brings the centre back but not the gain.
 
 ### Headroom
 
-Every cascode gate sits at VDD, so M3's VDS is VDD less M4's VGS. M4 is now
-48 copies (33 uA/um) and M3 22 copies at 6.4 mA (73 uA/um, against 88 uA/um
-before), which leaves M3 51 mV at ss_cold. M8 is 12 copies at 5.7 mA. The
-sp bench prints the current and VDS - VDSAT of every RF device:
+Every cascode gate sits at VDD, so M3's VDS is VDD less M4's VGS. M3 is now
+28 copies at 6.3 mA (56 uA/um, against 88 uA/um before) and M4 44 copies
+(36 uA/um), which leaves M3 63 mV at ss_cold. A lower density in M3 cost
+less gain than a wider M4, whose drain is the largest capacitance on the
+tank (attempt 4 below). M8 is 9 copies at 5.7 mA. The sp bench prints the
+current and VDS - VDSAT of every RF device:
 
 | device | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| stage A's M3 | 6.40 mA, 220 mV | 6.54 mA, 64 mV | 6.36 mA, 51 mV | 6.23 mA, 371 mV |
-| stage A's M4 | 470 mV | 480 mV | 549 mV | 466 mV |
-| stage B's M3 | 6.40 mA, 221 mV | 6.55 mA, 64 mV | 6.36 mA, 51 mV | 6.23 mA, 372 mV |
-| stage B's M4 | 481 mV | 492 mV | 560 mV | 476 mV |
-| M7 | 5.68 mA, 490 mV | 5.87 mA, 502 mV | 5.60 mA, 569 mV | 5.66 mA, 486 mV |
-| M8 | 306 mV | 150 mV | 140 mV | 454 mV |
+| stage A's M3 | 6.32 mA, 234 mV | 6.56 mA, 74 mV | 6.34 mA, 63 mV | 6.17 mA, 385 mV |
+| stage A's M4 | 475 mV | 487 mV | 554 mV | 470 mV |
+| stage B's M3 | 6.32 mA, 235 mV | 6.56 mA, 75 mV | 6.34 mA, 63 mV | 6.17 mA, 386 mV |
+| stage B's M4 | 484 mV | 496 mV | 563 mV | 479 mV |
+| M7 | 5.69 mA, 493 mV | 5.92 mA, 506 mV | 5.67 mA, 572 mV | 5.63 mA, 489 mV |
+| M8 | 284 mV | 125 mV | 116 mV | 433 mV |
 
 ### Results
 
@@ -256,38 +258,42 @@ bench in the same way. Gain is 2·Vout/Vs into the 150 fF mixer.
 
 | corner | code | least gain, 10 to 18 GHz | gain at 10 / 14 / 18 GHz | S11 worst, 11 to 17 GHz | mu, 1 to 40 GHz | mu in the band | NF at 10 / 14 / 18 GHz |
 |---|---|---|---|---|---|---|---|
-| tt | 11 | 11.70 dB | 12.2 / 14.2 / 11.7 dB | -10.30 dB | 1.232 | 1.451 | 6.00 / 5.64 / 9.86 dB |
-| ss_hot | 23 | 7.47 dB | 7.7 / 10.4 / 7.5 dB | -10.17 dB | 1.231 | 1.472 | 7.62 / 6.94 / 12.51 dB |
-| ss_cold | 24 | 11.89 dB | 12.2 / 14.2 / 11.9 dB | -10.14 dB | 1.230 | 1.421 | not run |
-| ff_cold | 3 | 13.43 dB | 14.7 / 16.2 / 13.8 dB | -10.55 dB | 1.232 | 1.420 | not run |
+| tt | 11 | 12.38 dB | 12.4 / 14.6 / 12.9 dB | -10.49 dB | 1.291 | 1.449 | 6.07 / 5.68 / 10.12 dB |
+| ss_hot | 23 | 8.49 dB | 8.5 / 11.4 / 8.9 dB | -10.41 dB | 1.290 | 1.476 | 7.60 / 6.97 / 12.60 dB |
+| ss_cold | 24 | 12.27 dB | 12.9 / 14.7 / 13.3 dB | -10.37 dB | 1.290 | 1.408 | not run |
+| ff_cold | 3 | 14.54 dB | 14.6 / 16.3 / 14.9 dB | -10.71 dB | 1.290 | 1.412 | not run |
 
 The least gain misses the specification's 13 dB at tt, ss_hot and ss_cold,
 and the 14.5 dB target at every corner. S11, mu, the headroom and the power
-(34.1 mW at tt from the trim bench) meet their targets. The main bench gives
-14.0 dB at 14 GHz at tt, against 14.2 dB from sp.
+(33.9 mW at tt from the trim bench, 23.3 mA in the RF stages) meet their
+targets. The main bench gives 14.3 dB at 14 GHz at tt, against 14.6 dB from
+sp.
 
 Stage gains with the 50 ohm ports in place (sp bench, in dB, 10 / 14 / 18 GHz):
 
 | stage | tt | ss_hot |
 |---|---|---|
-| stage 1, v(out1)/v(rfin) | 5.4 / 11.7 / 2.3 | 4.1 / 11.1 / 1.8 |
-| stage A | 15.8 / 5.0 / -0.5 | 14.4 / 3.6 / -1.9 |
-| stage B | -5.3 / 1.6 / 11.5 | -6.7 / -0.2 / 10.5 |
-| follower into the 50 ohm port | -6.3 / -4.8 / -6.6 | -7.4 / -4.8 / -7.0 |
+| stage 1, v(out1)/v(rfin) | 5.2 / 10.7 / 1.0 | 3.9 / 10.1 / 0.4 |
+| stage A | 14.8 / 5.0 / -0.6 | 13.8 / 3.9 / -1.7 |
+| stage B | -4.1 / 2.6 / 13.0 | -5.2 / 1.3 / 12.3 |
+| follower into the 50 ohm port | -6.2 / -4.7 / -6.3 | -7.2 / -4.8 / -6.6 |
 
 ### Attempts at the gain target
 
 | attempt | change | least gain tt | least gain ss_hot | S11 worst, ss_hot | headroom at ss_cold |
 |---|---|---|---|---|---|
 | 1 | first build's sizes, every estimate, LD1 to LD3 retuned at ss_hot (0.415, 0.708, 0.206 nH) | not run | 6.17 dB | -11.50 dB | M1 -5 mV, M3 -13 mV |
-| 2 | joint coordinate search at ss_hot over the copies of M1, M2, M3, M4, M7 and M8, the master units, LD1 to LD3, L2 and the series inductor, with 65 mV of headroom at ss_hot and 24.5 mA in the RF stages (adopted, then L2 raised for S11) | 12.01 dB | 7.75 dB | -9.50 dB | M1 84 mV, M3 51 mV |
+| 2 | joint coordinate search at ss_hot over the copies of M1, M2, M3, M4, M7 and M8, the master units, LD1 to LD3, L2 and the series inductor, with 65 mV of headroom at ss_hot and 24.5 mA in the RF stages: M2 14, M3 22, M4 48, M8 12 copies | 12.01 dB | 7.75 dB | -9.50 dB | M1 84 mV, M3 51 mV |
 | 3 | as 2 with the gain stages at 7.3 mA (MPV2 and MPV3 at 15 units, 25.5 mA in the RF stages) | 13.06 dB | 8.20 dB | -9.50 dB | M3 28 mV |
 | 3a | as 2 with 24 pF tap capacitors | 12.06 dB | not run | | |
 | 3b | search as 2 at tt with 25 mA in the RF stages and tt headroom floors that stand for 50 mV at ss_cold | 12.56 dB at 24.5 mA, back to 11.9 dB once M3 kept its headroom | not run | | |
+| 4 | search as 2 from a less dense M3 with fewer M4 (28 and 44 copies), M2 12, M7 30, M8 9, then M1 back to 20 copies and MPV4 at 19 units (adopted) | 12.38 dB | 8.49 dB | -10.41 dB | M1 69 mV, M3 63 mV |
 
 Attempt 3 meets 13 dB at tt only by spending 2 mA that the power budget does
-not have and the 50 mV of M3's headroom. None of the attempts comes within
-4.5 dB of 13 dB at ss_hot. The gain-bandwidth of three Q = 10 tanks loaded by
+not have and the 50 mV of M3's headroom. With attempt 4 and the gain stages
+at 7.1 mA (MPV2 and MPV3 at 11 units) the least gain is 8.92 dB at ss_hot
+and 12.69 dB at ss_cold, but M3 keeps only 47 mV at ss_cold. None of the
+attempts comes within 4 dB of 13 dB at ss_hot. The gain-bandwidth of three Q = 10 tanks loaded by
 the estimated capacitance is the limit, so the gain at ss_hot needs a change
 of the plan (for example a fourth gain stage, or more current) and goes back
 to design review.

@@ -11,15 +11,15 @@ as in the architecture (Input stage).
 | item | value | why |
 |---|---|---|
 | M1 | 20 instances of w=9.375u l=0.13u ng=5 (187.5 um, 1.875 um fingers), rfmode=1 | see below |
-| M2 | 14 instances of w=9.375u l=0.13u ng=5 (131 um), rfmode=1 | sets M1's VDS at 1.08 V, see Headroom |
+| M2 | 12 instances of w=9.375u l=0.13u ng=5 (112.5 um), rfmode=1 | sets M1's VDS at 1.08 V, see Headroom |
 | R1, gate bias feed | rppd w=0.5u l=10u, 5.3 kohm, VB1 to RFIN | no DC current |
 | C1, cascode gate decoupling | cap_cmim 36 um x 36 um, 1.9 pF, CG to VSS | holds CG at AC ground on the cell |
 | R2, cascode gate feed | rppd w=2u l=1u, 160 ohm, VDD to CG | keeps the bond wire out of CG |
 | wire estimates | 10 fF at RFIN and OUT, 5 fF at DRN1 and CAS | |
 | CE1, gate estimate | 55 fF from RFIN to SRC, 20 % of M1's gate capacitance at tt | removed once the cell is drawn |
 | T1 | xfmr_q10 l1=0.1375n l2=0.55n k=0.78 (n = 2) | match at 11 to 17 GHz with CE1 in place |
-| series inductor (lna_top) | ind_q10 l=0.15n between DRN1 and L1 | 0.9 dB of least gain and 0.7 dB of NF at tt |
-| LD1 | ind_q10 l=0.364n, undamped | retuned with the whole chain and the tank estimates |
+| series inductor (lna_top) | ind_q10 l=0.165n between DRN1 and L1 | 0.6 dB of least gain and 0.7 dB of NF at tt |
+| LD1 | ind_q10 l=0.342n, undamped | retuned with the whole chain and the tank estimates |
 | VB1 master (in lna_bias) | sg13_lv_nmos w=9.375u l=0.13u ng=5, diode, 250 uA, 44 ohm in its source | 1/20 of M1, 20 times L2's 2.2 ohm |
 
 T1 is connected as `xfmr_q10 DRN1 CAS SRC VSS`. The dots of xfmr_q10 are at p1
@@ -50,27 +50,27 @@ estimate goes stale, that ratio moves away from 0.2.
 
 With CE1, the tank estimates of lna_top and the supply routes in place, the
 input was re-centred with L2 = 0.55 nH (L1 = 0.1375 nH, so n stays 2). The
-real part of Zin is then 44 to 48 ohm from 14 to 18 GHz at every corner, and
-the reactance stays between -12 and -16 ohm there, so the worst S11 sits at
-the 11 GHz edge. At L2 = 0.507 nH the worst S11 was -9.50 dB at ss_hot, which
-left no margin on the -9.5 dB target, and the 0.3 dB of least gain it gave
-back was not worth that.
+real part of Zin is then 43 to 48 ohm from 14 to 18 GHz at every corner, and
+the reactance stays between -10 and -14 ohm there, so the worst S11 sits at
+the 11 GHz edge (-10.37 to -10.71 dB over the four corners). At L2 = 0.507 nH
+the worst S11 was -9.50 dB at ss_hot, which left no margin on the -9.5 dB
+target, and the 0.3 dB of least gain it gave back was not worth that.
 
-The 0.15 nH inductor between M1's drain and L1 (xls in lna_top) is kept. At
-tt it raises the least gain from 10.75 to 11.70 dB and lowers NF at 18 GHz
-from 10.55 to 9.86 dB, for S11 of -10.30 instead of -10.93 dB.
+The 0.165 nH inductor between M1's drain and L1 (xls in lna_top) is kept. At
+tt it raises the least gain from 11.78 to 12.38 dB and lowers NF at 18 GHz
+from 10.82 to 10.12 dB, for S11 of -10.49 instead of -11.18 dB.
 
 ### Headroom
 
-M1's VDS is VDD less M2's VGS, so M2 is now 14 copies (38 uA/um) instead of 6
-(85 uA/um). VDS - VDSAT of M1 was -9 mV at ss_hot with 6 copies; it is now:
+M1's VDS is VDD less M2's VGS, so M2 is now 12 copies (44 uA/um) instead of 6
+(85 uA/um). VDS - VDSAT of M1 was -9 mV at ss_hot with 6 copies. It is now:
 
 | corner | M1 current | M1 VDS - VDSAT | M2 VDS - VDSAT |
 |---|---|---|---|
-| tt | 5.03 mA | 257 mV | 485 mV |
-| ss_hot | 5.30 mA | 95 mV | 499 mV |
-| ss_cold | 5.12 mA | 85 mV | 564 mV |
-| ff_cold | 4.90 mA | 410 mV | 480 mV |
+| tt | 4.98 mA | 241 mV | 492 mV |
+| ss_hot | 5.24 mA | 77 mV | 507 mV |
+| ss_cold | 5.07 mA | 69 mV | 570 mV |
+| ff_cold | 4.87 mA | 395 mV | 485 mV |
 
 Every figure in this section is schematic, from
 `signoff sim signoff/lna.toml sp --corner CORNER --samples 0` and
@@ -87,21 +87,21 @@ supply network and the bias.
 
 | contributor | tt 10 GHz | tt 14 GHz | tt 18 GHz | ss_hot 10 GHz | ss_hot 14 GHz | ss_hot 18 GHz |
 |---|---|---|---|---|---|---|
-| M1 | 0.50 | 0.80 | 1.44 | 0.66 | 1.10 | 1.98 |
-| M2 | 0.37 | 0.89 | 1.73 | 0.52 | 1.29 | 2.49 |
+| M1 | 0.50 | 0.81 | 1.44 | 0.67 | 1.11 | 1.99 |
+| M2 | 0.36 | 0.86 | 1.66 | 0.52 | 1.27 | 2.44 |
 | L1 | 0.03 | 0.06 | 0.09 | 0.03 | 0.07 | 0.12 |
-| L2 | 0.07 | 0.07 | 0.07 | 0.09 | 0.09 | 0.08 |
-| series inductor | 0.01 | 0.03 | 0.07 | 0.01 | 0.04 | 0.10 |
-| LD1 | 0.29 | 0.32 | 0.40 | 0.38 | 0.43 | 0.54 |
-| stages after: stage A, LD2 | 1.45 | 0.34 | 1.65 | 2.49 | 0.57 | 3.12 |
-| stages after: stage B, LD3, follower | 0.15 | 0.10 | 3.07 | 0.44 | 0.28 | 7.97 |
-| rest | 0.11 | 0.05 | 0.18 | 0.15 | 0.08 | 0.42 |
-| F - 1 | 2.98 | 2.67 | 8.69 | 4.78 | 3.94 | 16.82 |
-| NF | 6.00 dB | 5.64 dB | 9.86 dB | 7.62 dB | 6.94 dB | 12.51 dB |
+| L2 | 0.07 | 0.07 | 0.07 | 0.09 | 0.09 | 0.07 |
+| series inductor | 0.01 | 0.03 | 0.08 | 0.01 | 0.04 | 0.11 |
+| LD1 | 0.31 | 0.35 | 0.43 | 0.43 | 0.48 | 0.60 |
+| stages after: stage A, LD2 | 1.46 | 0.36 | 1.89 | 2.42 | 0.59 | 3.44 |
+| stages after: stage B, LD3, follower | 0.17 | 0.10 | 3.43 | 0.42 | 0.25 | 8.03 |
+| rest | 0.13 | 0.05 | 0.19 | 0.16 | 0.08 | 0.40 |
+| F - 1 | 3.05 | 2.70 | 9.28 | 4.76 | 3.98 | 17.21 |
+| NF | 6.07 dB | 5.68 dB | 10.12 dB | 7.60 dB | 6.97 dB | 12.60 dB |
 
 NF is worse than the first build's 7.75 dB (tt) and 10.45 dB (ss_hot) at
-18 GHz. M1 and M2 alone already use 3.2 (tt) and 4.5 (ss_hot) against the
-budget of 2.16 at 5.0 dB, and the stages after add 4.7 and 11.1 at 18 GHz,
+18 GHz. M1 and M2 alone already use 3.1 (tt) and 4.4 (ss_hot) against the
+budget of 2.16 at 5.0 dB, and the stages after add 5.3 and 11.5 at 18 GHz,
 because stage 1 and stage A together now give only 0 to 2 dB of gain there
 (stage 1 with the gate estimate and the wider M2, stage A far from its
 tank). The wider M2 is needed for the headroom, which the noise may not be
@@ -125,7 +125,9 @@ estimate of 5.2 to 6.2 dB at ss_hot would still miss 5.0 dB.
 
 ind_q10 puts R = w0·L/20 in series and R = 20·w0·L across the winding, with w0
 at 14 GHz. xfmr_q10 splits the loss of each winding the same way and couples
-the two with K. L2 at 0.5 nH has 2.2 ohm of DC resistance.
+the two with K. L2 at 0.5 nH had 2.2 ohm of DC resistance. At 0.55 nH it has
+2.4 ohm, so the scaled source resistors of the VB1 master and the replica
+should grow by 10 % to track it (about 1 mV of M1's VGS at 5 mA).
 
 | frequency (GHz) | 10 | 12 | 14 | 16 | 18 |
 |---|---|---|---|---|---|

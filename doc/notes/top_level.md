@@ -31,14 +31,14 @@ the band. With the routes scaled, from
 
 | corner | route_scale | least gain | gain at 10 / 14 / 18 GHz | S11 worst | mu | mu in the band |
 |---|---|---|---|---|---|---|
-| tt | 0.5 | 9.13 dB | 9.1 / 13.1 / 11.5 dB | -10.30 dB | 1.232 | 1.393 |
-| tt | 1 | 11.70 dB | 12.2 / 14.2 / 11.7 dB | -10.30 dB | 1.232 | 1.451 |
-| tt | 1.5 | 11.45 dB | 11.4 / 14.3 / 11.7 dB | -10.26 dB | 1.232 | 1.448 |
-| ff_cold | 0.5 | 10.53 dB | 10.5 / 14.7 / 13.5 dB | -10.50 dB | 1.232 | 1.332 |
-| ff_cold | 1 | 13.43 dB | 14.7 / 16.2 / 13.8 dB | -10.55 dB | 1.232 | 1.420 |
-| ff_cold | 1.5 | 13.64 dB | 13.6 / 16.3 / 13.8 dB | -10.46 dB | 1.232 | 1.417 |
+| tt | 0.5 | 9.15 dB | 9.1 / 13.6 / 12.6 dB | -10.49 dB | 1.291 | 1.396 |
+| tt | 1 | 12.38 dB | 12.4 / 14.6 / 12.9 dB | -10.49 dB | 1.291 | 1.449 |
+| tt | 1.5 | 11.70 dB | 11.7 / 14.7 / 12.9 dB | -10.46 dB | 1.291 | 1.445 |
+| ff_cold | 0.5 | 10.31 dB | 10.3 / 14.9 / 14.6 dB | -10.65 dB | 1.290 | 1.329 |
+| ff_cold | 1 | 14.54 dB | 14.6 / 16.3 / 14.9 dB | -10.71 dB | 1.290 | 1.412 |
+| ff_cold | 1.5 | 13.72 dB | 13.7 / 16.4 / 14.9 dB | -10.62 dB | 1.290 | 1.406 |
 
-mu stays at 1.23 over 1 to 40 GHz and at 1.33 or more in the band. Note that
+mu stays at 1.29 over 1 to 40 GHz and at 1.33 or more in the band. Note that
 at half the route inductance the resonance moves up toward the band and
 takes 3 dB off the 10 GHz edge. Twice the damper (16 pF behind 2 ohm) gave
 back only 0.5 dB of it, so it was not adopted.
