@@ -288,6 +288,7 @@ Stage gains with the 50 ohm ports in place (sp bench, in dB, 10 / 14 / 18 GHz):
 | 3a | as 2 with 24 pF tap capacitors | 12.06 dB | not run | | |
 | 3b | search as 2 at tt with 25 mA in the RF stages and tt headroom floors that stand for 50 mV at ss_cold | 12.56 dB at 24.5 mA, back to 11.9 dB once M3 kept its headroom | not run | | |
 | 4 | search as 2 from a less dense M3 with fewer M4 (28 and 44 copies), M2 12, M7 30, M8 9, then M1 back to 20 copies and MPV4 at 19 units (adopted) | 12.38 dB | 8.49 dB | -10.41 dB | M1 69 mV, M3 63 mV |
+| 4a | one more search round from 4: M2 at 13 copies and 0.18 nH of series inductance (not taken, the step is small) | not run | 8.77 dB | -10.24 dB | not run |
 
 Attempt 3 meets 13 dB at tt only by spending 2 mA that the power budget does
 not have and the 50 mV of M3's headroom. With attempt 4 and the gain stages
