@@ -22,7 +22,7 @@ xdut vdd 0 rfin 0 drn1 drn1 out1 vb1 lna_in
 
 * next stage: stage A (its schematic) on its own choke and bias
 xchoke_next vdd out2 ind_q10 l=5n
-ibias_next vdd vb2 290u
+ibias_next vdd vb2 225u
 xmaster_next vb2 vb2 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=1 rfmode=1
 xload vdd 0 out1 out2 vb2 lna_gain
 

@@ -3,10 +3,10 @@
 # devices (unit finger width in um, fingers a copy, copies)
 set m7_w 2.5
 set m7_nf 2
-set m7_count 32
+set m7_count 30
 set m8_w 2.5
 set m8_nf 10
-set m8_count 12
+set m8_count 9
 set r1_w 60
 set r1_l 0.5
 set r2_w 0.5
