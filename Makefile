@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_in lna_gain lna_sf lna_bias lna_cmp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist schematics cosim test typical clean
+.PHONY: all netlist schematics cosim test typical clean crossings supply mismatch
 all: netlist cosim
 
 netlist: $(NETLISTS)
@@ -56,6 +56,22 @@ typical: all
 	-signoff sim signoff/lna.toml nf --corner tt
 	-signoff sim signoff/lna.toml main --corner tt
 	python3 -m meas.plots build/signoff doc/plots
+
+# Runs too long for CI, each recorded in doc/runs with its command and commit
+RECORD := benches/record.sh
+CROSSINGS := ss_cold_1v32,ff_hot_1v08,ss_hot_bcs,ff_cold_wcs
+
+crossings: all
+	$(RECORD) doc/runs/crossings.md "Crossings of the specification's ranges" \
+	  signoff/extra/crossings.toml sp cmp startup trim --corner $(CROSSINGS) --samples 0 -j 4
+
+supply: all
+	$(RECORD) doc/runs/supply.md "Supply route estimates at half and one and a half times" \
+	  signoff/lna.toml sp --corner tt,ff_cold --at route_scale=0.5,1.5 --samples 0 -j 4
+
+mismatch: all
+	$(RECORD) doc/runs/mismatch.md "Trim over 300 mismatch samples" \
+	  signoff/lna.toml trim --corner tt,ss_hot,ff_cold --samples 300 -j 8
 
 clean:
 	rm -rf build
