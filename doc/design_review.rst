@@ -135,3 +135,140 @@ open; the figures are in signoff/pending and the README.
        bias settles.
      - Times recorded in "Run times": 31 s for one trim run at tt, about
        6 minutes for the whole sign-off on 8 cores.
+
+Review of the first build
+-------------------------
+
+The first build (the whole macro on the schematic at four corners) was
+reviewed by simulating copies of it, and the revised plan had one more
+independent reading. Its findings follow, with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R14
+     - NF at 18 GHz is 7.75 dB at tt and 10.45 dB at ss_hot. M1 alone and M2
+       through the cascode node use more than the noise-factor budget of 2.16
+       at ss_hot, because the match presents 50 ohm where M1's optimum is 13 to
+       16 ohm.
+     - high
+     - The nf row is marked out of reach in the locked limits with its
+       records, and stays measured and printed. No change trades gain, S11,
+       headroom or stability for NF.
+     - nf bench at every corner with the shares of M1, M2, L1, L2, LD1 and
+       stage A; noise budget by contributor in the design notes "lna_in:
+       input stage".
+   * - R15
+     - At ss_cold M1, M3 and the PMOS mirrors sit at or below the edge of
+       saturation, which costs 2.6 dB of gain at ss_hot against 1.2 V.
+     - high
+     - Lower VGS for the cascodes, a lower density in M3, room for the
+       mirrors; 50 mV of VDS - VDSAT or more at ss_hot and ss_cold.
+     - sp bench prints VDS - VDSAT of every RF device, master and mirror at
+       every corner, the copies at 1.32 V too.
+   * - R16
+     - Diode masters at 0.56 to 0.88 V of VDS against RF devices at 0.19 to
+       0.58 V, so a stored code moves IDD by -8 % and +7 % at 1.08 and 1.32 V.
+     - high
+     - Masters and replica are cascoded scaled copies of their stages, the
+       diode taken from the cascode's drain.
+     - sp bench bias report (each stage against its master); make drift.
+   * - R17
+     - One 0.52 um2 master per gain stage gives -6.04 % after trim in one
+       sample at ff_cold; CI ran the 30 samples at tt only.
+     - high
+     - Stage masters of 5 um2 or more in repeated instances; the mismatch
+       row runs its 30 samples at every corner.
+     - idd_trim_mismatch at every corner; make mismatch (300 samples).
+   * - R18
+     - mu of 1.22 held only on one ideal internal supply node; 100 pH to each
+       stage gave 0.86 at tt.
+     - high
+     - 50 pH and 0.1 ohm from the decoupling node to each stage's tap, a
+       low-loss decoupler at each tap with its damper in a parallel branch,
+       the follower on its own branch; mu printed inside the band too.
+     - sp bench (mu_min and mu_band_min) at every corner; make supply, with
+       the route estimates at half and one and a half times.
+   * - R19
+     - 20 fF more on each tank node drops the least gain at ss_hot from 13.06
+       to 9.67 dB.
+     - high
+     - 20 to 40 fF on each tank node in lna_top for the route to its inductor;
+       14.5 dB of least gain at ss_hot on the schematic before drawing.
+     - sp bench at every corner with the estimates; the extracted core.
+   * - R20
+     - The transient search ends one or two codes away from the operating-point
+       search in 13 of 31 samples at ss_hot, because the latch decides before
+       the bias has settled and an unbalanced reset switch lifts the node.
+     - medium
+     - The comparison node's reset is released a fixed delay after each bit
+       change; the reset switch is balanced.
+     - trim_codes_agree in every sample of the mismatch run at every corner;
+       a cmp case driven by the real bias block.
+   * - R21
+     - The startup figure at ss_hot passes by 48 ns only because the bias
+       lines reach 2 % as the supply passes their dropout.
+     - medium
+     - Settling judged on the bias currents, the dropout printed apart.
+     - startup bench at every corner.
+   * - R22
+     - Every S-parameter test input was real, so a conjugated load
+       reflection, a sign slip in a complex column, the greatest mu, S11 over
+       the wrong band or a doubled flatness all passed.
+     - medium
+     - Complex known answers, dips inside and outside each band in both
+       orders, an exact flatness.
+     - tests/test_sparam.py.
+   * - R23
+     - Numbers typed into benches go stale silently (the typical IDD, widths,
+       the comparator's LSB).
+     - medium
+     - Each such number is printed by a simulation or guarded by a row.
+     - project row idd_typical (trim.idd_err_pct within +-0.5 % at tt);
+       the cmp bench takes its LSB from a simulation.
+   * - R24
+     - Figures in the README named no run, and the notes disagreed on values.
+     - low
+     - Each table names its command and commit; each value is given once.
+     - README and doc/runs.
+   * - R25
+     - lna_bias and lna_cmp were grids of net labels written by scripts.
+     - low
+     - Drawn as ordinary xschem sheets with wires and instance arrays; the
+       scripts are removed.
+     - the schematics themselves.
+   * - R26
+     - Three 5 um2 masters and a 3.5 mA replica take power at tt to 36.1 to
+       38.6 mW.
+     - high
+     - Masters and replica paid for inside the budget; replica of about
+       5 um2; the gain stages share a master; lower M3 density.
+     - power row at tt; the sp bias report prints each branch's current.
+   * - R27
+     - The VB1 master's threshold error moves every stage fed from the DAC,
+       3.2 to 4.0 % of IDD.
+     - high
+     - Gain-stage and follower masters take their currents from outputs of
+       the replica's PMOS load, which the search trims.
+     - idd_trim_mismatch at every corner; make mismatch.
+   * - R28
+     - A code stored at 27 C carries 2 % of drift at -40 C, curvature, and the
+       copies' supply error above about 1.2 V.
+     - medium
+     - The drift target reports against its own sum; the datasheet says the
+       6 % needs a search in place.
+     - make drift; the copies' VDS - VDSAT at 1.32 V in the sp bias report.
+   * - R29
+     - 20 % more gate capacitance on M1 moves the input's real part from 50 to
+       42 ohm and its resonance from 14 to 12.8 GHz.
+     - high
+     - 20 % more gate capacitance on M1, M3 and M7 among the schematic's
+       estimates, the input re-centred with it; lna_in drawn first.
+     - sp bench at every corner, printing each estimate against the device's
+       own gate capacitance; the extracted core.
