@@ -4,6 +4,7 @@
 * and 1.5). tank_route is the wire from each tank node to its inductor, which
 * sits outside the drawn core.
 .param route_scale=1 tank_route=30f
+.param ld1=0.342n ld2=0.537n ld3=0.212n lsr=0.165n l2t=0.55n
 
 .subckt lna_top VDD VSS RFIN RFOUT IREF CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMP
 
@@ -13,15 +14,15 @@ xin vdd1 VSS RFIN src1 drn1 cas1 out1 vb1 lna_in
 * so that the drain current enters L1 undotted and L2 dotted and M opposes.
 * xls between M1's drain and L1 lifts the least gain by 0.6 dB and takes
 * 0.7 dB off NF at 18 GHz at tt.
-xls drn1 drn1s ind_q10 l=0.165n
-xt1 drn1s cas1 src1 VSS xfmr_q10 l1=0.1375n l2=0.55n k=0.78
-xld1 vdd1 out1 ind_q10 l=0.342n
+xls drn1 drn1s ind_q10 l={lsr}
+xt1 drn1s cas1 src1 VSS xfmr_q10 l1={l2t/4} l2={l2t} k=0.78
+xld1 vdd1 out1 ind_q10 l={ld1}
 
 * stagger-tuned gain stages
 xga vdda VSS out1 out2 vb2 lna_gain
-xld2 vdda out2 ind_q10 l=0.537n
+xld2 vdda out2 ind_q10 l={ld2}
 xgb vddb VSS out2 out3 vb3 lna_gain
-xld3 vddb out3 ind_q10 l=0.212n
+xld3 vddb out3 ind_q10 l={ld3}
 
 * output follower, on a supply branch of its own
 xsf vddf VSS out3 RFOUT vb4 lna_sf
