@@ -49,9 +49,9 @@ away from the plate.
 
 | cell | contents as drawn | area (um2) | DRC | LVS |
 |---|---|---|---|---|
-| lna_in | M1 20 x (5 x 1.875 um), M2 14 x (5 x 1.875 um), R1 rppd 0.5 x 10 um, R2 rppd 2 x 1 um, C1 4 x 18 um plates | 5818 | 0 errors | match |
-| lna_gain | M3 22 x (2 x 2 um), M4 48 x (2 x 2 um), C1 4 x 22.5 um plates, R1 rhigh 0.5 x 10 um, R2 rppd 0.5 x 5 um, C2 4 x 25 um plates | 9180 | 0 errors | match |
-| lna_sf | M7 32 x (2 x 2.5 um), M8 12 x (10 x 2.5 um), R1 rppd 60 x 0.5 um, R2 rppd 0.5 x 5 um, C1 4 x 30 um plates | 7013 | 0 errors | match |
+| lna_in | M1 20 x (5 x 1.875 um), M2 12 x (5 x 1.875 um), R1 rppd 0.5 x 10 um, R2 rppd 2 x 1 um, C1 4 x 18 um plates | 5458 | 0 errors | match |
+| lna_gain | M3 28 x (2 x 2 um), M4 44 x (2 x 2 um), C1 4 x 22.5 um plates, R1 rhigh 0.5 x 10 um, R2 rppd 0.5 x 5 um, C2 4 x 25 um plates | 9180 | 0 errors | match |
+| lna_sf | M7 30 x (2 x 2.5 um), M8 9 x (10 x 2.5 um), R1 rppd 60 x 0.5 um, R2 rppd 0.5 x 5 um, C1 4 x 30 um plates | 6266 | 0 errors | match |
 
 The figures are from `signoff run signoff/NAME.toml` (extracted, tt, ss_hot
 and ff_cold). Area is the cell's bounding box, most of it MIM.
@@ -63,7 +63,7 @@ R1 feeds M3's gate strap from the left and C1's bottom plate (G) comes down the
 left edge to the same end; R2 and C2 feed M4's gate strap from the right. In
 lna_sf, M8 lies under M7, R1 (60 um wide and 0.5 um long) lies along M7's gate
 strap and feeds it over its whole length, and R2 and C1 feed M8's gate from the
-right.
+right, clear of both rows and of R1.
 
 ### Ports
 
@@ -75,7 +75,7 @@ right.
 
 ### Straps and stage currents
 
-The stage currents are 5 mA (lna_in), 6.4 mA (lna_gain) and 5.7 mA (lna_sf). The drain
+The stage currents are 5 mA (lna_in), 6.3 mA (lna_gain) and 5.7 mA (lna_sf). The drain
 straps carry them on metal3 and metal4 together, 1.6 um (lna_in), 1.73 um
 (lna_gain) and 2.23 um (lna_sf) tall, so the full current at the end of a strap
 is 1.6 to 2.1 mA per um of each layer. lna_in's SRC and CAS buses are 3 um of
@@ -100,20 +100,21 @@ draws (idd_ma), so a stale bench current shows.
 
 | row (bound) | netlist | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| lna_in stage_gain (0.5 dB or more) | schematic | 3.90 | 2.52 | 4.94 |
-| | extracted | 3.80 | 2.29 | 4.95 |
-| lna_gain stage_gain (-2.5 dB or more) | schematic | 1.09 | -0.51 | 2.08 |
-| | extracted | 0.13 | -1.64 | 1.31 |
-| lna_sf follower_gain (-6.5 dB or more) | schematic | -4.37 | -5.04 | -3.81 |
-| | extracted | -4.30 | -5.06 | -3.69 |
+| lna_in stage_gain (0.5 dB or more) | schematic | 2.89 | 1.49 | 3.93 |
+| | extracted | 2.82 | 1.30 | 3.95 |
+| lna_gain stage_gain (-2.5 dB or more) | schematic | 0.89 | -0.56 | 1.79 |
+| | extracted | 0.12 | -1.50 | 1.21 |
+| lna_sf follower_gain (-6.5 dB or more) | schematic | -4.01 | -4.64 | -3.50 |
+| | extracted | -3.89 | -4.59 | -3.33 |
 
 Every figure is Vout/Vin at 14 GHz in dB. Schematic figures come from
 `signoff sim signoff/NAME.toml BENCH --corner C --schematic` on the leaf
 schematics without their estimates, extracted ones from the same command
 without `--schematic` (equal to `signoff run signoff/NAME.toml`). The bounds
-leave 1.5 to 2 dB under the schematic at ss_hot. The gain stage loses about
+were set 1.5 to 2 dB under the schematic at ss_hot at the first merged
+sizes, and leave 1.0 to 1.9 dB at the final ones. The gain stage loses about
 1 dB on the extracted netlist, because both its own OUT and the next stage's
-input gain capacitance (X and OUT carry 93 and 68 fF of wiring).
+input gain capacitance (X and OUT carry 100 and 63 fF of wiring).
 
 ## Extracted wiring capacitance
 
@@ -122,24 +123,24 @@ Capacitance per net, the sum of every net-to-net line of
 
 | cell | net | total (fF) | largest parts (fF) |
 |---|---|---|---|
-| lna_in | RFIN | 38.6 | VSS 13.8, DRN1 12.8, SRC 8.0 |
-| | DRN1 | 56.1 | SRC 36.7, RFIN 12.8, VSS 5.2 |
+| lna_in | RFIN | 38.5 | VSS 14.3, DRN1 12.8, SRC 8.0 |
+| | DRN1 | 56.3 | SRC 36.7, RFIN 12.8, VSS 5.6 |
 | | SRC | 60.0 | DRN1 36.7, VSS 15.3, RFIN 8.0 |
-| | CAS | 43.6 | OUT 25.6, VSS 8.2, CG 5.6 |
-| | OUT | 39.0 | CAS 25.6, CG 9.0, VSS 3.5 |
-| lna_gain | X | 93.2 | OUT 38.8, VSS 32.1, G 15.4 |
-| | G | 61.1 | VSS 36.5, X 15.4, IN 8.8 |
-| | OUT | 68.1 | X 38.8, CG 18.3, VSS 10.9 |
+| | CAS | 37.4 | OUT 21.9, VSS 7.1, CG 4.8 |
+| | OUT | 33.5 | CAS 21.9, CG 7.7, VSS 3.1 |
+| lna_gain | X | 99.7 | OUT 37.2, VSS 36.3, G 19.7 |
+| | G | 68.0 | VSS 39.3, X 19.7, IN 8.8 |
+| | OUT | 63.4 | X 37.2, CG 16.8, VSS 9.4 |
 | | IN | 16.3 | G 8.8, VSS 6.3 |
-| lna_sf | OUT | 130.6 | VSS 64.5, VDD 34.9, GS 26.2 |
-| | G | 44.5 | VSS 17.0, VDD 13.3, IN 7.4 |
+| lna_sf | OUT | 107.8 | VSS 49.7, VDD 32.3, GS 21.0 |
+| | G | 42.9 | VSS 16.5, VDD 12.4, IN 7.4 |
 | | IN | 20.4 | VSS 11.0, G 7.4 |
 
 The schematics carried 5 to 10 fF a net as estimates. Most of the extracted
 figure is the coupling between the drain and source columns inside each
 fingered device (metal1 and the drain stripes 0.25 um apart), which the
 schematic's pre_layout=1 only partly stood for. The wiring totals
-(CELL.wiring_fF) are 179 fF (lna_in), 220 fF (lna_gain) and 244 fF (lna_sf).
+(CELL.wiring_fF) are 170 fF (lna_in), 225 fF (lna_gain) and 213 fF (lna_sf).
 Each resistor's body comes out as a node of its own (an `Rfloat` line to
 ground), so its 1 to 6 fF to the substrate and to the nets nearby reach
 neither end of the resistor.
@@ -154,9 +155,9 @@ schematic's device is an RF one, so every RF finger keeps rfmode=1.
 | device | schematic | extracted netlist |
 |---|---|---|
 | M1 | 20 instances, ng=5, w=9.375u, pre_layout=1 | 100 lines of w=1.88u (ext2spice rounds 1.875), pre_layout=0, rfmode=1 |
-| M2 | 14 instances, ng=5 | 70 lines of w=1.88u |
-| M3, M4 | 22 and 48 instances, ng=2, w=4u | 44 and 96 lines of w=2u |
-| M7, M8 | 32 instances ng=2 and 12 instances ng=10, w=5u and 25u | 64 and 120 lines of w=2.5u |
+| M2 | 12 instances, ng=5 | 60 lines of w=1.88u |
+| M3, M4 | 28 and 44 instances, ng=2, w=4u | 56 and 88 lines of w=2u |
+| M7, M8 | 30 instances ng=2 and 9 instances ng=10, w=5u and 25u | 60 and 90 lines of w=2.5u |
 
 The RF model's gate resistance has a fixed part of about 40 ohm an instance
 (rgo = 40 in the kit's parameters), so splitting into single fingers divides
@@ -169,10 +170,10 @@ small ngspice deck of each device alone (model, tt, VGS 0.5 V, VDS 0.6 V,
 |---|---|---|---|---|
 | M1 | schematic, 20 x ng=5, pre_layout=1 | 3.00 | 246 | |
 | | extracted, 100 x ng=1, pre_layout=0 | 2.00 | 205 | 38.6 (RFIN) |
-| M3 | schematic, 22 x ng=2 | 5.02 | 137 | |
-| | extracted, 44 x ng=1 | 4.31 | 95 | 61.1 (G), 36.5 of it to VSS through C1's bottom plate |
-| M7 | schematic, 32 x ng=2 | 3.02 | 241 | |
-| | extracted, 64 x ng=1 | 2.50 | 167 | 44.5 (G) |
+| M3 | schematic, 28 x ng=2 | 3.95 | 175 | |
+| | extracted, 56 x ng=1 | 3.39 | 121 | 68.0 (G), 39.3 of it to VSS through C1's bottom plate |
+| M7 | schematic, 30 x ng=2 | 3.22 | 226 | |
+| | extracted, 60 x ng=1 | 2.67 | 157 | 42.9 (G) |
 
 So the extracted devices carry 17 to 31 % less intrinsic gate capacitance
 than the schematic's, and the wiring brings M1's total back to the
@@ -185,32 +186,40 @@ is not what this extraction gives: for M1 it is 55 fF too much.
 lna.toml gives the three cells their layout and `parasitics = "c"`, so every
 bench of the macro simulates their extracted netlists. lna_bias and lna_cmp
 are still schematics. The sp bench (`signoff sim signoff/lna.toml sp --corner
-C`, with `--schematic` for the schematic rows) gave:
+C`, with `--schematic` for the schematic rows) gave, at the chain's final
+sizes:
 
-| netlist of the core | corner | least gain (dB) | gain at 10, 14, 18 GHz (dB) | greatest S11, 11 to 17 GHz (dB) | S11 at 18 GHz (dB) | mu | flatness (dB) |
+| netlist of the core | corner | least gain (dB) | gain at 10, 14, 18 GHz (dB) | greatest S11, 11 to 17 GHz (dB) | S11 at 10, 18 GHz (dB) | mu | flatness (dB) |
 |---|---|---|---|---|---|---|---|
-| schematic with wire estimates | tt | 18.38 | 18.76, 23.34, 18.86 | -10.45 | -14.29 | 1.221 | 5.05 |
-| schematic without estimates | tt | 18.66 | 18.66, 22.87, 21.25 | -10.80 | -16.09 | 1.234 | 4.94 |
-| extracted | tt | 18.81 | 21.09, 24.96, 23.44 | -8.92 | -8.16 | 1.133 | 6.82 |
-| schematic with wire estimates | ss_hot | 13.06 | 13.06, 16.14, 13.10 | -10.51 | -14.49 | 1.219 | 3.08 |
-| schematic without estimates | ss_hot | 12.50 | 12.50, 16.04, 14.87 | -10.83 | -16.44 | 1.232 | 3.82 |
-| extracted | ss_hot | 13.52 | 15.76, 18.00, 17.03 | -8.85 | -7.97 | 1.130 | 5.24 |
-| extracted | ss_cold | 17.32 | 19.31, 23.09, 21.98 | -9.48 | -8.61 | 1.131 | 7.00 |
-| extracted | ff_cold | 20.87 | 22.88, 28.63, 26.26 | -9.51 | -8.83 | 1.136 | 9.03 |
+| schematic with the wire and gate estimates | tt | 12.38 | 12.38, 14.63, 12.85 | -10.49 | -9.11, -17.54 | 1.291 | 2.38 |
+| schematic without estimates | tt | 9.43 | 9.43, 15.61, 15.52 | -9.55 | -8.28, -16.16 | 1.343 | 6.39 |
+| extracted | tt | 13.15 | 13.15, 17.61, 22.29 | -8.66 | -7.50, -8.73 | 1.229 | 9.14 |
+| extracted | ss_hot | 9.88 | 9.88, 14.46, 17.53 | -8.86 | -7.68, -8.16 | 1.222 | 7.85 |
 
-"Schematic with wire estimates" is the leaf schematics as they were before
-this layout (the project's recorded figures), and "without estimates" the same
-schematics with the estimates dropped and the MIMs split into four plates.
-Every row of the specification that sp judges (gain, S11, mu) holds at every
-corner on the extracted core. The extracted core gains 1 to 2.5 dB at 10 GHz
-and at 14 GHz and loses S11 margin at the top of the band (about 1.6 dB of
-margin left at 11 to 17 GHz, and -7.97 dB at 18 GHz at ss_hot). M1's extracted
-gate capacitance is 46 fF below the schematic's intrinsic figure and the
-wiring adds 36 fF, so the input resonance and the Miller part through RFIN to
-DRN1 move, and the input wants recentring on the extracted netlist. mu falls
-from 1.22 to 1.13. signoff printed "met on the schematic" for the extracted
-runs, although the run folder's cells.spice holds the three extracted
-netlists ("extracted by Magic") with lna_bias and lna_cmp as schematics.
+The first row is the RF chain as tuned (its branch, with CE1, CE3, CE7, the
+wire estimates and the tank route estimates), the second the same leaf
+schematics with the wire and gate estimates dropped and the MIMs split into
+four plates, the third and fourth the drawn core. On the extracted core the
+least gain at tt is 0.8 dB higher than the tuned schematic's and meets the
+specification's 13 dB by 0.15 dB, and S11 and mu hold. The gain now sits at
+the top of the band (22.3 dB at 18 GHz against 13.2 dB at 10 GHz), because the
+extracted core carries less capacitance at the tank nodes than the estimates
+stood for, so the tanks resonate higher. At ss_hot the least gain is 9.88 dB
+(the tuned schematic gave 8.49 dB), so the gain row still fails there. S11
+loses about 1.8 dB at tt against the tuned schematic, with the worst point at
+the 11 GHz edge and -8.7 dB at 18 GHz. The tanks and the input want retuning
+on the extracted netlist rather than on the estimates.
+
+VDS - VDSAT of every RF device is the same on both netlists (M1 241 mV, M3
+234 mV, M8 284 mV at tt), since the DC operating point does not see the
+capacitance. signoff printed "met on the schematic" for the extracted runs,
+although the run folder's cells.spice holds the three extracted netlists
+("extracted by Magic") with lna_bias and lna_cmp as schematics.
+
+Earlier in the work, with the first cut's sizes and tanks, the extracted core
+gave 18.81 dB of least gain at tt and 13.52 dB at ss_hot, S11 of -8.92 and
+-8.85 dB and mu of 1.133 and 1.130, against 18.38 dB, -10.45 dB and 1.221
+for the schematic with its wire estimates at tt.
 
 ## Planted fault
 
