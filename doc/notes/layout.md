@@ -210,6 +210,12 @@ loses about 1.8 dB at tt against the tuned schematic, with the worst point at
 the 11 GHz edge and -8.7 dB at 18 GHz. The tanks and the input want retuning
 on the extracted netlist rather than on the estimates.
 
+The nf bench on the extracted core (`signoff sim signoff/lna.toml nf
+--corner tt`) gives 5.45, 4.69 and 7.79 dB at 10, 14 and 18 GHz, against
+6.07, 5.68 and 10.12 dB that the tuned schematic gives in the design notes of
+the gain stages. The extracted core's NF is lower at 18 GHz because its gain
+there is higher.
+
 VDS - VDSAT of every RF device is the same on both netlists (M1 241 mV, M3
 234 mV, M8 284 mV at tt), since the DC operating point does not see the
 capacitance. signoff printed "met on the schematic" for the extracted runs,
@@ -250,9 +256,13 @@ sg13_lv_nmos source/drain".
 
 ## Not done
 
+- The gain row fails at ss_hot on the extracted core (9.88 dB against 13 dB),
+  as it does on the tuned schematic, and S11 has 0.66 dB of margin at tt.
+  The chain has not been retuned on the extracted netlist.
+- sp on the extracted core was run at tt and ss_hot at the final sizes (and
+  at every corner at the first cut's sizes), nf at tt only. The trim, main,
+  startup and cmp benches have not been rerun on the extracted core.
 - lna_bias and lna_cmp are not drawn, so the macro's configuration still
   simulates them as schematics.
 - The current density of the straps has not been checked against the kit's
   rules.
-- The NF, trim, main and startup benches have not been rerun on the
-  extracted core.
