@@ -46,7 +46,6 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_CELLS := lna_sf lna_gain lna_in
 layout:
 	@for cell in $(LAYOUT_CELLS); do \
-	  test -f layout/$$cell.tcl || continue; \
 	  echo "magic layout/$$cell.tcl"; \
 	  rm -rf build/layout/magic/$$cell && mkdir -p build/layout/magic/$$cell; \
 	  ( cd build/layout/magic/$$cell && magic -dnull -noconsole -rcfile $(MAGICRC) \
