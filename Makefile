@@ -8,23 +8,21 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_in lna_gain lna_sf lna_bias lna_cmp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist schematics cosim test typical clean
+.PHONY: all netlist cosim test typical clean
 all: netlist cosim
 
 netlist: $(NETLISTS)
 
-# The bias and comparator schematics are written by scripts in xschem/gen
-GENERATED_SCH := xschem/lna_bias.sch xschem/lna_cmp.sch
-schematics:
-	python3 xschem/gen/gen_bias.py xschem/lna_bias.sch
-	python3 xschem/gen/gen_cmp.py xschem/lna_cmp.sch
+# The bias and comparator cells name their instance arrays MR_0_ and so on,
+# because a control script cannot read a device or net with brackets.
+build/xschem/lna_bias.spice build/xschem/lna_cmp.spice: BUS_CHARS = set bus_replacement_char {__}
 
 # xschem writes a bare top level unless told the schematic is a subcircuit.
 # Some runs exit 1 without a netlist where HOME has no .xschem folder.
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; $(BUS_CHARS)' \
 	  -o $(CURDIR)/build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
