@@ -1,10 +1,9 @@
 main: the whole macro in one transient, power-up, trim search, then a 14 GHz tone
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include spice/passives.spice
 .include spice/lna_top.spice
 .include benches/powerup.inc
-.param t_tone=4.5u tone_cycles=42 tone_freq=14G tone_amplitude=5m
+.param t_tone=6.2u tone_cycles=42 tone_freq=14G tone_amplitude=5m
 .option method=gear reltol=1e-4
 
 * 14 GHz tone behind 50 ohm, only once done has risen, off at a zero crossing

@@ -4,7 +4,7 @@
 * clock when done rises. TRIM reaches the macro through the PDK's standard
 * buffers, which run from their own supply so that IDD is the macro's alone.
 
-.param t_ramp=1u t_reset=1.5u t_start=3u clock_period=100n
+.param t_ramp=1u t_reset=1.2u t_start=2u clock_period=500n clock_high=100n
 .param sel=0 trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
 
 * supplies
@@ -22,7 +22,10 @@ rref irefp 0 10Meg
 * power-on state instead of the reset code
 vreset resetn 0 dc 0 pwl(0 {vdd} 0.2u {vdd} {0.2u+1n} 0 {t_reset} 0 {t_reset+1n} {vdd})
 vstart start 0 dc 0 pwl(0 0 {t_start} 0 {t_start+1n} {vdd})
-vclock clockraw 0 dc 0 pulse(0 {vdd} {t_start} 0.1n 0.1n {clock_period/2-0.1n} {clock_period})
+* The comparator holds its node in reset for about 250 ns after each falling
+* edge, while the bias settles from the bit change, so the low phase is long
+* and the high phase, in which the latch decides, is short.
+vclock clockraw 0 dc 0 pulse(0 {vdd} {t_start} 0.1n 0.1n {clock_high-0.1n} {clock_period})
 vzero zero 0 0
 
 * bridges with explicit delays (the XSPICE default is 1 ns)
