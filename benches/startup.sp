@@ -28,15 +28,17 @@ cmixer rfout 0 150f
 xdut vddp 0 rfin rfout irefp clockp t4 t3 t2 t1 t0 cmp lna_top
 
 .control
-save v(supply) v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.vb4) v(xdut.xbias.s1) l.xdut.xt1.lsec#branch l.xdut.xld2.lwind#branch l.xdut.xld3.lwind#branch
 let ramp = 0
 while ramp < 2
   if ramp = 0
+    save v(supply) v(xdut.xbias.s1) v(xdut.xbias.rs) @n.xdut.xbias.xmpv2.nsg13_lv_pmos[ids] @n.xdut.xbias.xmpv4.nsg13_lv_pmos[ids] l.xdut.xt1.lsec#branch l.xdut.xld2.lwind#branch l.xdut.xld3.lwind#branch
     tran 10n 12u 0 20n
     let tend = 11.9u
   else
     alterparam tramp=100u
     reset
+    * a reset drops the saved device currents, so they are saved again
+    save v(supply) v(xdut.xbias.s1) v(xdut.xbias.rs) @n.xdut.xbias.xmpv2.nsg13_lv_pmos[ids] @n.xdut.xbias.xmpv4.nsg13_lv_pmos[ids] l.xdut.xt1.lsec#branch l.xdut.xld2.lwind#branch l.xdut.xld3.lwind#branch
     tran 50n 112u 0 100n
     let tend = 111.9u
   end
@@ -46,17 +48,18 @@ while ramp < 2
   let tlast = t90
   let tstage = t90
 
-* last time each quantity leaves its 2 % band. The first five are the bias
-* (the VB1 master's current across its 45 ohm source resistor, then the four
-* bias lines); the last three are the stage currents, which also follow
-* their own headroom on the supply.
+* last time each quantity leaves its 2 % band. The first four are the bias
+* currents: the VB1 master and the replica, read across their source
+* resistors, and the feeds of the gain-stage and follower masters. The last
+* three are the stage currents, which also follow their own headroom on the
+* supply, so they are printed apart.
   let index = 0
-  foreach q v(xdut.xbias.s1) v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.vb4) l.xdut.xt1.lsec#branch l.xdut.xld2.lwind#branch l.xdut.xld3.lwind#branch
+  foreach q v(xdut.xbias.s1) v(xdut.xbias.rs) @n.xdut.xbias.xmpv2.nsg13_lv_pmos[ids] @n.xdut.xbias.xmpv4.nsg13_lv_pmos[ids] l.xdut.xt1.lsec#branch l.xdut.xld2.lwind#branch l.xdut.xld3.lwind#branch
     meas tran qend find $q at=$&tend
     let band = abs($q / qend - 1) - 0.02
     let tcross = 0
     meas tran tcross when band=0 cross=LAST
-    if index < 5
+    if index < 4
       if tcross > tlast
         let tlast = tcross
       end

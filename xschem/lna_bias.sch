@@ -278,15 +278,15 @@ T {Replica and its PMOS load} 1940 -620 0 0 0.4 0.4 {}
 T {MR: 32 fingers of M1 (1.875 um, 7.8 um2, 1.6 mA), each its own instance
 so that the L draw averages. RR is L2's 2.2 ohm scaled to 60 of M1's 187.5 um.
 MRC copies M2 at the same ratio (10 fingers), gate at VDD.
-MPR: 96 units of 20/1 um at 16.7 uA; MPO (6 units) gives IREP = 100 uA
-at 1.6 mA in the replica. MPR's fingers are 10 um wide because a single
+MPR: 96 units of 40/2 um at 16.7 uA; MPO (6 units) gives IREP = 100 uA
+at 1.6 mA in the replica. L = 2 um keeps the feeds within 2 % on a slow supply ramp. The fingers are 10 um wide because a single
 wide finger needs 0.15 V more VSG, which MRC cannot spare.
 MPV2 and MPV4 feed the stage masters, so the search trims them too.} 1940 -580 0 0 0.25 0.25 {}
 N 2020 -460 2220 -460 {lab=VDD}
 N 2220 -460 2420 -460 {lab=VDD}
 N 2420 -460 2820 -460 {lab=VDD}
 C {devices/lab_pin.sym} 2020 -460 0 0 {name=l72 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=MPR[95:0] w=20u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=MPR[95:0] w=40u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2020 -430 2020 -460 {lab=VDD}
 C {devices/lab_pin.sym} 2020 -400 0 1 {name=l73 sig_type=std_logic lab=VDD}
 N 2020 -370 2020 -330 {lab=RG}
@@ -295,7 +295,7 @@ N 1980 -400 1960 -400 {lab=RG}
 N 1960 -400 1960 -330 {lab=RG}
 N 1960 -330 2020 -330 {lab=RG}
 C {devices/lab_pin.sym} 1960 -330 0 0 {name=l74 sig_type=std_logic lab=RG}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -400 0 0 {name=MPO[5:0] w=20u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -400 0 0 {name=MPO[5:0] w=40u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2220 -430 2220 -460 {lab=VDD}
 C {devices/lab_pin.sym} 2220 -400 0 1 {name=l75 sig_type=std_logic lab=VDD}
 N 2180 -400 2160 -400 {lab=RG}
@@ -303,13 +303,13 @@ N 2160 -400 2160 -330 {lab=RG}
 N 2160 -330 2020 -330 {lab=RG}
 N 2220 -370 2220 -320 {lab=IREP}
 C {devices/lab_pin.sym} 2220 -320 0 1 {name=l76 sig_type=std_logic lab=IREP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=MPV2 w=20u l=1u ng=2 m=64 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=MPV2 w=40u l=2u ng=4 m=64 model=sg13_lv_pmos spiceprefix=X}
 N 2420 -430 2420 -460 {lab=VDD}
 C {devices/lab_pin.sym} 2420 -400 0 1 {name=l77 sig_type=std_logic lab=VDD}
 N 2380 -400 2360 -400 {lab=RG}
 N 2360 -400 2360 -330 {lab=RG}
 N 2360 -330 2160 -330 {lab=RG}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -400 0 0 {name=MPV4 w=20u l=1u ng=2 m=21 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -400 0 0 {name=MPV4 w=40u l=2u ng=4 m=21 model=sg13_lv_pmos spiceprefix=X}
 N 2820 -430 2820 -460 {lab=VDD}
 C {devices/lab_pin.sym} 2820 -400 0 1 {name=l78 sig_type=std_logic lab=VDD}
 N 2780 -400 2760 -400 {lab=RG}
