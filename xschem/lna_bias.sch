@@ -229,7 +229,7 @@ C {devices/lab_pin.sym} 1220 -220 0 1 {name=l60 sig_type=std_logic lab=VSS}
 N 1220 -250 1220 -280 {lab=SUM}
 N 1220 -280 1420 -280 {lab=SUM}
 T {VB1 master: a cascoded 1/20 copy of M1 and M2} 1340 -620 0 0 0.4 0.4 {}
-T {MPM, MPV1: 14 : 3 of the replica's PMOS unit (20/1 um, 10 um
+T {MPM, MPV1: 3 and 14 units of 20/1 um (10 um
 fingers, whose VSG is 0.15 V below that of one wide finger), 250 uA
 into the master at the search's code. MV1 is one M1 unit (9.375 um,
 ng=5) with 44 ohm of rppd for L2's 2.2 ohm. MC1 copies M2 at
