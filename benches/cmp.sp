@@ -9,8 +9,12 @@ cmp: lna_cmp offset and step cases, and the bias block stepping its code into a 
 VSUP vsup 0 {vdd}
 RSUP vsup vdd 0.2
 CSUP vdd 0 100p
+* edges rounded by 1 kohm and 1 pF, as from a driver; the corners of a bare
+* PULSE stalled the time step at ss_cold
 VCLK clks 0 PULSE(0 {vdd} {clock_period-clock_high} 1n 1n {clock_high-1n} {clock_period})
-RCLK clks clk 100
+RCLKEDGE clks clke 1k
+CCLKEDGE clke 0 1p
+RCLK clke clk 100
 
 * IREF, 100 uA with 1 Mohm across it
 IREF vdd iref 100u
