@@ -229,7 +229,7 @@ C {devices/lab_pin.sym} 1220 -220 0 1 {name=l60 sig_type=std_logic lab=VSS}
 N 1220 -250 1220 -280 {lab=SUM}
 N 1220 -280 1420 -280 {lab=SUM}
 T {VB1 master: a cascoded 1/20 copy of M1 and M2} 1340 -620 0 0 0.4 0.4 {}
-T {MPM, MPV1: 3 and 14 units of 20/1 um (10 um
+T {MPM, MPV1: 3 and 14 units of 40/1 um (10 um
 fingers, whose VSG is 0.15 V below that of one wide finger), 250 uA
 into the master at the search's code. MV1 is one M1 unit (9.375 um,
 ng=5) with 44 ohm of rppd for L2's 2.2 ohm. MC1 copies M2 at
@@ -239,7 +239,7 @@ N 1420 -430 1420 -460 {lab=VDD}
 N 1420 -460 1620 -460 {lab=VDD}
 N 1620 -430 1620 -460 {lab=VDD}
 C {devices/lab_pin.sym} 1420 -460 0 0 {name=l61 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -400 0 0 {name=MPM w=20u l=1u ng=2 m=3 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -400 0 0 {name=MPM w=40u l=1u ng=4 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -400 0 1 {name=l62 sig_type=std_logic lab=VDD}
 N 1420 -370 1420 -330 {lab=SUM}
 N 1420 -330 1420 -280 {lab=SUM}
@@ -247,7 +247,7 @@ N 1380 -400 1360 -400 {lab=SUM}
 N 1360 -400 1360 -330 {lab=SUM}
 N 1360 -330 1420 -330 {lab=SUM}
 C {devices/lab_pin.sym} 1360 -330 0 0 {name=l63 sig_type=std_logic lab=SUM}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -400 0 0 {name=MPV1 w=20u l=1u ng=2 m=14 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -400 0 0 {name=MPV1 w=40u l=1u ng=4 m=14 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -400 0 1 {name=l64 sig_type=std_logic lab=VDD}
 N 1580 -400 1560 -400 {lab=SUM}
 N 1560 -400 1560 -330 {lab=SUM}
@@ -259,7 +259,7 @@ C {devices/lab_pin.sym} 1700 -320 0 1 {name=l65 sig_type=std_logic lab=VB1}
 N 1580 -150 1540 -150 {lab=VB1}
 N 1540 -150 1540 -320 {lab=VB1}
 N 1540 -320 1620 -320 {lab=VB1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1600 -250 0 0 {name=MC1[1:0] l=0.13u w=1.875u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1600 -250 0 0 {name=MC1[3:0] l=0.13u w=1.875u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -250 0 0 {name=l66 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1620 -250 0 1 {name=l67 sig_type=std_logic lab=VSS}
 N 1620 -220 1620 -200 {lab=C1}
@@ -277,16 +277,16 @@ C {devices/lab_pin.sym} 1620 -30 0 1 {name=l71 sig_type=std_logic lab=VSS}
 T {Replica and its PMOS load} 1940 -620 0 0 0.4 0.4 {}
 T {MR: 32 fingers of M1 (1.875 um, 7.8 um2, 1.6 mA), each its own instance
 so that the L draw averages. RR is L2's 2.2 ohm scaled to 60 of M1's 187.5 um.
-MRC copies M2 at the same ratio (10 fingers), gate at VDD.
-MPR: 96 units of 40/2 um at 16.7 uA; MPO (6 units) gives IREP = 100 uA
-at 1.6 mA in the replica. L = 2 um keeps the feeds within 2 % on a slow supply ramp. The fingers are 10 um wide because a single
+MRC copies M2 at the same ratio (22 fingers), gate at VDD.
+MPR: 96 units of 80/2 um at 16.5 uA; MPO (6 units) gives IREP = 100 uA
+at 1.6 mA in the replica. L = 2 um keeps the feeds within 2 % on a slow supply ramp. The fingers are 5 um wide because a single
 wide finger needs 0.15 V more VSG, which MRC cannot spare.
 MPV2 and MPV4 feed the stage masters, so the search trims them too.} 1940 -580 0 0 0.25 0.25 {}
 N 2020 -460 2220 -460 {lab=VDD}
 N 2220 -460 2420 -460 {lab=VDD}
 N 2420 -460 2820 -460 {lab=VDD}
 C {devices/lab_pin.sym} 2020 -460 0 0 {name=l72 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=MPR[95:0] w=40u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=MPR[95:0] w=80u l=2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2020 -430 2020 -460 {lab=VDD}
 C {devices/lab_pin.sym} 2020 -400 0 1 {name=l73 sig_type=std_logic lab=VDD}
 N 2020 -370 2020 -330 {lab=RG}
@@ -295,7 +295,7 @@ N 1980 -400 1960 -400 {lab=RG}
 N 1960 -400 1960 -330 {lab=RG}
 N 1960 -330 2020 -330 {lab=RG}
 C {devices/lab_pin.sym} 1960 -330 0 0 {name=l74 sig_type=std_logic lab=RG}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -400 0 0 {name=MPO[5:0] w=40u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -400 0 0 {name=MPO[5:0] w=80u l=2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2220 -430 2220 -460 {lab=VDD}
 C {devices/lab_pin.sym} 2220 -400 0 1 {name=l75 sig_type=std_logic lab=VDD}
 N 2180 -400 2160 -400 {lab=RG}
@@ -303,19 +303,19 @@ N 2160 -400 2160 -330 {lab=RG}
 N 2160 -330 2020 -330 {lab=RG}
 N 2220 -370 2220 -320 {lab=IREP}
 C {devices/lab_pin.sym} 2220 -320 0 1 {name=l76 sig_type=std_logic lab=IREP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=MPV2 w=40u l=2u ng=4 m=64 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=MPV2 w=80u l=2u ng=16 m=52 model=sg13_lv_pmos spiceprefix=X}
 N 2420 -430 2420 -460 {lab=VDD}
 C {devices/lab_pin.sym} 2420 -400 0 1 {name=l77 sig_type=std_logic lab=VDD}
 N 2380 -400 2360 -400 {lab=RG}
 N 2360 -400 2360 -330 {lab=RG}
 N 2360 -330 2160 -330 {lab=RG}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -400 0 0 {name=MPV4 w=40u l=2u ng=4 m=21 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -400 0 0 {name=MPV4 w=80u l=2u ng=16 m=28 model=sg13_lv_pmos spiceprefix=X}
 N 2820 -430 2820 -460 {lab=VDD}
 C {devices/lab_pin.sym} 2820 -400 0 1 {name=l78 sig_type=std_logic lab=VDD}
 N 2780 -400 2760 -400 {lab=RG}
 N 2760 -400 2760 -330 {lab=RG}
 N 2760 -330 2360 -330 {lab=RG}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2000 -250 0 0 {name=MRC[9:0] l=0.13u w=1.875u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2000 -250 0 0 {name=MRC[21:0] l=0.13u w=1.875u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 1980 -250 0 0 {name=l79 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2020 -250 0 1 {name=l80 sig_type=std_logic lab=VSS}
 N 2020 -220 2020 -200 {lab=RC}
@@ -332,10 +332,10 @@ C {devices/lab_pin.sym} 2060 -100 0 1 {name=l84 sig_type=std_logic lab=RS}
 C {sg13g2_pr/rppd.sym} 2020 -60 0 0 {name=RR w=28.9e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l85 sig_type=std_logic lab=VSS}
 T {Gain-stage master, shared by both gain stages} 2340 -60 0 0 0.4 0.4 {}
-T {MV2: 3 M3 units (4 um, ng=2, 1.6 um2), 1.05 mA from MPV2 for 7 mA
-in each stage. MC2: 5 M4 units, M4's ratio to M3 (32 : 20) rounded.
+T {MV2: 3 M3 units (4 um, ng=2, 1.6 um2), 0.86 mA from MPV2 for 6.4 mA
+in each stage. MC2: 7 M4 units, M4's ratio to M3 (48 : 22) rounded.
 Fewer units lift the mismatch of both stages together, more cost
-0.35 mA each at M3's density. RB3 carries no DC current and keeps
+0.29 mA each at M3's density. RB3 carries no DC current and keeps
 the two stages' bias feeds apart.} 2340 -20 0 0 0.25 0.25 {}
 N 2420 -370 2420 -320 {lab=VB2}
 N 2420 -320 2420 -280 {lab=VB2}
@@ -344,7 +344,7 @@ N 2340 -150 2340 -320 {lab=VB2}
 N 2340 -320 2420 -320 {lab=VB2}
 N 2420 -320 2560 -320 {lab=VB2}
 C {devices/lab_pin.sym} 2560 -320 0 1 {name=l86 sig_type=std_logic lab=VB2}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2400 -250 0 0 {name=MC2[4:0] l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2400 -250 0 0 {name=MC2[6:0] l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 2380 -250 0 0 {name=l87 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2420 -250 0 1 {name=l88 sig_type=std_logic lab=VSS}
 N 2420 -220 2420 -200 {lab=C2}
@@ -360,8 +360,8 @@ N 2560 -220 2560 -190 {lab=VB3}
 C {devices/lab_pin.sym} 2560 -190 0 1 {name=l92 sig_type=std_logic lab=VB3}
 T {Follower master} 2740 -140 0 0 0.4 0.4 {}
 T {MV4: one M8 unit (25 um, ng=10, 3.25 um2),
-357 uA from MPV4 for 5 mA. MC4: two M7 units
-(M7 : M8 is 32 : 14), gate at VDD like M7's.} 2740 -100 0 0 0.25 0.25 {}
+475 uA from MPV4 for 5.7 mA. MC4: three M7 units
+(M7 : M8 is 32 : 12), gate at VDD like M7's.} 2740 -100 0 0 0.25 0.25 {}
 N 2820 -370 2820 -320 {lab=VB4}
 N 2820 -320 2820 -280 {lab=VB4}
 N 2780 -150 2740 -150 {lab=VB4}
@@ -369,7 +369,7 @@ N 2740 -150 2740 -320 {lab=VB4}
 N 2740 -320 2820 -320 {lab=VB4}
 N 2820 -320 2900 -320 {lab=VB4}
 C {devices/lab_pin.sym} 2900 -320 0 1 {name=l93 sig_type=std_logic lab=VB4}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2800 -250 0 0 {name=MC4[1:0] l=0.13u w=5u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2800 -250 0 0 {name=MC4[2:0] l=0.13u w=5u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 2780 -250 0 0 {name=l94 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2820 -250 0 1 {name=l95 sig_type=std_logic lab=VSS}
 N 2820 -220 2820 -200 {lab=C4}
