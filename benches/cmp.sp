@@ -1,6 +1,6 @@
 cmp: lna_cmp offset and step cases, and the bias block stepping its code into a second comparator
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .param clock_period=500n clock_high=100n
 .param lsb=2 code_hold=16 cstar=12 hold=1e12 vtrip=0.55
 

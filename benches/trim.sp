@@ -3,7 +3,7 @@ trim: power-up and trim search in one transient, then supply current
 .include spice/passives.spice
 .include spice/lna_top.spice
 .include benches/powerup.inc
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * RF ports idle: 50 ohm source behind a DC block, mixer load
 rsource rfin_source 0 50
@@ -12,7 +12,7 @@ cblock1 rfin_source rfin 10p
 cmixer rfout 0 150f
 
 .save i(vsupply) v(supply) v(done) v(start) v(clockd) v(t4) v(t3) v(t2) v(t1) v(t0) v(irefp) v(xdut.irep)
-.tran 5n 6u
+.tran 2n 6u
 
 .control
 run
