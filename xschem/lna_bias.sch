@@ -259,7 +259,7 @@ C {devices/lab_pin.sym} 1700 -320 0 1 {name=l65 sig_type=std_logic lab=VB1}
 N 1580 -150 1540 -150 {lab=VB1}
 N 1540 -150 1540 -320 {lab=VB1}
 N 1540 -320 1620 -320 {lab=VB1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1600 -250 0 0 {name=MC1[3:0] l=0.13u w=1.875u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1600 -250 0 0 {name=MC1[2:0] l=0.13u w=1.875u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -250 0 0 {name=l66 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1620 -250 0 1 {name=l67 sig_type=std_logic lab=VSS}
 N 1620 -220 1620 -200 {lab=C1}
@@ -277,7 +277,7 @@ C {devices/lab_pin.sym} 1620 -30 0 1 {name=l71 sig_type=std_logic lab=VSS}
 T {Replica and its PMOS load} 1940 -620 0 0 0.4 0.4 {}
 T {MR: 32 fingers of M1 (1.875 um, 7.8 um2, 1.6 mA), each its own instance
 so that the L draw averages. RR is L2's 2.2 ohm scaled to 60 of M1's 187.5 um.
-MRC copies M2 at the same ratio (22 fingers), gate at VDD.
+MRC copies M2 at the same ratio (19 fingers), gate at VDD.
 MPR: 96 units of 80/2 um at 16.5 uA; MPO (6 units) gives IREP = 100 uA
 at 1.6 mA in the replica. L = 2 um keeps the feeds within 2 % on a slow supply ramp. The fingers are 5 um wide because a single
 wide finger needs 0.15 V more VSG, which MRC cannot spare.
@@ -303,19 +303,19 @@ N 2160 -400 2160 -330 {lab=RG}
 N 2160 -330 2020 -330 {lab=RG}
 N 2220 -370 2220 -320 {lab=IREP}
 C {devices/lab_pin.sym} 2220 -320 0 1 {name=l76 sig_type=std_logic lab=IREP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=MPV2 w=80u l=2u ng=16 m=52 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=MPV2 w=80u l=2u ng=16 m=54 model=sg13_lv_pmos spiceprefix=X}
 N 2420 -430 2420 -460 {lab=VDD}
 C {devices/lab_pin.sym} 2420 -400 0 1 {name=l77 sig_type=std_logic lab=VDD}
 N 2380 -400 2360 -400 {lab=RG}
 N 2360 -400 2360 -330 {lab=RG}
 N 2360 -330 2160 -330 {lab=RG}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -400 0 0 {name=MPV4 w=80u l=2u ng=16 m=28 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -400 0 0 {name=MPV4 w=80u l=2u ng=16 m=38 model=sg13_lv_pmos spiceprefix=X}
 N 2820 -430 2820 -460 {lab=VDD}
 C {devices/lab_pin.sym} 2820 -400 0 1 {name=l78 sig_type=std_logic lab=VDD}
 N 2780 -400 2760 -400 {lab=RG}
 N 2760 -400 2760 -330 {lab=RG}
 N 2760 -330 2360 -330 {lab=RG}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2000 -250 0 0 {name=MRC[21:0] l=0.13u w=1.875u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2000 -250 0 0 {name=MRC[18:0] l=0.13u w=1.875u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 1980 -250 0 0 {name=l79 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2020 -250 0 1 {name=l80 sig_type=std_logic lab=VSS}
 N 2020 -220 2020 -200 {lab=RC}
@@ -332,10 +332,10 @@ C {devices/lab_pin.sym} 2060 -100 0 1 {name=l84 sig_type=std_logic lab=RS}
 C {sg13g2_pr/rppd.sym} 2020 -60 0 0 {name=RR w=28.9e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l85 sig_type=std_logic lab=VSS}
 T {Gain-stage master, shared by both gain stages} 2340 -60 0 0 0.4 0.4 {}
-T {MV2: 3 M3 units (4 um, ng=2, 1.6 um2), 0.86 mA from MPV2 for 6.4 mA
-in each stage. MC2: 7 M4 units, M4's ratio to M3 (48 : 22) rounded.
+T {MV2: 4 M3 units (4 um, ng=2, 2.1 um2), 0.89 mA from MPV2 for 6.3 mA
+in each stage. MC2: 6 M4 units, M4's ratio to M3 (44 : 28) rounded.
 Fewer units lift the mismatch of both stages together, more cost
-0.29 mA each at M3's density. RB3 carries no DC current and keeps
+0.22 mA each at M3's density. RB3 carries no DC current and keeps
 the two stages' bias feeds apart.} 2340 -20 0 0 0.25 0.25 {}
 N 2420 -370 2420 -320 {lab=VB2}
 N 2420 -320 2420 -280 {lab=VB2}
@@ -344,14 +344,14 @@ N 2340 -150 2340 -320 {lab=VB2}
 N 2340 -320 2420 -320 {lab=VB2}
 N 2420 -320 2560 -320 {lab=VB2}
 C {devices/lab_pin.sym} 2560 -320 0 1 {name=l86 sig_type=std_logic lab=VB2}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2400 -250 0 0 {name=MC2[6:0] l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2400 -250 0 0 {name=MC2[5:0] l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 2380 -250 0 0 {name=l87 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2420 -250 0 1 {name=l88 sig_type=std_logic lab=VSS}
 N 2420 -220 2420 -200 {lab=C2}
 N 2420 -200 2420 -180 {lab=C2}
 N 2420 -200 2460 -200 {lab=C2}
 C {devices/lab_pin.sym} 2460 -200 0 1 {name=l89 sig_type=std_logic lab=C2}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2400 -150 0 0 {name=MV2[2:0] l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2400 -150 0 0 {name=MV2[3:0] l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -120 0 1 {name=l90 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2420 -150 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 2560 -250 0 0 {name=RB3 w=0.5e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -360,8 +360,8 @@ N 2560 -220 2560 -190 {lab=VB3}
 C {devices/lab_pin.sym} 2560 -190 0 1 {name=l92 sig_type=std_logic lab=VB3}
 T {Follower master} 2740 -140 0 0 0.4 0.4 {}
 T {MV4: one M8 unit (25 um, ng=10, 3.25 um2),
-475 uA from MPV4 for 5.7 mA. MC4: three M7 units
-(M7 : M8 is 32 : 12), gate at VDD like M7's.} 2740 -100 0 0 0.25 0.25 {}
+0.63 mA from MPV4 for 5.7 mA. MC4: three M7 units
+(M7 : M8 is 30 : 9), gate at VDD like M7's.} 2740 -100 0 0 0.25 0.25 {}
 N 2820 -370 2820 -320 {lab=VB4}
 N 2820 -320 2820 -280 {lab=VB4}
 N 2780 -150 2740 -150 {lab=VB4}
