@@ -278,7 +278,7 @@ T {Replica and its PMOS load} 1940 -620 0 0 0.4 0.4 {}
 T {MR: 32 fingers of M1 (1.875 um, 7.8 um2, 1.6 mA), each its own instance
 so that the L draw averages. RR is L2's 2.2 ohm scaled to 60 of M1's 187.5 um.
 MRC copies M2 at the same ratio (19 fingers), gate at VDD.
-MPR: 96 units of 80/2 um at 16.5 uA; MPO (6 units) gives IREP = 100 uA
+MPR: 96 units of 80/2 um at 16.4 uA; MPO (6 units) gives IREP = 100 uA
 at 1.6 mA in the replica. L = 2 um keeps the feeds within 2 % on a slow supply ramp. The fingers are 5 um wide because a single
 wide finger needs 0.15 V more VSG, which MRC cannot spare.
 MPV2 and MPV4 feed the stage masters, so the search trims them too.} 1940 -580 0 0 0.25 0.25 {}
@@ -309,7 +309,7 @@ C {devices/lab_pin.sym} 2420 -400 0 1 {name=l77 sig_type=std_logic lab=VDD}
 N 2380 -400 2360 -400 {lab=RG}
 N 2360 -400 2360 -330 {lab=RG}
 N 2360 -330 2160 -330 {lab=RG}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -400 0 0 {name=MPV4 w=80u l=2u ng=16 m=38 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -400 0 0 {name=MPV4 w=80u l=2u ng=16 m=37 model=sg13_lv_pmos spiceprefix=X}
 N 2820 -430 2820 -460 {lab=VDD}
 C {devices/lab_pin.sym} 2820 -400 0 1 {name=l78 sig_type=std_logic lab=VDD}
 N 2780 -400 2760 -400 {lab=RG}
