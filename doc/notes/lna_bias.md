@@ -16,14 +16,14 @@ Every master and the replica is a cascoded copy of its stage. The bottom device 
 
 | line | bottom device | cascode copy | source resistor | fed from | current at tt |
 |---|---|---|---|---|---|
-| VB1 | MV1, one M1 unit (9.375 um, ng=5) | MC1[1:0], M2 fingers of 1.875 um | RV1, 44 ohm | DAC through MPV1 | 250 uA |
-| replica | MR[31:0], 32 M1 fingers of 1.875 um (7.8 um2), gate on VB1 | MRC[9:0], M2 fingers | RR, 6.9 ohm | VB1 | 1.58 mA |
-| VB2, VB3 | MV2[2:0], 3 M3 units (4 um, ng=2) | MC2[4:0], 5 M4 units | | MPV2, 64 PMOS units | 1.05 mA |
-| VB4 | MV4, one M8 unit (25 um, ng=10) | MC4[1:0], 2 M7 units | | MPV4, 21 PMOS units | 350 uA |
+| VB1 | MV1, one M1 unit (9.375 um, ng=5) | MC1[2:0], M2 fingers of 1.875 um (M2 : M1 is 12 : 20) | RV1, 44 ohm | DAC through MPV1 | 243 uA |
+| replica | MR[31:0], 32 M1 fingers of 1.875 um (7.8 um2), gate on VB1 | MRC[18:0], M2 fingers | RR, 6.9 ohm | VB1 | 1.57 mA |
+| VB2, VB3 | MV2[3:0], 4 M3 units (4 um, ng=2, 2.1 um2) | MC2[5:0], 6 M4 units (M4 : M3 is 44 : 28) | | MPV2, 54 PMOS units | 0.88 mA |
+| VB4 | MV4, one M8 unit (25 um, ng=10) | MC4[2:0], 3 M7 units (M7 : M8 is 30 : 9) | | MPV4, 37 PMOS units | 0.61 mA |
 
-The replica's load MPR[95:0] is 96 units of 40/2 um (ng=4) at 16.7 uA, and MPO[5:0] (6 units) mirrors it down to IREP, 100 uA when the replica carries 1.6 mA. MPV2 and MPV4 are further outputs of the same load, so the search trims the gain-stage and follower masters with the replica. A threshold error of the VB1 master is absorbed into the code and stays in stage 1. The two gain stages share one master, and RB3 (no DC current) keeps their bias feeds apart. A change of an RF device count is a change of the matching array count here. The ratios are centred on the stage currents at tt: 5.0, 7.0, 7.0 and 5.1 mA after the search.
+The replica's load MPR[95:0] is 96 units of 80/2 um (ng=16) at 16.4 uA, and MPO[5:0] (6 units) mirrors it down to IREP, 100 uA when the replica carries 1.6 mA. MPV2 and MPV4 are further outputs of the same load, so the search trims the gain-stage and follower masters with the replica. A threshold error of the VB1 master is absorbed into the code and stays in stage 1. The two gain stages share one master, and RB3 (no DC current) keeps their bias feeds apart. A change of an RF device count is a change of the matching array count here. The ratios are centred on the stage currents of the RF cells at tt (5.0, 6.3, 6.3 and 5.7 mA), and the search puts 4.90, 6.29, 6.29 and 5.65 mA there (bias report, operating-point search, code 12). One code is about 2 % of IREP, so a stage lands within about 1 % of its centre.
 
-The PMOS units have 10 um fingers. One 40 um finger at the same current needs about 0.15 V more VSG (0.64 against 0.48 V at tt, 0.71 against 0.55 V at ss_cold), and MRC needs the replica's drain within about one NMOS threshold of VDD. With the narrow fingers MRC keeps 76 mV of VDS - VDSAT at ss_cold.
+The PMOS units have 5 um fingers. One 40 um finger at the same current needs about 0.15 V more VSG (0.64 against 0.48 V at tt, 0.71 against 0.55 V at ss_cold), and MRC needs the replica's drain within about one NMOS threshold of VDD. With 80/2 um units MRC keeps 76 to 84 mV of VDS - VDSAT at ss_hot and ss_cold.
 
 MPH (one ninth of a reference unit) sources about 1 uA into the IREF net, half an IREP LSB, so the search ends within half an LSB of IREF. The cmp bench prints the LSB from the bias block itself (1.87 uA at tt, 1.59 uA at ss_hot).
 
@@ -38,13 +38,13 @@ The mismatch terms below are computed from the kit's sigma (3.9 mV·um NMOS, 2.2
 | PMOS outputs of the replica's load | 0.5 % | 0.5 % |
 | comparator offset | 1.2 % | 1.2 % (design unchanged) |
 
-The stage masters miss their share. The shared gain-stage master is 3 M3 units (1.6 um2, 2.0 % sigma on 14 mA), and every further unit costs 0.35 mA at M3's density of 88 uA/um. Its 2.0 % would need about 10 units, which the power budget cannot pay. A lower density in M3, which the RF cells may bring, lowers both the cost and the error.
+The stage masters miss their share. The shared gain-stage master is 4 M3 units (2.1 um2, about 2.0 % sigma on 12.6 mA), and every further unit costs 0.22 mA at M3's density of 56 uA/um. Its share of the 2.0 % would need about 12 units, which the power budget cannot pay. The follower master is one M8 unit (about 2.6 % sigma on 5.7 mA).
 
-The bias block draws 3.43 mA at tt (bias report, `bias_block_ma`), against the plan's 2.5 mA. Most of the difference is the replica. A replica of 32 fingers of 1.25 um (5.2 um2, 1.05 mA) tracked M1 only to within 1.08 to 1.18 of the width ratio over the four corners, because the narrower finger has another threshold. With M1's own finger the ratio stays within 1.003 to 1.031.
+The bias block draws 3.50 mA at tt (bias report, `bias_block_ma`), against the plan's 2.5 mA. Most of the difference is the replica. A replica of 32 fingers of 1.25 um (5.2 um2, 1.05 mA) tracked M1 only to within 1.08 to 1.18 of the width ratio over the four corners, because the narrower finger has another threshold. With M1's own finger the ratio stays within 1.003 to 1.031.
 
 ### Headroom
 
-The bias report in the sp bench prints VDS - VDSAT of the replica, every master and every mirror, at the corner's supply and again at 1.32 V (suffix `_1v32`). The bottom devices MV1, MV2 and MR copy M1 and M3, so they show the RF devices' own headroom, which is negative at ss_hot and ss_cold in today's RF cells. The cascode copies leave saturation above about 1.15 V (MC4) to 1.3 V, as expected for a copy whose drain sits at the bottom device's VGS.
+The bias report in the sp bench prints VDS - VDSAT of the replica, every master and every mirror, at the corner's supply and again at 1.32 V (suffix `_1v32`). The bottom devices MV1, MV2 and MR copy M1 and M3, so they show the RF devices' own headroom. With the retuned RF cells every device of the block keeps 52 mV or more at ss_hot and ss_cold (MV2 at ss_cold is the least). The cascode copies MC1, MC2 and MC4 leave saturation above about 1.15 to 1.3 V (MC4 is at -66 mV at tt, 1.2 V), as expected for a copy whose drain sits at the bottom device's VGS.
 
 ## lna_cmp
 
@@ -56,12 +56,12 @@ The search changes a bit on the falling clock edge, and the DAC, the VB1 master 
 
 | corner | reset after the falling edge |
 |---|---|
-| tt | 253 ns (about 286 ns with CD 17 x 17 um) |
-| ss_cold | about 307 ns |
-| ff_cold | about 243 ns |
-| ss_hot | about 259 ns |
+| tt | 286 ns |
+| ss_cold | 346 ns |
+| ff_cold | 274 ns |
+| ss_hot | 292 ns |
 
-The delays with CD 16 x 16 um are scaled from a scratch run with 17 x 17 um (286, 346, 274 and 292 ns). The search clock is 2 MHz with a 100 ns high phase, so at least 90 ns are left for integration at ss_cold. The trim bench takes 35 s for one tt run (`signoff sim signoff/lna.toml trim --corner tt --samples 0`).
+These delays are from a scratch run of lna_cmp alone with CD at 17 x 17 um (schematic). CD is now 16 x 16 um, which should shorten them by about 11 %, to about 255 ns at tt; the ss_hot trim run shows the release 231 ns after the falling edge. The search clock is 2 MHz with a 100 ns high phase, so about 90 ns or more are left for integration at ss_cold.
 
 MTN and MTP are matched (8/0.13 um each), so that their channel charges cancel, and MTND and MTPD are half-size dummies on the node, driven by the opposite phase. RSTB and RST come from two inverters after the NOR. The first build's switch (8 and 16 um) lifted the node by 56 mV on release.
 
@@ -69,7 +69,30 @@ MTN and MTP are matched (8/0.13 um each), so that their channel charges cancel, 
 
 Figures from the schematic, code set by the search, no mismatch unless stated. Commands: `signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0`.
 
-RESULTS_TABLE
+| corner | code (transient, op) | idd_err_pct | power_mw | settle_us, 1 us and 100 us ramps | dropout_v | least VDS - VDSAT in the block |
+|---|---|---|---|---|---|---|
+| tt | 12, 12 | 0.00 | 31.97 | 0.15, 3.24 | 0.834 | cascode copies below VDSAT (R28) |
+| ss_hot | 16, 16 | -0.01 | 28.77 | 0.37, 5.00 (limit 5) | 0.889 | 65 mV (MV2) |
+| ss_cold | 19, 19 | -0.17 | 28.72 | 0.25, 5.99 (limit 5) | 0.818 | 54 mV (MR, MV2) |
+| ff_cold | 7, 7 | +1.08 | 35.54 | 0.04, 4.85 | 0.768 | cascode copies below VDSAT (R28) |
+
+The headroom column comes from the bias report (benches/bias_report.inc) run after the same operating-point search in a scratch copy of the sp bench without its S-parameter part. The typical current typed into the trim bench is the tt figure above (26.639 mA), and the row idd_typical_current holds it within 0.5 %.
+
+Comparator bench before the second retune of the RF chain, which changed only the master arrays:
+
+| corner | lsb_ua | offset_pct | cmp_step_errors | cmp_bias_step_errors | search code of the bias case |
+|---|---|---|---|---|---|
+| tt | 1.94 | 0.165 | 0 | 0 | 13 |
+| ss_hot | 1.79 | 0.165 | 0 | 0 | 17 |
+| ss_cold | 1.72 | 0.065 | 0 | 0 | 19 |
+| ff_cold | | | | | stopped with a time step too small at 4.4 us |
+
+### Open points
+
+- The startup row misses at ss_hot (5.00 us) and ss_cold (5.99 us) on the 100 us ramp. The stage currents settle in 3.5 to 4.0 us there, but the feed of the gain-stage master follows the supply by about 50 %/V while the supply is between 0.97 and 1.04 V, because the replica's cascode copy loses its headroom on the way up and MPV2 follows its own VDS (VDD - VB2). Recorded attempts: L = 1 to 2 um in the replica load (tt 5.34 to 4.67 us), and units of 160/2 um in place of 80/2 um (ss_cold 6.29 to 6.13 us, ss_hot 5.52 to 5.18 us, but the tt search then ended one code from the operating-point search at ss_hot), which we did not keep.
+- One tt trim run takes about 56 s, above the 40 s we aimed for. The time step is limited to 2 ns because 5 ns and 3 ns stopped at the reset release at ss_hot (`timestep too small` 231 ns after a falling edge).
+- The cmp bench takes about 4 minutes a corner and still stops with a time step too small at ff_cold.
+- The bias block draws 3.5 mA instead of 2.5 mA, and the stage masters exceed their share of the trim budget (3.5 % against 2.0 %, computed).
 
 ## Failures met
 
