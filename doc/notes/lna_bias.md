@@ -87,9 +87,12 @@ Comparator bench before the second retune of the RF chain, which changed only th
 | ss_cold | 1.72 | 0.065 | 0 | 0 | 19 |
 | ff_cold | | | | | stopped with a time step too small at 4.4 us |
 
+The trim bench with mismatch at tt (`signoff sim signoff/lna.toml trim --corner tt --samples 30 -j 2`, schematic) gave idd_err_pct from -2.84 % (sample 15) to +3.81 % (sample 18) in 29 samples, with the transient and operating-point codes at most one step apart. Sample 29 stopped with a time step too small 251 ns after a falling edge, at the reset release, so the mismatch rows read as not measured. The other corners were not run with mismatch.
+
 ### Open points
 
 - The startup row misses at ss_hot (5.00 us) and ss_cold (5.99 us) on the 100 us ramp. The stage currents settle in 3.5 to 4.0 us there, but the feed of the gain-stage master follows the supply by about 50 %/V while the supply is between 0.97 and 1.04 V, because the replica's cascode copy loses its headroom on the way up and MPV2 follows its own VDS (VDD - VB2). Recorded attempts: L = 1 to 2 um in the replica load (tt 5.34 to 4.67 us), and units of 160/2 um in place of 80/2 um (ss_cold 6.29 to 6.13 us, ss_hot 5.52 to 5.18 us, but the tt search then ended one code from the operating-point search at ss_hot), which we did not keep.
+- The same stop at the reset release ends mismatch sample 29 at tt. It needs a fix in the release edge itself rather than a smaller time step.
 - One tt trim run takes about 56 s, above the 40 s we aimed for. The time step is limited to 2 ns because 5 ns and 3 ns stopped at the reset release at ss_hot (`timestep too small` 231 ns after a falling edge).
 - The cmp bench takes about 4 minutes a corner and still stops with a time step too small at ff_cold.
 - The bias block draws 3.5 mA instead of 2.5 mA, and the stage masters exceed their share of the trim budget (3.5 % against 2.0 %, computed).
