@@ -81,15 +81,7 @@ foreach ghz 10 14 18
   let index = index + 1
 end
 
-* M1's current against the replica's, scaled by their widths: M1 is
-* 20 x 9.375 um (lna_in), the replica 35 x 3.75 um (lna_bias)
 op
-let m1_ma = 1e3 * l.xdut.xt1.lsec#branch
-let replica_ma = 1e3 * abs(@n.xdut.xbias.xmpr.nsg13_lv_pmos[ids])
-let m1_over_replica = m1_ma / (replica_ma * 187.5 / 131.25)
-echo "m1_ma = $&m1_ma"
-echo "replica_ma = $&replica_ma"
-echo "m1_over_replica = $&m1_over_replica"
 
 * current and VDS - VDSAT of every RF device. The stage currents are read in
 * the inductors that feed them (L2 carries M1's, LD1 M2's, LD2 and LD3 the
