@@ -4,7 +4,6 @@
 * and 1.5). tank_route is the wire from each tank node to its inductor, which
 * sits outside the drawn core.
 .param route_scale=1 tank_route=30f
-.param ld1=0.342n ld2=0.537n ld3=0.212n lsr=0.165n l2t=0.55n
 
 .subckt lna_top VDD VSS RFIN RFOUT IREF CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMP
 
@@ -12,17 +11,17 @@
 xin vdd1 VSS RFIN src1 drn1 cas1 out1 vb1 lna_in
 * L1 from M1's drain to M2's source, L2 from M1's source to ground, wound
 * so that the drain current enters L1 undotted and L2 dotted and M opposes.
-* xls between M1's drain and L1 lifts the least gain by 0.6 dB and takes
-* 0.7 dB off NF at 18 GHz at tt.
-xls drn1 drn1s ind_q10 l={lsr}
-xt1 drn1s cas1 src1 VSS xfmr_q10 l1={l2t/4} l2={l2t} k=0.78
-xld1 vdd1 out1 ind_q10 l={ld1}
+* xls, a short series inductance between M1's drain and L1, lowers NF at
+* 18 GHz at no cost to gain or S11.
+xls drn1 drn1s ind_q10 l=0.258n
+xt1 drn1s cas1 src1 VSS xfmr_q10 l1=0.124n l2=0.497n k=0.78
+xld1 vdd1 out1 ind_q10 l=0.502n
 
 * stagger-tuned gain stages
 xga vdda VSS out1 out2 vb2 lna_gain
-xld2 vdda out2 ind_q10 l={ld2}
+xld2 vdda out2 ind_q10 l=0.454n
 xgb vddb VSS out2 out3 vb3 lna_gain
-xld3 vddb out3 ind_q10 l={ld3}
+xld3 vddb out3 ind_q10 l=0.226n
 
 * output follower, on a supply branch of its own
 xsf vddf VSS out3 RFOUT vb4 lna_sf

@@ -303,13 +303,13 @@ N 2160 -400 2160 -330 {lab=RG}
 N 2160 -330 2020 -330 {lab=RG}
 N 2220 -370 2220 -320 {lab=IREP}
 C {devices/lab_pin.sym} 2220 -320 0 1 {name=l76 sig_type=std_logic lab=IREP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=MPV2 w=80u l=2u ng=16 m=54 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=MPV2 w=80u l=2u ng=16 m=58 model=sg13_lv_pmos spiceprefix=X}
 N 2420 -430 2420 -460 {lab=VDD}
 C {devices/lab_pin.sym} 2420 -400 0 1 {name=l77 sig_type=std_logic lab=VDD}
 N 2380 -400 2360 -400 {lab=RG}
 N 2360 -400 2360 -330 {lab=RG}
 N 2360 -330 2160 -330 {lab=RG}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -400 0 0 {name=MPV4 w=80u l=2u ng=16 m=37 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -400 0 0 {name=MPV4 w=80u l=2u ng=16 m=41 model=sg13_lv_pmos spiceprefix=X}
 N 2820 -430 2820 -460 {lab=VDD}
 C {devices/lab_pin.sym} 2820 -400 0 1 {name=l78 sig_type=std_logic lab=VDD}
 N 2780 -400 2760 -400 {lab=RG}
@@ -332,8 +332,8 @@ C {devices/lab_pin.sym} 2060 -100 0 1 {name=l84 sig_type=std_logic lab=RS}
 C {sg13g2_pr/rppd.sym} 2020 -60 0 0 {name=RR w=28.9e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l85 sig_type=std_logic lab=VSS}
 T {Gain-stage master, shared by both gain stages} 2340 -60 0 0 0.4 0.4 {}
-T {MV2: 4 M3 units (4 um, ng=2, 2.1 um2), 0.89 mA from MPV2 for 6.3 mA
-in each stage. MC2: 6 M4 units, M4's ratio to M3 (44 : 28) rounded.
+T {MV2: 4 M3 units (4 um, ng=2, 2.1 um2), 0.96 mA from MPV2 (58 units) for 6.7 mA
+in each stage, raised from 6.3 mA for the least gain at ss_hot. MC2: 6 M4 units, M4's ratio to M3 (44 : 28) rounded.
 Fewer units lift the mismatch of both stages together, more cost
 0.22 mA each at M3's density. RB3 carries no DC current and keeps
 the two stages' bias feeds apart.} 2340 -20 0 0 0.25 0.25 {}
@@ -360,7 +360,7 @@ N 2560 -220 2560 -190 {lab=VB3}
 C {devices/lab_pin.sym} 2560 -190 0 1 {name=l92 sig_type=std_logic lab=VB3}
 T {Follower master} 2740 -140 0 0 0.4 0.4 {}
 T {MV4: one M8 unit (25 um, ng=10, 3.25 um2),
-0.63 mA from MPV4 for 5.7 mA. MC4: three M7 units
+0.69 mA from MPV4 (41 units) for 6.2 mA, raised from 5.7 mA for the 18 GHz edge. MC4: three M7 units
 (M7 : M8 is 30 : 9), gate at VDD like M7's.} 2740 -100 0 0 0.25 0.25 {}
 N 2820 -370 2820 -320 {lab=VB4}
 N 2820 -320 2820 -280 {lab=VB4}
