@@ -6,7 +6,7 @@ title=$2
 shift 2
 
 out=build/runs/$(basename "$output" .md)
-mkdir -p build/runs
+mkdir -p build/runs "$(dirname "$output")"
 commit=$(git rev-parse --short HEAD)
 git diff --quiet HEAD -- . ':!doc/runs' || commit="$commit with uncommitted changes"
 

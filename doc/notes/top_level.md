@@ -82,3 +82,52 @@ after the operating-point search):
 The last line is the design. It meets the limit at ss_hot by less than
 0.1 dB on the schematic, so the drawn and extracted core will need more
 gain at the band edges.
+
+## Retune on the extracted core
+
+Once the three RF cells were drawn, their extracted netlists replaced the
+schematic's gate and wire estimates, and the chain was retuned on them with
+the supply routes and the 30 fF tank routes of lna_top still in place. The
+extraction gives less capacitance than the estimates had assumed (design
+notes "Drawn core", What extraction gives the RF devices), so the tanks tuned
+on the estimates sat too high and the least gain at ss_hot was 9.88 dB. A
+random search over LD1, LD2, LD3, the series inductor and L2 (L1 = L2/4, so
+n stays 2) at ss_hot, with S11 held at -9.5 dB or less and mu at 1.1 or more,
+was run on `signoff sim signoff/lna.toml sp --corner ss_hot --samples 0` with
+`--at` on each value. It was repeated after the rebuilt bias came in, which
+ran the gain stages and the follower 4 to 5 % lower at ss_hot than before.
+
+| step | LD1, LD2, LD3 (nH) | series, L2 (nH) | gain stages, follower | least gain, ss_hot (dB) | S11 worst, ss_hot (dB) |
+|---|---|---|---|---|---|
+| tuned on the estimates | 0.342, 0.537, 0.212 | 0.165, 0.55 | 6.3, 5.7 mA | 9.88 | -8.86 |
+| first search, old bias | 0.502, 0.454, 0.226 | 0.248, 0.506 | 6.5, 5.9 mA | 13.36 | -9.65 |
+| same tanks, rebuilt bias | 0.502, 0.454, 0.226 | 0.248, 0.506 | 6.2, 5.6 mA | 12.58 | -9.64 |
+| MPV2 from 54 to 58 units | 0.502, 0.454, 0.226 | 0.258, 0.497 | 6.8, 5.6 mA | 13.18 | -9.53 |
+| MPV4 from 37 to 41 units (adopted) | 0.502, 0.454, 0.226 | 0.258, 0.497 | 6.8, 6.2 mA | 13.71 | -9.53 |
+| MPV4 at 45 units | same | same | 6.8, 6.8 mA | 13.77 | -9.53 |
+
+The extra 1.6 mA takes the power at tt to 34.0 mW (trim bench), inside the
+35 mW target. 45 units for the follower gave only 0.05 dB more for 0.6 mA, so
+41 was kept. Raising MPV1 does nothing, because the search trims the VB1
+master back until the replica meets the reference.
+
+Extracted core, the adopted design, from `signoff sim signoff/lna.toml sp nf
+--corner tt,ss_hot,ss_cold,ff_cold --samples 0` (lna_bias and lna_cmp as
+schematics):
+
+| corner | least gain (dB) | gain at 10 / 14 / 18 GHz (dB) | S11 worst, 11 to 17 GHz (dB) | mu, 1 to 40 GHz | mu in the band | NF, greatest (dB) |
+|---|---|---|---|---|---|---|
+| tt | 17.68 | 17.68 / 20.55 / 19.85 | -9.59 | 1.235 | 1.500 | 7.87 |
+| ss_hot | 13.71 | 13.71 / 16.67 / 13.84 | -9.53 | 1.224 | 1.564 | 10.53 |
+| ss_cold | 18.61 | 18.61 / 19.94 / 19.40 | -9.61 | 1.231 | 1.451 | 7.28 |
+| ff_cold | 19.82 | 19.82 / 22.73 / 23.71 | -10.46 | 1.243 | 1.419 | 6.08 |
+
+The least gain at ss_hot stays under the plan's 14.5 dB target. Three
+attempts at it on the schematic with the estimates are recorded in the gain
+stages' notes (Attempts at the gain target). A fourth gain stage was also
+tried there, on the schematic with the estimates, at 4.7 mA in each of three
+gain stages (about the same total current) with a damping resistor across
+each tank, searched the same way at ss_hot: 11.06 dB against 8.49 dB for the
+three-stage chain on the same estimates. That is a change of the
+architecture, which would go through design review first, and it was not
+carried to the extracted core.
