@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_in lna_gain lna_sf lna_bias lna_cmp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist cosim layout extracted test typical clean crossings supply mismatch
+.PHONY: all netlist cosim layout extracted test typical clean crossings supply mismatch drift
 all: netlist cosim layout extracted
 
 netlist: $(NETLISTS)
@@ -91,6 +91,9 @@ crossings: all
 supply: all
 	$(RECORD) doc/runs/supply.md "Supply route estimates at half and one and a half times" \
 	  signoff/lna.toml sp --corner tt,ff_cold --at route_scale=0.5,1.5 --samples 0 -j 4
+
+drift: all
+	python3 benches/drift.py doc/runs/drift.md
 
 mismatch: all
 	$(RECORD) doc/runs/mismatch.md "Trim over 300 mismatch samples" \

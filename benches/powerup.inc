@@ -6,6 +6,7 @@
 
 .param t_ramp=1u t_reset=1.2u t_start=2u clock_period=500n clock_high=100n
 .param sel=0 trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
+.param load_mode=0 stored_code=16
 
 * supplies
 vsupply supply 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
@@ -28,13 +29,21 @@ vstart start 0 dc 0 pwl(0 0 {t_start} 0 {t_start+1n} {vdd})
 vclock clockraw 0 dc 0 pulse(0 {vdd} {t_start} 0.1n 0.1n {clock_high-0.1n} {clock_period})
 vzero zero 0 0
 
+* load mode: the tester applies a stored code instead of starting a search
+vload loadp 0 dc {load_mode*vdd}
+vstored4 stored4 0 dc {floor(stored_code/16)*vdd}
+vstored3 stored3 0 dc {(floor(stored_code/8)-2*floor(stored_code/16))*vdd}
+vstored2 stored2 0 dc {(floor(stored_code/4)-2*floor(stored_code/8))*vdd}
+vstored1 stored1 0 dc {(floor(stored_code/2)-2*floor(stored_code/4))*vdd}
+vstored0 stored0 0 dc {(stored_code-2*floor(stored_code/2))*vdd}
+
 * bridges with explicit delays (the XSPICE default is 1 ns)
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n
 .model clock_and d_and rise_delay=1p fall_delay=1p
 .model trim_logic d_cosim simulation="$ROOT/build/cosim/lna_trim_cosim.so"
 
-ain [clockraw resetn start zero zero zero zero zero zero cmp] [dclockraw dresetn dstart dload dcode4 dcode3 dcode2 dcode1 dcode0 dcmp] to_digital
+ain [clockraw resetn start loadp stored4 stored3 stored2 stored1 stored0 cmp] [dclockraw dresetn dstart dload dcode4 dcode3 dcode2 dcode1 dcode0 dcmp] to_digital
 agate [dclockraw ~ddone] dclock clock_and
 alogic [dclock dresetn dstart dload dcode4 dcode3 dcode2 dcode1 dcode0 dcmp] [dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 ddone] trim_logic
 aout [dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 ddone dclock] [code4 code3 code2 code1 code0 done clockd] to_analog
