@@ -30,34 +30,28 @@ branch matches the reference current from the tester.
 
 ## Results
 
-Figures at the typical corner (tt, 1.2 V, 27 C). Every figure is from the
-schematic (transistors with estimated wire loads); nothing is drawn or
-extracted yet, and the real-number model does not exist yet. The limits are
-the specification's. The whole list of what is not met yet is
-signoff/pending, which CI prints.
+RF figures of the drawn core, with the three RF cells extracted and the route
+estimates of lna_top in place, the bias and comparator as schematics. They
+come from `signoff sim signoff/lna.toml sp nf --corner tt,ss_hot,ss_cold,ff_cold
+--samples 0` at commit ee395b4; the design notes "Upper level and benches"
+(Retune on the extracted core) give every corner. The schematic column is
+the same command with `--schematic`, whose leaf cells carry no wiring, so the
+tanks tuned on the extracted core sit off there. The limits are the
+specification's. Everything not met is in signoff/pending, which CI prints.
 
-| row | limit | tt | worst corner | status |
-|---|---|---|---|---|
-| gain 2·Vout/Vs into 150 fF, least over 10 to 18 GHz | 13 dB or more | 18.38 dB | 13.07 dB (ss_hot) | met |
-| NF, greatest over 10 to 18 GHz | 5.0 dB or less | 7.75 dB | 10.45 dB (ss_hot) | missed, open |
-| S11, greatest over 11 to 17 GHz | -8 dB or less | -10.45 dB | -10.45 dB (tt) | met |
-| mu, least over 1 to 40 GHz | above 1 | 1.22 | 1.218 (ss_cold) | met |
-| IDD after trim against typical | within 6 % | 0.0 % | -3.08 % (ss_cold) | met |
-| IDD after trim, 30 mismatch samples | within 6 % | | +5.37 % (tt, sample 26) | met |
-| power after trim, tt | 36 mW or less | 34.17 mW | | met |
-| whole circuit, 14 GHz tone gain after the search (function_typical, function) | 13 dB or more | 23.21 dB | 15.94 dB (ss_hot) | met |
-| ring-down 1 ns after the tone | -40 dB or less | -58.0 dB | -53.9 dB (ff_cold) | met |
-| bias settled after 90 % supply, 1 us and 100 us ramps | 5 us or less | 0.37 us | 4.95 us (ss_hot) | met |
-| flatness over 10 to 18 GHz (stretch) | 2 dB or less | 5.05 dB | 7.16 dB (ff_cold) | missed |
-| model gain at 14 GHz against transistors, P1dB (stretch) | | | | model not built |
-| logic bench, reset test, flow | | | | not built |
+| row | limit | extracted, tt | extracted, worst | schematic, worst | status |
+|---|---|---|---|---|---|
+| gain 2·Vout/Vs into 150 fF, least over 10 to 18 GHz | 13 dB or more | 17.68 dB | 13.71 dB (ss_hot) | 10.11 dB (ss_hot) | met on the extracted core |
+| NF, greatest over 10 to 18 GHz | 5.0 dB or less | 7.87 dB | 10.53 dB (ss_hot) | 10.70 dB (ss_hot) | out of reach |
+| S11, greatest over 11 to 17 GHz | -8 dB or less | -9.59 dB | -9.53 dB (ss_hot) | -9.45 dB (ss_hot) | met |
+| mu, least over 1 to 40 GHz | above 1 | 1.235 | 1.224 (ss_hot) | 1.339 (ss_cold) | met |
+| power after trim, tt | 36 mW or less | 34.0 mW | | | met (trim bench at tt) |
 
-The corner figures come from `signoff run signoff/lna.toml` (schematic, all four
-corners and the 30-sample mismatch run at tt); the tt figures of gain and
-flatness come from `signoff sim signoff/lna.toml sp --corner tt` after the
-stage prints were added, and agree with that run.
-
-The plots in doc/plots come from `make typical` (schematic, tt).
+The last whole `signoff run signoff/lna.toml` on this design (66 minutes on
+8 cores) missed ringdown at ff_cold (-26.7 dB), startup at ss_cold
+(6.07 us), two trim samples that stopped on a time step, and three comparator
+runs that did not finish in 30 minutes; signoff/pending lists each. The
+supply and drift targets are recorded in doc/runs.
 
 ## Use
 
@@ -71,8 +65,8 @@ Run the tests (what CI runs after installing the packages):
 
 `make test` builds the leaf netlists and the trim logic, runs the measurement
 tests with pytest, prints signoff/pending, and then runs `signoff run` whole
-on every configuration in signoff/. It takes about 6.5 minutes on 8 cores
-(doc/run_times.rst).
+on every configuration in signoff/. The last whole sign-off run took
+66 minutes on 8 cores.
 
 ## Requirements
 
@@ -91,10 +85,11 @@ on every configuration in signoff/. It takes about 6.5 minutes on 8 cores
 
 | place | contents |
 |---|---|
-| xschem/ | leaf schematics; lna_bias and lna_cmp are written by the scripts in xschem/gen |
+| xschem/ | leaf schematics, drawn with wires and instance arrays |
 | spice/ | lna_top.spice (the upper level) and passives.spice (inductors and T1, Q = 10) |
 | rtl/ | lna_trim.sv and its one-vector d_cosim wrapper |
 | benches/ | ngspice decks and the fixtures and trim search they include |
 | meas/ | measurement code (gain into 150 fF, mu, NF, tone gain), tested in tests/ |
-| signoff/ | lna.toml, the locked lna.limits.toml, pending |
+| layout/ | one Magic script a drawn cell, the resistor-layer patch and the finger merge of the extracted netlists |
+| signoff/ | lna.toml, the locked lna.limits.toml, pending, one configuration a drawn cell, extra/crossings.toml |
 | doc/ | design review, design notes of each block with the failures met, run times, plots |
