@@ -30,3 +30,14 @@ and the search ends 6 cycles later at about 3.55 us.
        check takes its clean baseline from the spec check and adds 60 s
      - ``bash .ci/run`` with an empty HOME, packages already in the apt and
        pip caches of the machine
+
+With the drawn core
+-------------------
+
+``bash .ci/run`` on a clean clone with an empty HOME, at commit 6ca31f6 on 8
+cores, took about 57 minutes. The spec check of ``signoff run
+signoff/lna.toml`` alone took 3196 s. Most of that is the comparator bench,
+whose cases driven by the bias block ran past signoff's 30-minute time-out at
+three corners, and the 120 trim runs of the mismatch row at about 60 to 80 s
+each. The run ended with SIGNOFF OPEN for lna and SIGNOFF PASS for lna_in,
+lna_gain and lna_sf. This is well over the 30 minutes that CI aims at.
