@@ -48,32 +48,34 @@ xcdamp4 VDD damp cap_cmim w=70u l=70u
 xrdamp damp VSS VSS rppd w=40u l=0.5u b=0
 
 * Supply route estimates from the decoupling node to each stage's tap. Each
-* tap has 16 pF of low-loss MIM and, in a branch of its own, 8 pF behind about
+* tap has 19 pF of low-loss MIM and, in a branch of its own, 8 pF behind about
 * 3 ohm that damps the route's resonance below the band. The damper is never
 * in series with the tap capacitor, because it would then sit in the tank's
 * current path. A 3 pF tap capacitor left the damper carrying the band and
 * cost 7 dB at 14 GHz.
+* The tap capacitance also sets the gain at the 10 GHz edge. 16 pF lost
+* 1.5 dB there with the MIM at its low corner, so the tap is sized for it.
 lroute1 VDD route1 {50p*route_scale}
 rroute1 route1 vdd1 {0.1*route_scale}
-xctap1 vdd1 VSS cap_cmim w=73u l=73u m=2
+xctap1 vdd1 VSS cap_cmim w=80u l=80u m=2
 xcdtap1 vdd1 dtap1 cap_cmim w=73u l=73u
 xrdtap1 dtap1 VSS VSS rppd w=40u l=0.5u b=0
 
 lroutea VDD routea {50p*route_scale}
 rroutea routea vdda {0.1*route_scale}
-xctapa vdda VSS cap_cmim w=73u l=73u m=2
+xctapa vdda VSS cap_cmim w=80u l=80u m=2
 xcdtapa vdda dtapa cap_cmim w=73u l=73u
 xrdtapa dtapa VSS VSS rppd w=40u l=0.5u b=0
 
 lrouteb VDD routeb {50p*route_scale}
 rrouteb routeb vddb {0.1*route_scale}
-xctapb vddb VSS cap_cmim w=73u l=73u m=2
+xctapb vddb VSS cap_cmim w=80u l=80u m=2
 xcdtapb vddb dtapb cap_cmim w=73u l=73u
 xrdtapb dtapb VSS VSS rppd w=40u l=0.5u b=0
 
 lroutef VDD routef {50p*route_scale}
 rroutef routef vddf {0.1*route_scale}
-xctapf vddf VSS cap_cmim w=73u l=73u m=2
+xctapf vddf VSS cap_cmim w=80u l=80u m=2
 xcdtapf vddf dtapf cap_cmim w=73u l=73u
 xrdtapf dtapf VSS VSS rppd w=40u l=0.5u b=0
 

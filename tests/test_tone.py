@@ -49,6 +49,21 @@ def test_ringdown_known_answer(tmp_path):
     assert result["ringdown_db"] == pytest.approx(expected, abs=1.0)
 
 
+def test_ring_at_another_frequency_known_answer(tmp_path):
+    # the tone at 14 GHz stops and a pole near 10.5 GHz rings on, as in the
+    # extracted chain at ff_cold
+    t = uneven_time()
+    late = t > TONE_OFF
+    v = 0.6 + np.where(late, 0.0, 0.05 * np.sin(2 * np.pi * F0 * t))
+    ring_hz, decay = 10.5e9, 0.4e-9
+    v[late] += 0.02 * np.exp(-(t[late] - TONE_OFF) / decay) * np.sin(2 * np.pi * ring_hz * (t[late] - TONE_OFF))
+    source = np.where(t <= TONE_OFF, 0.005 * np.sin(2 * np.pi * F0 * t), 0.0)
+    data = read(write(tmp_path / "t.dat", [("time", t), ("v(rfout)", v), ("v(tone)", source)]))
+    result = tone.figures(data, F0)
+    expected = 20 * np.log10(0.02 * np.exp(-1e-9 / decay) / 0.05)
+    assert result["ringdown_db"] == pytest.approx(expected, abs=1.0)
+
+
 def test_faster_decay_reads_lower(tmp_path):
     slow = tone.figures(output(tmp_path, 0.05, 0.3e-9), F0)["ringdown_db"]
     fast = tone.figures(output(tmp_path, 0.05, 0.1e-9), F0)["ringdown_db"]

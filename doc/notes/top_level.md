@@ -18,14 +18,15 @@ them (`--at route_scale=1.5`).
 | estimate | where | value |
 |---|---|---|
 | supply route, each tap | lroute, rroute | 50 pH and 0.1 ohm, times route_scale (default 1) |
-| tap capacitor, each tap | xctap | cap_cmim 73 x 73 um, m=2 (16 pF) |
+| tap capacitor, each tap | xctap | cap_cmim 80 x 80 um, m=2 (19 pF) |
 | tap damper, each tap | xcdtap with xrdtap | cap_cmim 73 x 73 um (8 pF) in series with rppd 40 x 0.5 um (about 3 ohm) |
 | tank route | ctank1 to ctank3 on out1, out2, out3 | tank_route, 30 fF |
 | gate estimates | CE1, CE3, CE7 in the leaf cells | 20 % of the gate capacitance of M1, M3 and M7 |
 | in-cell wire estimates | leaf cells | 5 to 10 fF, as before |
 
-The route resonates with the 24 pF of each tap near 5 GHz (computed), below
-the band. With the routes scaled, from
+The route resonates with the 27 pF of each tap near 4.3 GHz (computed), below
+the band. The table below was run with the first 16 pF taps, before they grew
+to 19 pF (see Least gain with fast passives). With the routes scaled, from
 `signoff sim signoff/lna.toml sp --corner CORNER --samples 0 --at route_scale=S`
 (schematic):
 
@@ -131,3 +132,123 @@ each tank, searched the same way at ss_hot: 11.06 dB against 8.49 dB for the
 three-stage chain on the same estimates. That is a change of the
 architecture, which would go through design review first, and it was not
 carried to the extracted core.
+
+## Ring-down after the tone
+
+The main bench stops its 14 GHz tone and reads the largest swing of RFOUT in
+the 0.5 ns that start 1 ns later. On the extracted core the row missed at
+every corner, worst at ff_cold with -26.7 dB (`signoff sim signoff/lna.toml
+main --corner ff_cold --samples 0`). We looked at the waveform of that run
+before changing anything.
+
+The residual is one damped tone at 10.6 GHz. A fit over 0.8 to 2 ns after
+the tone gives a decay time of 0.43 ns (Q of 14) and 11.9 mV at the moment
+the tone stops, against 31.9 mV of tone at the output. The mean of RFOUT is
+601.2 mV before the tone and after it, and moves by 0.1 mV across the
+window, so neither a bias node disturbed by the tone nor a slow drift is
+involved. The measurement reads this case correctly, which a known-answer
+test of a ring at a frequency other than the tone's now checks.
+
+The same ring can be predicted from the port sweep alone. We fed a 42-cycle
+tone through the transfer function of the sp bench (gain into the 150 fF
+load) and applied the same measurement. It gives -28.8 dB at ff_cold and
+-34.2 dB at ss_hot, within 2 dB of the transients, so the ring is a
+small-signal pole of the chain. The sp sweep shows it directly. At ff_cold
+the gain rises from 19.8 dB at 10 GHz to a peak of 32.3 dB at 11.0 GHz, and
+a second peak of 27.7 dB sits at 17.6 GHz (flatness 12.5 dB, from
+`signoff sim signoff/lna.toml sp --corner ff_cold --samples 0`).
+
+To find where the pole lives, we split the admittance at each tank node
+into its branches with a current injected at the node (scratch copy of the
+sp deck, extracted core, ff_cold, code 7). After the retune on the extracted
+core, the tanks of stage 1 (LD1) and stage A (LD2) both resonate near
+11.2 GHz. At 10.4 GHz the output of stage A shows -2.35 mS against the
+4.5 mS of loss in the LD2 branch, so about half of that tank's loss is
+cancelled. The negative conductance comes from feedback around stage A: the
+voltage at OUT reaches the cascode node through M4's drain-to-source
+capacitance, and from there M3's gate and the stage 1 tank through M3's
+gate-to-drain capacitance. Extraction adds 37 fF from OUT to the cascode
+node and 20 fF from the cascode node to M3's gate in lna_gain, and 22 fF from
+CAS to OUT in lna_in, on top of the devices' own capacitances. With both
+tanks on the same frequency, that loop raises the Q of the mode to 14,
+while every inductor alone has a Q of 9.4 at 10 GHz.
+
+Each candidate cause was changed alone in the scratch deck (extracted,
+ff_cold, code 7, ring-down predicted from the sweep):
+
+| change | predicted ring-down | peak gain | least gain, ff_cold |
+|---|---|---|---|
+| none | -28.8 dB | 32.3 dB at 11.0 GHz | 19.82 dB |
+| supply routes at 1/1000 of their estimate | -30.8 dB | 32.9 dB | 21.09 dB |
+| cascode gates of both gain stages on 100 pF | -26.2 dB | 32.7 dB | 19.55 dB |
+| cascode gate of the input stage on 100 pF | -27.5 dB | 33.0 dB | 19.96 dB |
+| LD1 at 0.40 nH instead of 0.502 nH | -34.0 dB | 29.6 dB at 17.6 GHz | 14.30 dB (S11 -8.14 dB) |
+| OUT to cascode node in lna_gain at 5 fF | -36.0 dB | 29.9 dB | 19.65 dB |
+| as above, with cascode node to gate and CAS to OUT at 5 fF too | -40.5 dB | 31.1 dB | 17.52 dB |
+
+The supply taps, the cascode gate decoupling and the DC block are not the
+cause. The mode needs both the synchronous tanks and the reverse coupling of
+the cascodes. From the fitted start amplitude, the row needs the mode's Q to
+fall to about 9 at ff_cold.
+
+### Attempts at the ring-down
+
+Every figure here is extracted. Attempts 1 to 3 used the scratch deck at
+fixed codes (16 at ss_hot, 7 at ff_cold) with the ring-down predicted from
+the sweep.
+
+| attempt | change | least gain, ss_hot | ring-down, ff_cold | result |
+|---|---|---|---|---|
+| 1 | LD1, LD2, LD3, series inductor and L2 searched (4 rounds of 20) for the least ring-down with the least gain at ss_hot held at 13.71 dB and S11 at -9.5 dB | 13.71 dB | -28.8 dB predicted | no candidate improved on the present tanks |
+| 1a | as 1 with the least gain allowed down to 13.0 dB | 13.04 dB | -29.8 dB predicted | 0.7 dB of gain buys 1 dB of ring-down |
+| 1b | 30 random sets over wide ranges (LD1 0.30 to 0.58 nH, LD2 0.38 to 0.62 nH) | 8.26 dB for the best ring-down | -39.5 dB predicted | every set that rings less loses the 10 GHz edge |
+| 2 | cascode node of lna_gain drawn as 1 um metal3 bars across M3's gate strap, kept 1.2 um from M4's drain strap (`make layout extracted`) | not run | not run | OUT to cascode node 37.2 to 33.9 fF, cascode node to gate 19.7 to 18.7 fF. Most of the coupling is inside the device rows, so the change was not kept |
+| 3 | the three couplings of the table above at 5 fF, then the tanks searched again (LD1 0.607, LD2 0.395, LD3 0.237, series 0.215, L2 0.442 nH) | 13.74 dB | -42.2 dB predicted | a sensitivity only, since the drawn cells cannot reach 5 fF |
+
+Attempt 3 shows what the chain could do with better reverse isolation in
+its cascodes. Without it, a chain that meets the row must run its first two
+tanks apart, as the plan had them (LD1 near 15.5 GHz), and that costs the
+10 GHz edge several dB at ss_hot. The row stays missed. The larger tap
+capacitors below moved the main bench to -29.7 dB at ff_cold.
+
+## Least gain with fast passives
+
+At the crossing of slow MOS with fast passives (ss_hot_bcs: 85 C, 1.08 V,
+res, cap and hbt at bcs), the least gain was 12.25 dB at 10 GHz
+(`signoff sim signoff/extra/crossings.toml sp --corner ss_hot_bcs --samples 0`).
+The search ends at code 0 there, because the reference resistor is low, but
+the replica still meets the reference (99.76 uA) and every stage current is
+within 0.1 % of ss_hot (stage 1 4.98 mA, gain stages 6.69 mA, follower
+6.20 mA), so the bias is not the cause. With the scratch deck at ss_hot we
+moved one kind of passive at a time:
+
+| change from ss_hot | least gain |
+|---|---|
+| none (res and cap at wcs) | 13.71 dB |
+| resistors at bcs, code 0 | 13.69 dB |
+| MIM at bcs | 12.19 dB |
+| MIM at bcs, tap capacitors of lna_top at the wcs value | 13.08 dB |
+| MIM at bcs, MIM inside the cells at the wcs value | 12.82 dB |
+
+The 20 % swing of the MIM between wcs and bcs is the cause, and the tap
+capacitors carry most of it. The 10 GHz edge sits on the skirt of the
+11 GHz peak, where the gain moves 10 dB per GHz, and the supply route and
+tap take part in the tuning there. The retune at ss_hot used MIM at wcs, so
+the 16 pF taps were 17.6 pF during the search and only 14.4 pF at bcs.
+
+We sized the low-loss tap capacitor for the low corner instead, with the
+tanks unchanged (scratch deck, extracted, least gain in dB):
+
+| tap capacitor | ss_hot | ss_hot_bcs | ring-down ff_cold, predicted |
+|---|---|---|---|
+| 73 x 73 um, m=2 (16 pF) | 13.71 | 12.25 | -28.8 dB |
+| 78 x 78 um, m=2 | 13.75 | 12.85 | -29.0 dB |
+| 80 x 80 um, m=2 (19 pF, adopted) | 13.71 | 13.04 | -28.8 dB |
+| 82 x 82 um, m=2 | 13.68 | 13.22 | -28.5 dB |
+| 73 x 73 um, m=3 (24 pF) | 13.60 | 13.72 | -27.2 dB |
+
+A larger damper branch (m=2 or m=3 on xcdtap) gave nothing at bcs. A search
+of the tanks from the 82 um taps (2 rounds of 16) found no set that held
+13.71 dB at ss_hot, so 80 um was taken. It meets the specification's 13 dB
+at ss_hot_bcs by 0.04 dB. The predicted ring-down at ss_hot is 1.6 dB worse
+(-32.6 against -34.2 dB), while the worst corner, ff_cold, is unchanged.
