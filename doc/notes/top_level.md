@@ -57,6 +57,7 @@ back only 0.5 dB of it, so it was not adopted.
 | NF read 0.2 to 0.3 dB low | ngspice 45 reads a resistor's instance temp as an offset from 27 C, so temp=16.85 put the source at 317 K | The source resistor carries temp=-10.15, which holds it at 290 K at -40, 27 and 85 C |
 | A trim run took over 2.5 minutes instead of one | The same under-decoupled supply let the chain oscillate in the transient, which forced tiny time steps | Fixed by the decoupling above |
 | Gain at 14 GHz fell from 23.3 to 16.0 dB at tt once each stage had its own route and tap, before any other estimate | Each tap had only 3 pF of low-loss MIM, so at 14 GHz the damper branch (3 ohm and 10.8 pF) carried the tank current, in series with LD3 (22 ohm at 14 GHz, 2.2 ohm of its own loss) | 16 pF of low-loss MIM at each tap, with the damper's 8 pF and 3 ohm in parallel, so the tap resonance falls below the band. The route estimates then cost 1.0 dB of least gain at ss_hot |
+| Least gain of 12.25 dB at 10 GHz at the crossing of slow MOS with fast passives (ss_hot_bcs), against 13.71 dB at ss_hot | The tanks were retuned at ss_hot with the MIM at wcs. The tap capacitors take part in the tuning of the 10 GHz edge, and at bcs the 16 pF taps were 20 % smaller than during the search | Low-loss tap capacitors of 80 x 80 um (19 pF), sized for the low corner. 13.04 dB at ss_hot_bcs (Least gain with fast passives) |
 
 ## Tanks against the least gain at ss_hot
 
@@ -195,7 +196,9 @@ fall to about 9 at ff_cold.
 
 Every figure here is extracted. Attempts 1 to 3 used the scratch deck at
 fixed codes (16 at ss_hot, 7 at ff_cold) with the ring-down predicted from
-the sweep.
+the sweep. That deck is the run deck that the sp bench writes, with the
+inductors and tap sizes made parameters and only the sweep kept, run by
+`ngspice -b`. It is not part of the project.
 
 | attempt | change | least gain, ss_hot | ring-down, ff_cold | result |
 |---|---|---|---|---|
@@ -252,3 +255,38 @@ of the tanks from the 82 um taps (2 rounds of 16) found no set that held
 13.71 dB at ss_hot, so 80 um was taken. It meets the specification's 13 dB
 at ss_hot_bcs by 0.04 dB. The predicted ring-down at ss_hot is 1.6 dB worse
 (-32.6 against -34.2 dB), while the worst corner, ff_cold, is unchanged.
+
+### Figures with the 19 pF taps
+
+Extracted core (lna_bias and lna_cmp as schematics), from
+`signoff sim signoff/lna.toml sp --corner CORNER --samples 0`, the nf and
+main benches in the same way, and
+`signoff sim signoff/extra/crossings.toml sp --corner ss_hot_bcs --samples 0`.
+
+| corner | least gain | gain at 10 / 14 / 18 GHz | S11 worst | mu | mu in the band | NF, greatest | main gain | ring-down |
+|---|---|---|---|---|---|---|---|---|
+| tt | 17.87 dB at 15.6 GHz | 18.25 / 20.62 / 19.71 dB | -9.52 dB | 1.235 | 1.489 | 7.87 dB | 20.04 dB | -32.8 dB |
+| ss_hot | 13.71 dB at 18 GHz | 14.21 / 16.75 / 13.71 dB | -9.55 dB | 1.224 | 1.557 | 10.53 dB | 16.06 dB | -32.3 dB |
+| ss_cold | 17.44 dB at 15.5 GHz | 19.00 / 20.01 / 19.23 dB | -9.61 dB | 1.231 | 1.442 | 7.28 dB | 19.40 dB | -30.6 dB |
+| ff_cold | 20.16 dB at 10 GHz | 20.79 / 22.80 / 23.53 dB | -10.12 dB | 1.243 | 1.403 | 6.08 dB | 22.23 dB | -29.7 dB |
+| ss_hot_bcs | 13.04 dB at 10 GHz | 13.04 / 16.60 / 13.89 dB | -9.67 dB | 1.225 | 1.553 | not run | not run | not run |
+
+The stage currents do not change, since the taps carry no DC (sp bench at
+tt: stage 1 4.95 mA, gain stages 6.73 mA each, follower 6.24 mA, bias block
+3.63 mA). The trim bench gives 34.0 mW at tt
+(`signoff sim signoff/lna.toml trim --corner tt --samples 0`).
+
+Against the 16 pF taps, the least gain is unchanged at ss_hot and rises at
+tt and ff_cold (17.68 and 19.82 dB before), but at ss_cold it falls from
+18.61 to 17.44 dB, because the valley between the two peaks near 15.5 GHz
+now sets it. The ring-down from the main bench moved as follows:
+
+| corner | 16 pF taps | 19 pF taps |
+|---|---|---|
+| tt | -34.7 dB | -32.8 dB |
+| ss_hot | -33.7 dB | -32.3 dB |
+| ss_cold | -32.6 dB | -30.6 dB |
+| ff_cold | -26.7 dB | -29.7 dB |
+
+The worst corner gains 3.0 dB and the others lose 1.4 to 2.0 dB. Every
+corner still misses the -40 dB of the specification.
