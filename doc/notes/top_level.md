@@ -207,6 +207,7 @@ inductors and tap sizes made parameters and only the sweep kept, run by
 | 1b | 30 random sets over wide ranges (LD1 0.30 to 0.58 nH, LD2 0.38 to 0.62 nH) | 8.26 dB for the best ring-down | -39.5 dB predicted | every set that rings less loses the 10 GHz edge |
 | 2 | cascode node of lna_gain drawn as 1 um metal3 bars across M3's gate strap, kept 1.2 um from M4's drain strap (`make layout extracted`) | not run | not run | OUT to cascode node 37.2 to 33.9 fF, cascode node to gate 19.7 to 18.7 fF. Most of the coupling is inside the device rows, so the change was not kept |
 | 3 | the three couplings of the table above at 5 fF, then the tanks searched again (LD1 0.607, LD2 0.395, LD3 0.237, series 0.215, L2 0.442 nH) | 13.74 dB | -42.2 dB predicted | a sensitivity only, since the drawn cells cannot reach 5 fF |
+| 4 | a resistor across LD2 (ideal, scratch deck, 19 pF taps): 1.5 kohm, 600 ohm, 300 ohm | 13.64, 13.33, 12.39 dB | -31.1, -33.1, -34.0 dB predicted | loses gain and S11 (-9.42 dB at ss_hot with 600 ohm) long before the row. 1.5 kohm across LD1 gave 13.63 dB and -30.1 dB. Not adopted, since each costs least gain and adds tank noise |
 
 Attempt 3 shows what the chain could do with better reverse isolation in
 its cascodes. Without it, a chain that meets the row must run its first two
