@@ -194,7 +194,7 @@ fall to about 9 at ff_cold.
 
 ### Attempts at the ring-down
 
-Every figure here is extracted. Attempts 1 to 3 used the scratch deck at
+Every figure here is extracted. Attempts 1, 3 and 4 used the scratch deck at
 fixed codes (16 at ss_hot, 7 at ff_cold) with the ring-down predicted from
 the sweep. That deck is the run deck that the sp bench writes, with the
 inductors and tap sizes made parameters and only the sweep kept, run by
