@@ -241,7 +241,7 @@ N 1620 -430 1620 -460 {lab=VDD}
 C {devices/lab_pin.sym} 1420 -460 0 0 {name=l61 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -400 0 0 {name=MPM w=40u l=1u ng=4 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -400 0 1 {name=l62 sig_type=std_logic lab=VDD}
-N 1420 -370 1420 -330 {lab=SUM}
+C {devices/lab_pin.sym} 1420 -370 0 1 {name=l110 sig_type=std_logic lab=XM}
 N 1420 -330 1420 -280 {lab=SUM}
 N 1380 -400 1360 -400 {lab=SUM}
 N 1360 -400 1360 -330 {lab=SUM}
@@ -252,7 +252,7 @@ C {devices/lab_pin.sym} 1620 -400 0 1 {name=l64 sig_type=std_logic lab=VDD}
 N 1580 -400 1560 -400 {lab=SUM}
 N 1560 -400 1560 -330 {lab=SUM}
 N 1560 -330 1420 -330 {lab=SUM}
-N 1620 -370 1620 -320 {lab=VB1}
+C {devices/lab_pin.sym} 1620 -370 0 1 {name=l111 sig_type=std_logic lab=XV1}
 N 1620 -320 1620 -280 {lab=VB1}
 N 1620 -320 1700 -320 {lab=VB1}
 C {devices/lab_pin.sym} 1700 -320 0 1 {name=l65 sig_type=std_logic lab=VB1}
@@ -289,7 +289,7 @@ C {devices/lab_pin.sym} 2020 -460 0 0 {name=l72 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=MPR[95:0] w=80u l=2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2020 -430 2020 -460 {lab=VDD}
 C {devices/lab_pin.sym} 2020 -400 0 1 {name=l73 sig_type=std_logic lab=VDD}
-N 2020 -370 2020 -330 {lab=RG}
+C {devices/lab_pin.sym} 2020 -370 0 1 {name=l112 sig_type=std_logic lab=XR}
 N 2020 -330 2020 -280 {lab=RG}
 N 1980 -400 1960 -400 {lab=RG}
 N 1960 -400 1960 -330 {lab=RG}
@@ -301,8 +301,7 @@ C {devices/lab_pin.sym} 2220 -400 0 1 {name=l75 sig_type=std_logic lab=VDD}
 N 2180 -400 2160 -400 {lab=RG}
 N 2160 -400 2160 -330 {lab=RG}
 N 2160 -330 2020 -330 {lab=RG}
-N 2220 -370 2220 -320 {lab=IREP}
-C {devices/lab_pin.sym} 2220 -320 0 1 {name=l76 sig_type=std_logic lab=IREP}
+C {devices/lab_pin.sym} 2220 -370 0 1 {name=l113 sig_type=std_logic lab=XO}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=MPV2 w=80u l=2u ng=16 m=58 model=sg13_lv_pmos spiceprefix=X}
 N 2420 -430 2420 -460 {lab=VDD}
 C {devices/lab_pin.sym} 2420 -400 0 1 {name=l77 sig_type=std_logic lab=VDD}
@@ -337,7 +336,7 @@ in each stage, raised from 6.3 mA for the least gain at ss_hot. MC2: 6 M4 units,
 Fewer units lift the mismatch of both stages together, more cost
 0.22 mA each at M3's density. RB3 carries no DC current and keeps
 the two stages' bias feeds apart.} 2340 -20 0 0 0.25 0.25 {}
-N 2420 -370 2420 -320 {lab=VB2}
+C {devices/lab_pin.sym} 2420 -370 0 1 {name=l114 sig_type=std_logic lab=XV2}
 N 2420 -320 2420 -280 {lab=VB2}
 N 2380 -150 2340 -150 {lab=VB2}
 N 2340 -150 2340 -320 {lab=VB2}
@@ -362,7 +361,7 @@ T {Follower master} 2740 -140 0 0 0.4 0.4 {}
 T {MV4: one M8 unit (25 um, ng=10, 3.25 um2),
 0.69 mA from MPV4 (41 units) for 6.2 mA, raised from 5.7 mA for the 18 GHz edge. MC4: three M7 units
 (M7 : M8 is 30 : 9), gate at VDD like M7's.} 2740 -100 0 0 0.25 0.25 {}
-N 2820 -370 2820 -320 {lab=VB4}
+C {devices/lab_pin.sym} 2820 -370 0 1 {name=l115 sig_type=std_logic lab=XV4}
 N 2820 -320 2820 -280 {lab=VB4}
 N 2780 -150 2740 -150 {lab=VB4}
 N 2740 -150 2740 -320 {lab=VB4}
@@ -395,3 +394,58 @@ C {devices/lab_pin.sym} -100 330 0 1 {name=l106 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 0 300 0 0 {name=CWIREP m=1 value=10f}
 C {devices/lab_pin.sym} 0 270 0 1 {name=l107 sig_type=std_logic lab=IREP}
 C {devices/lab_pin.sym} 0 330 0 1 {name=l108 sig_type=std_logic lab=VSS}
+T {PMOS cascodes} 1340 -1320 0 0 0.4 0.4 {}
+T {Each PMOS mirror output and its input have a cascode on GC, so the
+bottom devices of a mirror sit at the same VSD whatever the output's
+drain voltage. Without them the gain-stage feed followed the supply
+by 50 %/V at ss_cold. Load cascodes are 160/0.5 um units (32 fingers)
+for a low VDSAT under VB2 at 1.08 V; MPMC, MPV1C are 80/0.5 um.} 1340 -1280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -1100 0 0 {name=MPMC w=80u l=0.5u ng=8 m=3 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -1130 0 1 {name=l120 sig_type=std_logic lab=XM}
+C {devices/lab_pin.sym} 1420 -1100 0 1 {name=l121 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1380 -1100 0 0 {name=l122 sig_type=std_logic lab=GC}
+C {devices/lab_pin.sym} 1420 -1070 0 1 {name=l123 sig_type=std_logic lab=SUM}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -1100 0 0 {name=MPV1C w=80u l=0.5u ng=8 m=14 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -1130 0 1 {name=l124 sig_type=std_logic lab=XV1}
+C {devices/lab_pin.sym} 1620 -1100 0 1 {name=l125 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1580 -1100 0 0 {name=l126 sig_type=std_logic lab=GC}
+C {devices/lab_pin.sym} 1620 -1070 0 1 {name=l127 sig_type=std_logic lab=VB1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -1100 0 0 {name=MPRC w=160u l=0.5u ng=32 m=96 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -1130 0 1 {name=l128 sig_type=std_logic lab=XR}
+C {devices/lab_pin.sym} 2020 -1100 0 1 {name=l129 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1980 -1100 0 0 {name=l130 sig_type=std_logic lab=GC}
+C {devices/lab_pin.sym} 2020 -1070 0 1 {name=l131 sig_type=std_logic lab=RG}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -1100 0 0 {name=MPOC w=160u l=0.5u ng=32 m=6 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -1130 0 1 {name=l132 sig_type=std_logic lab=XO}
+C {devices/lab_pin.sym} 2220 -1100 0 1 {name=l133 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2180 -1100 0 0 {name=l134 sig_type=std_logic lab=GC}
+C {devices/lab_pin.sym} 2220 -1070 0 1 {name=l135 sig_type=std_logic lab=IREP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -1100 0 0 {name=MPV2C w=160u l=0.5u ng=32 m=58 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -1130 0 1 {name=l136 sig_type=std_logic lab=XV2}
+C {devices/lab_pin.sym} 2420 -1100 0 1 {name=l137 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2380 -1100 0 0 {name=l138 sig_type=std_logic lab=GC}
+C {devices/lab_pin.sym} 2420 -1070 0 1 {name=l139 sig_type=std_logic lab=VB2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -1100 0 0 {name=MPV4C w=160u l=0.5u ng=32 m=41 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -1130 0 1 {name=l140 sig_type=std_logic lab=XV4}
+C {devices/lab_pin.sym} 2820 -1100 0 1 {name=l141 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2780 -1100 0 0 {name=l142 sig_type=std_logic lab=GC}
+C {devices/lab_pin.sym} 2820 -1070 0 1 {name=l143 sig_type=std_logic lab=VB4}
+T {Cascode gate} 840 -1320 0 0 0.4 0.4 {}
+T {MPG sets GC about 0.6 V below VDD. MUG is 64 DAC units
+(70 uA at tt), so that GC comes down within about a
+microsecond on a fast ramp against 250 pF of cascode gates.
+With one unit the 1 us ramp did not settle in 11 us.} 840 -1280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -1100 0 0 {name=MPG w=48u l=2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -1130 0 1 {name=l144 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1020 -1100 0 1 {name=l145 sig_type=std_logic lab=VDD}
+N 980 -1100 960 -1100 {lab=GC}
+N 960 -1100 960 -1050 {lab=GC}
+N 960 -1050 1020 -1050 {lab=GC}
+N 1020 -1070 1020 -1050 {lab=GC}
+N 1020 -1050 1020 -1010 {lab=GC}
+N 1020 -1050 1080 -1050 {lab=GC}
+C {devices/lab_pin.sym} 1080 -1050 0 1 {name=l146 sig_type=std_logic lab=GC}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -980 0 0 {name=MUG w=1u l=6u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 -980 0 0 {name=l147 sig_type=std_logic lab=VN}
+C {devices/lab_pin.sym} 1020 -980 0 1 {name=l148 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1020 -950 0 1 {name=l149 sig_type=std_logic lab=VSS}
