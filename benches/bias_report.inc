@@ -93,6 +93,23 @@ foreach pass 0 1
   echo "headroom_mpv4$suffix = $&headroom"
   let headroom = abs(@n.xdut.xbias.xmpm.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpm.nsg13_lv_pmos[vdss])
   echo "headroom_mpm$suffix = $&headroom"
+  * cascodes on GC and their gate bias
+  let headroom = abs(@n.xdut.xbias.xmpmc.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpmc.nsg13_lv_pmos[vdss])
+  echo "headroom_mpmc$suffix = $&headroom"
+  let headroom = abs(@n.xdut.xbias.xmpv1c.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpv1c.nsg13_lv_pmos[vdss])
+  echo "headroom_mpv1c$suffix = $&headroom"
+  let headroom = abs(@n.xdut.xbias.xmprc.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmprc.nsg13_lv_pmos[vdss])
+  echo "headroom_mprc$suffix = $&headroom"
+  let headroom = abs(@n.xdut.xbias.xmpoc.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpoc.nsg13_lv_pmos[vdss])
+  echo "headroom_mpoc$suffix = $&headroom"
+  let headroom = abs(@n.xdut.xbias.xmpv2c.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpv2c.nsg13_lv_pmos[vdss])
+  echo "headroom_mpv2c$suffix = $&headroom"
+  let headroom = abs(@n.xdut.xbias.xmpv4c.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpv4c.nsg13_lv_pmos[vdss])
+  echo "headroom_mpv4c$suffix = $&headroom"
+  let headroom = abs(@n.xdut.xbias.xmpg.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpg.nsg13_lv_pmos[vdss])
+  echo "headroom_mpg$suffix = $&headroom"
+  let headroom = abs(@n.xdut.xbias.xmug.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmug.nsg13_lv_nmos[vdss])
+  echo "headroom_mug$suffix = $&headroom"
   let headroom = abs(@n.xdut.xbias.xmuf.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmuf.nsg13_lv_nmos[vdss])
   echo "headroom_muf$suffix = $&headroom"
   let headroom = abs(@n.xdut.xbias.xmcas.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmcas.nsg13_lv_nmos[vdss])

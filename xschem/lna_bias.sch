@@ -289,7 +289,7 @@ C {devices/lab_pin.sym} 2020 -460 0 0 {name=l72 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=MPR[95:0] w=80u l=2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2020 -430 2020 -460 {lab=VDD}
 C {devices/lab_pin.sym} 2020 -400 0 1 {name=l73 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2020 -370 0 1 {name=l112 sig_type=std_logic lab=XR}
+N 2020 -370 2020 -330 {lab=RG}
 N 2020 -330 2020 -280 {lab=RG}
 N 1980 -400 1960 -400 {lab=RG}
 N 1960 -400 1960 -330 {lab=RG}
@@ -410,11 +410,6 @@ C {devices/lab_pin.sym} 1620 -1130 0 1 {name=l124 sig_type=std_logic lab=XV1}
 C {devices/lab_pin.sym} 1620 -1100 0 1 {name=l125 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1580 -1100 0 0 {name=l126 sig_type=std_logic lab=GC}
 C {devices/lab_pin.sym} 1620 -1070 0 1 {name=l127 sig_type=std_logic lab=VB1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -1100 0 0 {name=MPRC w=160u l=0.5u ng=32 m=96 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -1130 0 1 {name=l128 sig_type=std_logic lab=XR}
-C {devices/lab_pin.sym} 2020 -1100 0 1 {name=l129 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1980 -1100 0 0 {name=l130 sig_type=std_logic lab=GC}
-C {devices/lab_pin.sym} 2020 -1070 0 1 {name=l131 sig_type=std_logic lab=RG}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -1100 0 0 {name=MPOC w=160u l=0.5u ng=32 m=6 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -1130 0 1 {name=l132 sig_type=std_logic lab=XO}
 C {devices/lab_pin.sym} 2220 -1100 0 1 {name=l133 sig_type=std_logic lab=VDD}
