@@ -65,25 +65,25 @@ foreach pass 0 1
   * replica
   let headroom = abs(@n.xdut.xbias.xmr_0_.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmr_0_.nsg13_lv_nmos[vdss])
   echo "headroom_mr$suffix = $&headroom"
-  let headroom = abs(@n.xdut.xbias.xmrc_0_.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmrc_0_.nsg13_lv_nmos[vdss])
+  let headroom = abs(@n.xdut.xbias.xmrc.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmrc.nsg13_lv_nmos[vdss])
   echo "headroom_mrc$suffix = $&headroom"
   * masters
   let headroom = abs(@n.xdut.xbias.xmv1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmv1.nsg13_lv_nmos[vdss])
   echo "headroom_mv1$suffix = $&headroom"
-  let headroom = abs(@n.xdut.xbias.xmc1_0_.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmc1_0_.nsg13_lv_nmos[vdss])
+  let headroom = abs(@n.xdut.xbias.xmc1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmc1.nsg13_lv_nmos[vdss])
   echo "headroom_mc1$suffix = $&headroom"
   let headroom = abs(@n.xdut.xbias.xmv2_0_.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmv2_0_.nsg13_lv_nmos[vdss])
   echo "headroom_mv2$suffix = $&headroom"
-  let headroom = abs(@n.xdut.xbias.xmc2_0_.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmc2_0_.nsg13_lv_nmos[vdss])
+  let headroom = abs(@n.xdut.xbias.xmc2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmc2.nsg13_lv_nmos[vdss])
   echo "headroom_mc2$suffix = $&headroom"
   let headroom = abs(@n.xdut.xbias.xmv4.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmv4.nsg13_lv_nmos[vdss])
   echo "headroom_mv4$suffix = $&headroom"
-  let headroom = abs(@n.xdut.xbias.xmc4_0_.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmc4_0_.nsg13_lv_nmos[vdss])
+  let headroom = abs(@n.xdut.xbias.xmc4.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmc4.nsg13_lv_nmos[vdss])
   echo "headroom_mc4$suffix = $&headroom"
   * mirrors
-  let headroom = abs(@n.xdut.xbias.xmpr_0_.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpr_0_.nsg13_lv_pmos[vdss])
+  let headroom = abs(@n.xdut.xbias.xmpr.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpr.nsg13_lv_pmos[vdss])
   echo "headroom_mpr$suffix = $&headroom"
-  let headroom = abs(@n.xdut.xbias.xmpo_0_.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpo_0_.nsg13_lv_pmos[vdss])
+  let headroom = abs(@n.xdut.xbias.xmpo.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpo.nsg13_lv_pmos[vdss])
   echo "headroom_mpo$suffix = $&headroom"
   let headroom = abs(@n.xdut.xbias.xmpv1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpv1.nsg13_lv_pmos[vdss])
   echo "headroom_mpv1$suffix = $&headroom"
@@ -98,8 +98,6 @@ foreach pass 0 1
   echo "headroom_mpmc$suffix = $&headroom"
   let headroom = abs(@n.xdut.xbias.xmpv1c.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpv1c.nsg13_lv_pmos[vdss])
   echo "headroom_mpv1c$suffix = $&headroom"
-  let headroom = abs(@n.xdut.xbias.xmprc.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmprc.nsg13_lv_pmos[vdss])
-  echo "headroom_mprc$suffix = $&headroom"
   let headroom = abs(@n.xdut.xbias.xmpoc.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpoc.nsg13_lv_pmos[vdss])
   echo "headroom_mpoc$suffix = $&headroom"
   let headroom = abs(@n.xdut.xbias.xmpv2c.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpv2c.nsg13_lv_pmos[vdss])

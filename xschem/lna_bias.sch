@@ -259,7 +259,7 @@ C {devices/lab_pin.sym} 1700 -320 0 1 {name=l65 sig_type=std_logic lab=VB1}
 N 1580 -150 1540 -150 {lab=VB1}
 N 1540 -150 1540 -320 {lab=VB1}
 N 1540 -320 1620 -320 {lab=VB1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1600 -250 0 0 {name=MC1[2:0] l=0.13u w=1.875u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1600 -250 0 0 {name=MC1 l=0.13u w=1.875u ng=1 m=3 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -250 0 0 {name=l66 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1620 -250 0 1 {name=l67 sig_type=std_logic lab=VSS}
 N 1620 -220 1620 -200 {lab=C1}
@@ -277,16 +277,19 @@ C {devices/lab_pin.sym} 1620 -30 0 1 {name=l71 sig_type=std_logic lab=VSS}
 T {Replica and its PMOS load} 1940 -620 0 0 0.4 0.4 {}
 T {MR: 32 fingers of M1 (1.875 um, 7.8 um2, 1.6 mA), each its own instance
 so that the L draw averages. RR is L2's 2.2 ohm scaled to 60 of M1's 187.5 um.
-MRC copies M2 at the same ratio (19 fingers), gate at VDD.
+MRC copies M2 at the same ratio (19 fingers), gate at VDD. MRC and the
+other cascode copies are single devices with m, since their mismatch barely
+moves the current and each instance costs trim run time.
 MPR: 96 units of 80/2 um at 16.4 uA; MPO (6 units) gives IREP = 100 uA
-at 1.6 mA in the replica. L = 2 um keeps the feeds within 2 % on a slow supply ramp. The fingers are 5 um wide because a single
+at 1.6 mA in the replica. MPR is one device with m=96, whose mismatch the
+PDK scales with the area, because 96 instances cost 30 % of the trim run. L = 2 um keeps the feeds within 2 % on a slow supply ramp. The fingers are 5 um wide because a single
 wide finger needs 0.15 V more VSG, which MRC cannot spare.
 MPV2 and MPV4 feed the stage masters, so the search trims them too.} 1940 -580 0 0 0.25 0.25 {}
 N 2020 -460 2220 -460 {lab=VDD}
 N 2220 -460 2420 -460 {lab=VDD}
 N 2420 -460 2820 -460 {lab=VDD}
 C {devices/lab_pin.sym} 2020 -460 0 0 {name=l72 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=MPR[95:0] w=80u l=2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=MPR w=80u l=2u ng=16 m=96 model=sg13_lv_pmos spiceprefix=X}
 N 2020 -430 2020 -460 {lab=VDD}
 C {devices/lab_pin.sym} 2020 -400 0 1 {name=l73 sig_type=std_logic lab=VDD}
 N 2020 -370 2020 -330 {lab=RG}
@@ -295,7 +298,7 @@ N 1980 -400 1960 -400 {lab=RG}
 N 1960 -400 1960 -330 {lab=RG}
 N 1960 -330 2020 -330 {lab=RG}
 C {devices/lab_pin.sym} 1960 -330 0 0 {name=l74 sig_type=std_logic lab=RG}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -400 0 0 {name=MPO[5:0] w=80u l=2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -400 0 0 {name=MPO w=80u l=2u ng=16 m=6 model=sg13_lv_pmos spiceprefix=X}
 N 2220 -430 2220 -460 {lab=VDD}
 C {devices/lab_pin.sym} 2220 -400 0 1 {name=l75 sig_type=std_logic lab=VDD}
 N 2180 -400 2160 -400 {lab=RG}
@@ -314,7 +317,7 @@ C {devices/lab_pin.sym} 2820 -400 0 1 {name=l78 sig_type=std_logic lab=VDD}
 N 2780 -400 2760 -400 {lab=RG}
 N 2760 -400 2760 -330 {lab=RG}
 N 2760 -330 2360 -330 {lab=RG}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2000 -250 0 0 {name=MRC[18:0] l=0.13u w=1.875u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2000 -250 0 0 {name=MRC l=0.13u w=1.875u ng=1 m=19 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 1980 -250 0 0 {name=l79 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2020 -250 0 1 {name=l80 sig_type=std_logic lab=VSS}
 N 2020 -220 2020 -200 {lab=RC}
@@ -343,7 +346,7 @@ N 2340 -150 2340 -320 {lab=VB2}
 N 2340 -320 2420 -320 {lab=VB2}
 N 2420 -320 2560 -320 {lab=VB2}
 C {devices/lab_pin.sym} 2560 -320 0 1 {name=l86 sig_type=std_logic lab=VB2}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2400 -250 0 0 {name=MC2[5:0] l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2400 -250 0 0 {name=MC2 l=0.13u w=4u ng=2 m=6 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 2380 -250 0 0 {name=l87 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2420 -250 0 1 {name=l88 sig_type=std_logic lab=VSS}
 N 2420 -220 2420 -200 {lab=C2}
@@ -368,7 +371,7 @@ N 2740 -150 2740 -320 {lab=VB4}
 N 2740 -320 2820 -320 {lab=VB4}
 N 2820 -320 2900 -320 {lab=VB4}
 C {devices/lab_pin.sym} 2900 -320 0 1 {name=l93 sig_type=std_logic lab=VB4}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2800 -250 0 0 {name=MC4[2:0] l=0.13u w=5u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2800 -250 0 0 {name=MC4 l=0.13u w=5u ng=2 m=3 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 2780 -250 0 0 {name=l94 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2820 -250 0 1 {name=l95 sig_type=std_logic lab=VSS}
 N 2820 -220 2820 -200 {lab=C4}
@@ -395,11 +398,13 @@ C {devices/capa.sym} 0 300 0 0 {name=CWIREP m=1 value=10f}
 C {devices/lab_pin.sym} 0 270 0 1 {name=l107 sig_type=std_logic lab=IREP}
 C {devices/lab_pin.sym} 0 330 0 1 {name=l108 sig_type=std_logic lab=VSS}
 T {PMOS cascodes} 1340 -1320 0 0 0.4 0.4 {}
-T {Each PMOS mirror output and its input have a cascode on GC, so the
-bottom devices of a mirror sit at the same VSD whatever the output's
-drain voltage. Without them the gain-stage feed followed the supply
-by 50 %/V at ss_cold. Load cascodes are 160/0.5 um units (32 fingers)
-for a low VDSAT under VB2 at 1.08 V; MPMC, MPV1C are 80/0.5 um.} 1340 -1280 0 0 0.25 0.25 {}
+T {Cascodes on GC hold the VSD of each mirror output whatever its drain
+does, so the feeds stop following the supply (50 %/V at ss_cold without).
+MPR stays a plain diode: taken through a cascode, its 200 units of gate
+line needed 3 to 20 Newton iterations a step and the trim run went past
+30 min. IREP, MPV2, MPV4 share one VSD, so their ratios hold and the
+search absorbs the diode's offset. Load cascodes are 160/0.5 um units
+(32 fingers) for a low VDSAT under VB2 at 1.08 V; MPMC, MPV1C 80/0.5 um.} 1340 -1280 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -1100 0 0 {name=MPMC w=80u l=0.5u ng=8 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -1130 0 1 {name=l120 sig_type=std_logic lab=XM}
 C {devices/lab_pin.sym} 1420 -1100 0 1 {name=l121 sig_type=std_logic lab=VDD}
@@ -428,7 +433,7 @@ C {devices/lab_pin.sym} 2820 -1070 0 1 {name=l143 sig_type=std_logic lab=VB4}
 T {Cascode gate} 840 -1320 0 0 0.4 0.4 {}
 T {MPG sets GC about 0.6 V below VDD. MUG is 64 DAC units
 (70 uA at tt), so that GC comes down within about a
-microsecond on a fast ramp against 250 pF of cascode gates.
+microsecond on a fast ramp against the cascode gates.
 With one unit the 1 us ramp did not settle in 11 us.} 840 -1280 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -1100 0 0 {name=MPG w=48u l=2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -1130 0 1 {name=l144 sig_type=std_logic lab=VDD}
