@@ -401,7 +401,7 @@ T {PMOS cascodes} 1340 -1320 0 0 0.4 0.4 {}
 T {Cascodes on GC hold the VSD of each mirror output whatever its drain
 does, so the feeds stop following the supply (50 %/V at ss_cold without).
 MPR stays a plain diode: taken through a cascode, its 200 units of gate
-line needed 3 to 20 Newton iterations a step and the trim run went past
+line needed 4 to 20 Newton iterations a step and the trim run went past
 30 min. IREP, MPV2, MPV4 share one VSD, so their ratios hold and the
 search absorbs the diode's offset. Load cascodes are 160/0.5 um units
 (32 fingers) for a low VDSAT under VB2 at 1.08 V; MPMC, MPV1C 80/0.5 um.} 1340 -1280 0 0 0.25 0.25 {}

@@ -16,14 +16,32 @@ Every master and the replica is a cascoded copy of its stage. The bottom device 
 
 | line | bottom device | cascode copy | source resistor | fed from | current at tt |
 |---|---|---|---|---|---|
-| VB1 | MV1, one M1 unit (9.375 um, ng=5) | MC1[2:0], M2 fingers of 1.875 um (M2 : M1 is 12 : 20) | RV1, 44 ohm | DAC through MPV1 | 243 uA |
-| replica | MR[31:0], 32 M1 fingers of 1.875 um (7.8 um2), gate on VB1 | MRC[18:0], M2 fingers | RR, 6.9 ohm | VB1 | 1.57 mA |
-| VB2, VB3 | MV2[3:0], 4 M3 units (4 um, ng=2, 2.1 um2) | MC2[5:0], 6 M4 units (M4 : M3 is 44 : 28) | | MPV2, 54 PMOS units | 0.88 mA |
-| VB4 | MV4, one M8 unit (25 um, ng=10) | MC4[2:0], 3 M7 units (M7 : M8 is 30 : 9) | | MPV4, 37 PMOS units | 0.61 mA |
+| VB1 | MV1, one M1 unit (9.375 um, ng=5) | MC1 (m=3), M2 fingers of 1.875 um (M2 : M1 is 12 : 20) | RV1, 44 ohm | DAC through MPV1 | 243 uA |
+| replica | MR[31:0], 32 M1 fingers of 1.875 um (7.8 um2), gate on VB1 | MRC (m=19), M2 fingers | RR, 6.9 ohm | VB1 | 1.57 mA |
+| VB2, VB3 | MV2[3:0], 4 M3 units (4 um, ng=2, 2.1 um2) | MC2 (m=6), 6 M4 units (M4 : M3 is 44 : 28) | | MPV2, 58 PMOS units | 0.96 mA |
+| VB4 | MV4, one M8 unit (25 um, ng=10) | MC4 (m=3), 3 M7 units (M7 : M8 is 30 : 9) | | MPV4, 41 PMOS units | 0.69 mA |
 
-The replica's load MPR[95:0] is 96 units of 80/2 um (ng=16) at 16.4 uA, and MPO[5:0] (6 units) mirrors it down to IREP, 100 uA when the replica carries 1.6 mA. MPV2 and MPV4 are further outputs of the same load, so the search trims the gain-stage and follower masters with the replica. A threshold error of the VB1 master is absorbed into the code and stays in stage 1. The two gain stages share one master, and RB3 (no DC current) keeps their bias feeds apart. A change of an RF device count is a change of the matching array count here. The ratios are centred on the stage currents of the RF cells at tt (5.0, 6.3, 6.3 and 5.7 mA), and the search puts 4.90, 6.29, 6.29 and 5.65 mA there (bias report, operating-point search, code 12). One code is about 2 % of IREP, so a stage lands within about 1 % of its centre.
+The replica's load MPR is 96 units of 80/2 um (ng=16) at 16.4 uA, and MPO (6 units) mirrors it down to IREP, 100 uA when the replica carries 1.6 mA. MPV2 and MPV4 are further outputs of the same load, so the search trims the gain-stage and follower masters with the replica. A threshold error of the VB1 master is absorbed into the code and stays in stage 1. The two gain stages share one master, and RB3 (no DC current) keeps their bias feeds apart. A change of an RF device count is a change of the matching array count here. The ratios are centred on the stage currents of the RF cells at tt (5.0, 6.3, 6.3 and 5.7 mA), and the search puts 4.90, 6.29, 6.29 and 5.65 mA there (bias report, operating-point search, code 12). One code is about 2 % of IREP, so a stage lands within about 1 % of its centre.
 
 The PMOS units have 5 um fingers. One 40 um finger at the same current needs about 0.15 V more VSG (0.64 against 0.48 V at tt, 0.71 against 0.55 V at ss_cold), and MRC needs the replica's drain within about one NMOS threshold of VDD. With 80/2 um units MRC keeps 76 to 84 mV of VDS - VDSAT at ss_hot and ss_cold.
+
+The bottom devices of the replica, MR and MV2 are instance arrays, so that each finger draws its own L and the draw averages, as it does in the RF cells. The cascode copies and the PMOS load are single devices with m. The PDK scales their threshold mismatch with the area, their 2 nm of L is small against L = 2 um in the load, and a cascode copy's error barely moves its stack's current. Every instance adds some 14 internal nodes of the PSP model to the transient. One device in place of the 96 load instances took a trim run at tt from 101 to 67 s, and the cascode copies and MPO as single devices took it to 42 s.
+
+#### PMOS cascodes
+
+The DAC fold (MPM into MPV1) and the outputs of the replica load (MPO, MPV2, MPV4) have PMOS cascodes on one common gate, GC. A cascode holds the VSD of its bottom device whatever the output's drain does, so a feed no longer follows the supply while VB1 and VB2 come up with it. Without them the gain-stage feed moved by about 50 %/V between 0.97 and 1.04 V at ss_cold and the startup row missed (see Failures met).
+
+| cascode | on | units | role |
+|---|---|---|---|
+| MPMC | MPM, the DAC side of the fold | 3 of 80/0.5 um (ng=8) | diode taken from its drain, SUM |
+| MPV1C | MPV1 | 14 of 80/0.5 um | feeds the VB1 master |
+| MPOC | MPO | 6 of 160/0.5 um (ng=32) | feeds IREP, the comparison node |
+| MPV2C | MPV2 | 58 of 160/0.5 um | feeds the gain-stage master |
+| MPV4C | MPV4 | 41 of 160/0.5 um | feeds the follower master |
+
+MPG (48/2 um) sets GC about 0.6 V below VDD and MUG (64 DAC units, 70 uA at tt) sinks its current. The sink is that strong because GC carries the gates of every cascode and must come down within a microsecond on a fast ramp. The load cascodes are wide for a low VDSAT, because MPV2C works between VB2 and MPV2's drain.
+
+MPR itself has no cascode and stays a plain diode. The DAC side has its diode taken from the cascode drain (MPMC), and we first built the load the same way, with MPRC on MPR. That put MPR's 96 units and the gates of the load outputs, the largest capacitance of the block, inside a loop through a wide cascode in weak inversion, and ngspice then needed 4 to 20 Newton iterations a time point instead of about 3, so a trim run at tt took more than 30 minutes. Without MPRC, MPR sits at its own VSG while MPO, MPV2 and MPV4 sit at the lower VSD that GC sets. The three outputs share that VSD, so their ratios to each other hold, and the search, which trims IREP, absorbs the offset between the diode and its outputs. What is left is a fixed offset of stage 1 against the replica (stage1_over_replica is 3.19 at ss_hot and ss_cold).
 
 MPH (one ninth of a reference unit) sources about 1 uA into the IREF net, half an IREP LSB, so the search ends within half an LSB of IREF. The cmp bench prints the LSB from the bias block itself (1.87 uA at tt, 1.59 uA at ss_hot).
 
@@ -44,7 +62,27 @@ The bias block draws 3.50 mA at tt (bias report, `bias_block_ma`), against the p
 
 ### Headroom
 
-The bias report in the sp bench prints VDS - VDSAT of the replica, every master and every mirror, at the corner's supply and again at 1.32 V (suffix `_1v32`). The bottom devices MV1, MV2 and MR copy M1 and M3, so they show the RF devices' own headroom. With the retuned RF cells every device of the block keeps 52 mV or more at ss_hot and ss_cold (MV2 at ss_cold is the least). The cascode copies MC1, MC2 and MC4 leave saturation above about 1.15 to 1.3 V (MC4 is at -66 mV at tt, 1.2 V), as expected for a copy whose drain sits at the bottom device's VGS.
+The bias report in the sp bench prints VDS - VDSAT of the replica, every master, every mirror and every cascode, at the corner's supply and again at 1.32 V (suffix `_1v32`). The bottom devices MV1, MV2 and MR copy M1 and M3, so they show the RF devices' own headroom. The cascode copies MC1, MC2 and MC4 leave saturation above about 1.15 to 1.3 V (MC1 is at -76 mV and MC4 at -96 mV at ss_hot and 1.32 V), as expected for a copy whose drain sits at the bottom device's VGS.
+
+Figures at 1.08 V after the operating-point search, schematic bias with the extracted RF cells, from `signoff sim signoff/lna.toml sp --corner ss_hot --samples 0` and the same at ss_cold (mV):
+
+| device | ss_hot | ss_cold | device | ss_hot | ss_cold |
+|---|---|---|---|---|---|
+| MR | 63 | 46 | MPM | 56 | 46 |
+| MRC | 83 | 89 | MPV1 | 55 | 43 |
+| MV1 | 68 | 56 | MPO | 94 | 75 |
+| MC1 | 144 | 261 | MPV2 | 80 | 70 |
+| MV2 | 48 | 36 | MPV4 | 92 | 73 |
+| MC2 | 228 | 330 | MPMC | 101 | 256 |
+| MV4 | 87 | 80 | MPV1C | 23 | 66 |
+| MC4 | 118 | 231 | MPOC | 213 | 308 |
+| MPR | 283 | 386 | MPV2C | -86 | -27 |
+| MUF | 113 | 66 | MPV4C | 19 | 73 |
+| MCAS | 77 | 194 | MPG | 376 | 450 |
+| MRA | 216 | 288 | MUG | 197 | 258 |
+| MRB | 147 | 265 | | | |
+
+Nine entries miss the 50 mV target. The PMOS feeds are the hard part. MPV2 and MPV2C share VDD - VB2, and at ss_hot their two margins add up to -6 mV, so no choice of GC gives both 50 mV there. MPV1 with MPV1C under VB1 has 78 mV in all, also short of 100 mV. MPV4 with MPV4C has 111 mV, which would be enough for both only with a cascode gate of their own. Moving the common GC only trades each bottom device against its cascode. What would make room is a lower VB2 at ss_hot (a lower current density in M3, which the gain-stage master copies) or lower-VDSAT PMOS in both places. MV2, MR and the DAC fold (MPM, MPV1) also sit under 50 mV at ss_cold. MR and MV2 copy M1 and M3, whose own probes in the sp bench read 79 and 66 mV at ss_hot.
 
 ## lna_cmp
 
@@ -67,18 +105,27 @@ MTN and MTP are matched (8/0.13 um each), so that their channel charges cancel, 
 
 ## Results
 
-Figures from the schematic, code set by the search, no mismatch unless stated. Commands: `signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0`.
+Figures with the cascoded mirrors, bias and comparator as schematics and the RF cells extracted, code set by the search, no mismatch. Commands: `signoff sim signoff/lna.toml trim --corner CORNER --samples 0` and the same with `startup`.
 
-| corner | code (transient, op) | idd_err_pct | power_mw | settle_us, 1 us and 100 us ramps | dropout_v | least VDS - VDSAT in the block |
-|---|---|---|---|---|---|---|
-| tt | 12, 12 | 0.00 | 31.97 | 0.15, 3.24 | 0.834 | cascode copies below VDSAT (R28) |
-| ss_hot | 16, 16 | -0.01 | 28.77 | 0.37, 5.00 (limit 5) | 0.889 | 65 mV (MV2) |
-| ss_cold | 19, 19 | -0.17 | 28.72 | 0.25, 5.99 (limit 5) | 0.818 | 54 mV (MR, MV2) |
-| ff_cold | 7, 7 | +1.08 | 35.54 | 0.04, 4.85 | 0.768 | cascode copies below VDSAT (R28) |
+| corner | code (transient, op) | idd_err_pct | idd_untrimmed_err_pct | power_mw | settle_us, 1 us and 100 us ramps | stage_settle_us, 1 us and 100 us | dropout_v |
+|---|---|---|---|---|---|---|---|
+| tt | 15, 15 | 0.00 | +1.61 | 35.11 | 0.30, 0 | 0.60, 0 | 0.835 |
+| ss_hot | 17, 17 | -1.17 | -5.70 | 31.23 | 0.55, 3.23 | 0.94, 1.71 | 0.890 |
+| ss_cold | 20, 20 | -0.24 | -9.72 | 31.52 | 0.33, 2.58 | 1.01, 0.55 | 0.819 |
+| ff_cold | 11, 11 | +0.14 | +9.76 | 38.67 | 0.06, 0 | 0.40, 0 | 0.769 |
 
-The headroom column comes from the bias report (benches/bias_report.inc) run after the same operating-point search in a scratch copy of the sp bench without its S-parameter part. The typical current typed into the trim bench is the tt figure above (26.639 mA), and the row idd_typical_current holds it within 0.5 %.
+A zero settling time means that every current was within 2 % before the supply reached 90 %. The typical current in the trim bench is the tt figure (29.258 mA), and the row idd_typical_current holds it within 0.5 %. Power is a row at tt only. One trim run at tt took 42 to 52 s of ngspice on one thread, depending on the load of the machine.
 
-Comparator bench before the second retune of the RF chain, which changed only the master arrays:
+The bias report at ss_hot and ss_cold (`signoff sim signoff/lna.toml sp --corner CORNER --samples 0`) puts these currents in the stages:
+
+| corner | code | stage 1 | stage A | stage B | follower | replica | bias block |
+|---|---|---|---|---|---|---|---|
+| ss_hot | 17 | 5.17 mA | 6.82 mA | 6.82 mA | 6.27 mA | 1.62 mA | 3.79 mA |
+| ss_cold | 20 | 5.33 mA | 6.84 mA | 6.84 mA | 6.26 mA | 1.67 mA | 3.86 mA |
+
+Before the cascodes the startup row gave 5.00 us at ss_hot and 5.99 us at ss_cold on the 100 us ramp (6.07 us at ss_cold after the retune on the extracted core), and a trim run at tt took 60 to 80 s with the drawn core (Run times).
+
+Comparator bench before the second retune of the RF chain and before the cascodes:
 
 | corner | lsb_ua | offset_pct | cmp_step_errors | cmp_bias_step_errors | search code of the bias case |
 |---|---|---|---|---|---|
@@ -87,15 +134,16 @@ Comparator bench before the second retune of the RF chain, which changed only th
 | ss_cold | 1.72 | 0.065 | 0 | 0 | 19 |
 | ff_cold | | | | | stopped with a time step too small at 4.4 us |
 
-The trim bench with mismatch at tt (`signoff sim signoff/lna.toml trim --corner tt --samples 30 -j 2`, schematic) gave idd_err_pct from -2.84 % (sample 15) to +3.81 % (sample 18) in 29 samples, with the transient and operating-point codes at most one step apart. Sample 29 stopped with a time step too small 251 ns after a falling edge, at the reset release, so the mismatch rows read as not measured. The other corners were not run with mismatch.
+Before the cascodes, the trim bench with mismatch at tt (`signoff sim signoff/lna.toml trim --corner tt --samples 30 -j 2`, schematic) gave idd_err_pct from -2.84 % (sample 15) to +3.81 % (sample 18) in 29 samples, with the transient and operating-point codes at most one step apart. Sample 29 stopped with a time step too small 251 ns after a falling edge, at the reset release, so the mismatch rows read as not measured. The other corners were not run with mismatch.
 
 ### Open points
 
-- The startup row misses at ss_hot (5.00 us) and ss_cold (5.99 us) on the 100 us ramp. The stage currents settle in 3.5 to 4.0 us there, but the feed of the gain-stage master follows the supply by about 50 %/V while the supply is between 0.97 and 1.04 V, because the replica's cascode copy loses its headroom on the way up and MPV2 follows its own VDS (VDD - VB2). Recorded attempts: L = 1 to 2 um in the replica load (tt 5.34 to 4.67 us), and units of 160/2 um in place of 80/2 um (ss_cold 6.29 to 6.13 us, ss_hot 5.52 to 5.18 us, but the tt search then ended one code from the operating-point search at ss_hot), which we did not keep.
-- The same stop at the reset release ends mismatch sample 29 at tt. It needs a fix in the release edge itself rather than a smaller time step.
-- One tt trim run takes about 56 s, above the 40 s we aimed for. The time step is limited to 2 ns because 5 ns and 3 ns stopped at the reset release at ss_hot (`timestep too small` 231 ns after a falling edge).
-- The cmp bench takes about 4 minutes a corner and still stops with a time step too small at ff_cold.
-- The bias block draws 3.5 mA instead of 2.5 mA, and the stage masters exceed their share of the trim budget (3.5 % against 2.0 %, computed).
+- Nine headroom entries miss 50 mV at ss_hot or ss_cold (see Headroom). MPV2C is out of saturation at both (-86 and -27 mV), because VDD - VB2 at 1.08 V holds no two saturated PMOS. A lower VB2 needs a lower current density in M3, which is the gain stage's to change.
+- One trim run at tt takes 42 to 52 s, still above the 40 s we aimed for. Most of the transient's unknowns are internal nodes of the PSP model, some 14 for every MOS instance, and it spends about 3 Newton iterations a point, as the block did before the cascodes. The time step is limited to 2 ns because 5 ns and 3 ns stopped at the reset release at ss_hot.
+- The same stop at the reset release ended mismatch sample 29 at tt before the cascodes. It needs a fix in the release edge itself rather than a smaller time step.
+- The cmp bench takes about 5 minutes a corner and has not been run on the cascoded block.
+- The bias block draws 3.8 mA instead of 2.5 mA, and the stage masters exceed their share of the trim budget (3.5 % against 2.0 %, computed).
+- The sp bench reads a gain flatness of 12.5 dB at ss_hot and 13.2 dB at ss_cold against 2 dB. The bias block before the cascodes gives the same at ss_cold (13.19 dB, scratch run), so it comes from the RF chain.
 
 ## Failures met
 
@@ -109,3 +157,40 @@ The trim bench with mismatch at tt (`signoff sim signoff/lna.toml trim --corner 
 - A trim step kicks VN through the DAC units' drain capacitance (8 mV for bit 3) and VN recovers with about 60 ns, so the VB1 master overshoots by 12 % and settles within 0.1 % only after about 190 ns. The reset delay is sized for that. Current steering in the DAC would remove the kick, and is not built.
 - In the cmp bench, `let sign = v(a) > v(b)` wrote a file named after v(b), because `>` redirects. The comparison is written `gt`. A negative LSB from the same run turned the quarter-LSB cases round and read as four step errors.
 - The cmp bench stopped with a time step too small at a rising clock edge at ss_cold while the clock came from a bare PULSE. The clock now passes 1 kohm and 1 pF, as in the trim bench. The time step is limited to 0.5 ns, because 2 ns stalled at tt.
+- The startup row missed at ss_hot (5.00 us) and ss_cold (5.99 us, 6.07 us after the retune on the extracted core) on the 100 us ramp. The feed of the gain-stage master followed the supply by about 50 %/V between 0.97 and 1.04 V. A DC sweep at ss_cold split the change of MPV2's current between 1.015 and 1.08 V into 1.55 % from MPV1's VSD (VDD - VB1, against MPM's diode), 0.56 % from the replica, and 1.12 % from MPV2's own VSD (VDD - VB2, 0.21 to 0.28 V, against MPR's diode). The fix is the PMOS cascodes on GC.
+- The first cascode gate bias had a single sink unit (1.1 uA), because a parameter in m= on the PDK's device was not taken. GC then fell by about 20 mV/us on the 1 us ramp and the currents had not settled 11 us after it. MUG is now 64 units.
+- With the cascodes, one trim run at tt went past 30 minutes (killed at 18 minutes in a scratch run that had reached less than 5 us). Profiling a scratch copy in chunks of 0.1 us with `rusage traniter tranpoints` showed about as many time points as before the cascodes but 4 to 20 Newton iterations a point from 1.5 us on, against about 3. No node rang, and the saved waveforms were smooth, so the time went into Newton iterations, not into steps. Removing cascodes one group at a time pinned it on MPRC, the cascode that carried MPR's diode connection: without it 2.5 iterations a point, without MPOC alone or with an ideal GC still 12 to 16 (Attempts). MPR is now a plain diode (see PMOS cascodes), and a trim run at tt takes 42 to 52 s.
+- The bias report read `xmprc` after MPRC was gone, and the sp bench then gave no figures at all. The report now lists the devices that exist.
+
+## Attempts
+
+Startup row on the 100 us ramp, before the cascodes and while building them (scratch decks from the startup bench, schematic bias):
+
+| attempt | ss_cold | ss_hot | tt | ff_cold |
+|---|---|---|---|---|
+| L = 1 to 2 um in the replica load (earlier build) | | | 5.34 to 4.67 us | |
+| 160/2 um load units (earlier build) | 6.29 to 6.13 us | 5.52 to 5.18 us | | |
+| MPM, MPV1 at 80/2 um | 5.40 us | | | |
+| same, load units 80/3 um | 5.14 us | | | |
+| cascodes on MPM, MPV1 only, GC from a 0.5/2 um diode | 5.35 us | 4.74 us | 2.83 us | 3.80 us |
+| same, load units 80/3 um | 5.08 us | 4.68 us | 2.42 us | 3.40 us |
+| cascodes on every mirror, GC from an ideal source 0.65 V below VDD, 40/1 um cascodes | 2.32 us | 3.16 us | 0 | 0 |
+| same, 80/0.5 um cascodes, GC 0.6 V below VDD | | 2.67 us | | |
+| same, 80/0.25 um cascodes and a real GC diode (one sink unit) | 5.33 us | 4.66 us | 1.81 us | 0 |
+| cascodes on every mirror, 160/0.5 um load cascodes, MPG 48/2 um on 64 units | 2.32 us | 2.91 us | 0 | 0 |
+| same, with MPV2C and MPV4C at 58 and 41 units after the retune | 2.81 us | 3.33 us | 0 | 0 |
+| same without MPRC, MPR a plain diode (built) | 2.58 us | 3.23 us | 0 | 0 |
+
+Trim run time with the cascodes, scratch copies of the trim bench at tt, mean Newton iterations a time point between 1.5 and 2.1 us, where the clock is still held (about 3 before the cascodes):
+
+| variant | iterations a point |
+|---|---|
+| every cascode, as first built | 8.5 |
+| without MPMC and MPV1C | 6.2 |
+| without MPOC | 15.9 |
+| GC from an ideal source | 11.8 |
+| load cascodes at 80/0.5 um | 17.9 |
+| load cascodes at 40/0.5 um | 8.6 |
+| without MPV2C and MPV4C | 27.2 |
+| without MPRC, MPR a plain diode (built) | 2.5 |
+| without any load cascode | 2.5 |
