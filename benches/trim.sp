@@ -17,7 +17,7 @@ cmixer rfout 0 150f
 .control
 run
 * typical supply current after trim: this bench at tt
-let idd_typical = 29.258e-3
+let idd_typical = 28.165e-3
 
 * the window opens only once done has risen, so a search that never ends voids the run
 meas tran t_done when v(done)=0.6 rise=1

@@ -280,16 +280,18 @@ so that the L draw averages. RR is L2's 2.2 ohm scaled to 60 of M1's 187.5 um.
 MRC copies M2 at the same ratio (19 fingers), gate at VDD. MRC and the
 other cascode copies are single devices with m, since their mismatch barely
 moves the current and each instance costs trim run time.
-MPR: 96 units of 80/2 um at 16.4 uA; MPO (6 units) gives IREP = 100 uA
-at 1.6 mA in the replica. MPR is one device with m=96, whose mismatch the
-PDK scales with the area, because 96 instances cost 30 % of the trim run. L = 2 um keeps the feeds within 2 % on a slow supply ramp. The fingers are 5 um wide because a single
+MPR: 93 units of 80/2 um; MPO (6 units) gives IREP = 100 uA at about
+1.6 mA in the replica, because MPO sits at the lower VSD of the cascoded
+outputs. MPR is one device with m, whose mismatch the
+PDK scales with the area, because as separate instances it made the
+trim run half again as long. L = 2 um keeps the feeds within 2 % on a slow supply ramp. The fingers are 5 um wide because a single
 wide finger needs 0.15 V more VSG, which MRC cannot spare.
 MPV2 and MPV4 feed the stage masters, so the search trims them too.} 1940 -580 0 0 0.25 0.25 {}
 N 2020 -460 2220 -460 {lab=VDD}
 N 2220 -460 2420 -460 {lab=VDD}
 N 2420 -460 2820 -460 {lab=VDD}
 C {devices/lab_pin.sym} 2020 -460 0 0 {name=l72 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=MPR w=80u l=2u ng=16 m=96 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=MPR w=80u l=2u ng=16 m=93 model=sg13_lv_pmos spiceprefix=X}
 N 2020 -430 2020 -460 {lab=VDD}
 C {devices/lab_pin.sym} 2020 -400 0 1 {name=l73 sig_type=std_logic lab=VDD}
 N 2020 -370 2020 -330 {lab=RG}
@@ -305,13 +307,13 @@ N 2180 -400 2160 -400 {lab=RG}
 N 2160 -400 2160 -330 {lab=RG}
 N 2160 -330 2020 -330 {lab=RG}
 C {devices/lab_pin.sym} 2220 -370 0 1 {name=l113 sig_type=std_logic lab=XO}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=MPV2 w=80u l=2u ng=16 m=58 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=MPV2 w=80u l=2u ng=16 m=56 model=sg13_lv_pmos spiceprefix=X}
 N 2420 -430 2420 -460 {lab=VDD}
 C {devices/lab_pin.sym} 2420 -400 0 1 {name=l77 sig_type=std_logic lab=VDD}
 N 2380 -400 2360 -400 {lab=RG}
 N 2360 -400 2360 -330 {lab=RG}
 N 2360 -330 2160 -330 {lab=RG}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -400 0 0 {name=MPV4 w=80u l=2u ng=16 m=41 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -400 0 0 {name=MPV4 w=80u l=2u ng=16 m=40 model=sg13_lv_pmos spiceprefix=X}
 N 2820 -430 2820 -460 {lab=VDD}
 C {devices/lab_pin.sym} 2820 -400 0 1 {name=l78 sig_type=std_logic lab=VDD}
 N 2780 -400 2760 -400 {lab=RG}
@@ -334,7 +336,7 @@ C {devices/lab_pin.sym} 2060 -100 0 1 {name=l84 sig_type=std_logic lab=RS}
 C {sg13g2_pr/rppd.sym} 2020 -60 0 0 {name=RR w=28.9e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l85 sig_type=std_logic lab=VSS}
 T {Gain-stage master, shared by both gain stages} 2340 -60 0 0 0.4 0.4 {}
-T {MV2: 4 M3 units (4 um, ng=2, 2.1 um2), 0.96 mA from MPV2 (58 units) for 6.7 mA
+T {MV2: 4 M3 units (4 um, ng=2, 2.1 um2), 0.94 mA from MPV2 (56 units) for 6.7 mA
 in each stage, raised from 6.3 mA for the least gain at ss_hot. MC2: 6 M4 units, M4's ratio to M3 (44 : 28) rounded.
 Fewer units lift the mismatch of both stages together, more cost
 0.22 mA each at M3's density. RB3 carries no DC current and keeps
@@ -362,7 +364,7 @@ N 2560 -220 2560 -190 {lab=VB3}
 C {devices/lab_pin.sym} 2560 -190 0 1 {name=l92 sig_type=std_logic lab=VB3}
 T {Follower master} 2740 -140 0 0 0.4 0.4 {}
 T {MV4: one M8 unit (25 um, ng=10, 3.25 um2),
-0.69 mA from MPV4 (41 units) for 6.2 mA, raised from 5.7 mA for the 18 GHz edge. MC4: three M7 units
+0.67 mA from MPV4 (40 units) for 6.2 mA, raised from 5.7 mA for the 18 GHz edge. MC4: three M7 units
 (M7 : M8 is 30 : 9), gate at VDD like M7's.} 2740 -100 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 2820 -370 0 1 {name=l115 sig_type=std_logic lab=XV4}
 N 2820 -320 2820 -280 {lab=VB4}
@@ -420,12 +422,12 @@ C {devices/lab_pin.sym} 2220 -1130 0 1 {name=l132 sig_type=std_logic lab=XO}
 C {devices/lab_pin.sym} 2220 -1100 0 1 {name=l133 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2180 -1100 0 0 {name=l134 sig_type=std_logic lab=GC}
 C {devices/lab_pin.sym} 2220 -1070 0 1 {name=l135 sig_type=std_logic lab=IREP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -1100 0 0 {name=MPV2C w=160u l=0.5u ng=32 m=58 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -1100 0 0 {name=MPV2C w=160u l=0.5u ng=32 m=56 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -1130 0 1 {name=l136 sig_type=std_logic lab=XV2}
 C {devices/lab_pin.sym} 2420 -1100 0 1 {name=l137 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2380 -1100 0 0 {name=l138 sig_type=std_logic lab=GC}
 C {devices/lab_pin.sym} 2420 -1070 0 1 {name=l139 sig_type=std_logic lab=VB2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -1100 0 0 {name=MPV4C w=160u l=0.5u ng=32 m=41 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -1100 0 0 {name=MPV4C w=160u l=0.5u ng=32 m=40 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -1130 0 1 {name=l140 sig_type=std_logic lab=XV4}
 C {devices/lab_pin.sym} 2820 -1100 0 1 {name=l141 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2780 -1100 0 0 {name=l142 sig_type=std_logic lab=GC}

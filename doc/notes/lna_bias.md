@@ -116,6 +116,13 @@ Figures with the cascoded mirrors, bias and comparator as schematics and the RF 
 
 A zero settling time means that every current was within 2 % before the supply reached 90 %. The typical current in the trim bench is the tt figure (29.258 mA), and the row idd_typical_current holds it within 0.5 %. Power is a row at tt only. One trim run at tt took 42 to 52 s of ngspice on one thread, depending on the load of the machine.
 
+The trim bench with eight mismatch samples at ss_cold (`signoff sim signoff/lna.toml trim --corner ss_cold --samples 8 -j 2`) gave these figures. Seven runs ended, within -2.82 % and +2.32 %, with the two searches at most one code apart. Sample 2 stopped with a time step too small 16.6 ns after the first rising clock edge (see Failures met), so idd_trim_mismatch and trim_codes_agree read as not measured.
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| idd_err_pct | -2.82 | stopped | +2.32 | -0.41 | -0.72 | -2.30 | -0.58 | +0.54 |
+| code (transient, op) | 22, 23 | none, 21 | 17, 17 | 21, 21 | 21, 21 | 17, 17 | 20, 20 | 17, 17 |
+
 The bias report at ss_hot and ss_cold (`signoff sim signoff/lna.toml sp --corner CORNER --samples 0`) puts these currents in the stages:
 
 | corner | code | stage 1 | stage A | stage B | follower | replica | bias block |
@@ -159,8 +166,9 @@ Before the cascodes, the trim bench with mismatch at tt (`signoff sim signoff/ln
 - The cmp bench stopped with a time step too small at a rising clock edge at ss_cold while the clock came from a bare PULSE. The clock now passes 1 kohm and 1 pF, as in the trim bench. The time step is limited to 0.5 ns, because 2 ns stalled at tt.
 - The startup row missed at ss_hot (5.00 us) and ss_cold (5.99 us, 6.07 us after the retune on the extracted core) on the 100 us ramp. The feed of the gain-stage master followed the supply by about 50 %/V between 0.97 and 1.04 V. A DC sweep at ss_cold split the change of MPV2's current between 1.015 and 1.08 V into 1.55 % from MPV1's VSD (VDD - VB1, against MPM's diode), 0.56 % from the replica, and 1.12 % from MPV2's own VSD (VDD - VB2, 0.21 to 0.28 V, against MPR's diode). The fix is the PMOS cascodes on GC.
 - The first cascode gate bias had a single sink unit (1.1 uA), because a parameter in m= on the PDK's device was not taken. GC then fell by about 20 mV/us on the 1 us ramp and the currents had not settled 11 us after it. MUG is now 64 units.
-- With the cascodes, one trim run at tt went past 30 minutes (killed at 18 minutes in a scratch run that had reached less than 5 us). Profiling a scratch copy in chunks of 0.1 us with `rusage traniter tranpoints` showed about as many time points as before the cascodes but 4 to 20 Newton iterations a point from 1.5 us on, against about 3. No node rang, and the saved waveforms were smooth, so the time went into Newton iterations, not into steps. Removing cascodes one group at a time pinned it on MPRC, the cascode that carried MPR's diode connection: without it 2.5 iterations a point, without MPOC alone or with an ideal GC still 12 to 16 (Attempts). MPR is now a plain diode (see PMOS cascodes), and a trim run at tt takes 42 to 52 s.
+- With the cascodes, one trim run at tt had not ended after 18 minutes, when we stopped it (more than 30 minutes in an earlier run). Profiling a scratch copy in chunks of 0.1 us with `rusage traniter tranpoints` showed about as many time points as before the cascodes but 4 to 20 Newton iterations a point from 1.5 us on, against about 3. No node rang, and the saved waveforms were smooth, so the time went into Newton iterations, not into steps. Removing cascodes one group at a time pinned it on MPRC, the cascode that carried MPR's diode connection: without it 2.5 iterations a point, without MPOC alone or with an ideal GC still 12 to 16 (Attempts). MPR is now a plain diode (see PMOS cascodes), and a trim run at tt takes 42 to 52 s.
 - The bias report read `xmprc` after MPRC was gone, and the sp bench then gave no figures at all. The report now lists the devices that exist.
+- Mismatch sample 2 of the trim bench at ss_cold stopped with a time step too small at 2.0166 us, naming M1's internal source. A scratch rerun of that sample with every node saved showed the analog nodes flat until CMP starts to fall, 16.6 ns after the first rising clock edge, and then out1 and the gate of the first gain stage jumping by 140 mV within one step and running away in steps of femtoseconds. Nothing in the circuit drives out1 from CMP, so we read it as a failed solve at the CMP edge rather than a real instability. It is not fixed. The earlier stops at the reset release (sample 29 at tt before the cascodes, sample 7 at ss_cold in the last whole run) were not rerun, so we do not know whether they share this cause.
 
 ## Attempts
 
