@@ -79,13 +79,17 @@ while ramp < 2
 end
 
 * master current against the supply, dropout at 2 %
+* The sweep runs down from 1.4 V so that every point starts from a solved
+* neighbour. Swept up from 0.6 V, ss_cold failed its operating point near
+* the bottom and ground on in a transient op for minutes.
 save @n.xdut.xbias.xmpm.nsg13_lv_pmos[ids]
-dc vsupply 0.6 1.4 0.01
+dc vsupply 1.4 0.6 -0.01
 let master = @n.xdut.xbias.xmpm.nsg13_lv_pmos[ids]
 meas dc master_nom find master at=$vnom
 let drop = abs(master / master_nom - 1) - 0.02
 let dropout_v = 0.6
-meas dc dropout_v when drop=0 cross=LAST
+* the first crossing from the top is the highest one
+meas dc dropout_v when drop=0 cross=1
 let master_nom_ua = abs(master_nom) * 1e6
 echo "master_dc_ua = $&master_nom_ua"
 echo "dropout_v = $&dropout_v"

@@ -16,12 +16,12 @@ Every master and the replica is a cascoded copy of its stage. The bottom device 
 
 | line | bottom device | cascode copy | source resistor | fed from | current at tt |
 |---|---|---|---|---|---|
-| VB1 | MV1, one M1 unit (9.375 um, ng=5) | MC1 (m=3), M2 fingers of 1.875 um (M2 : M1 is 12 : 20) | RV1, 44 ohm | DAC through MPV1 | 243 uA |
-| replica | MR[31:0], 32 M1 fingers of 1.875 um (7.8 um2), gate on VB1 | MRC (m=19), M2 fingers | RR, 6.9 ohm | VB1 | 1.57 mA |
-| VB2, VB3 | MV2[3:0], 4 M3 units (4 um, ng=2, 2.1 um2) | MC2 (m=6), 6 M4 units (M4 : M3 is 44 : 28) | | MPV2, 58 PMOS units | 0.96 mA |
-| VB4 | MV4, one M8 unit (25 um, ng=10) | MC4 (m=3), 3 M7 units (M7 : M8 is 30 : 9) | | MPV4, 41 PMOS units | 0.69 mA |
+| VB1 | MV1, one M1 unit (9.375 um, ng=5) | MC1 (m=3), M2 fingers of 1.875 um (M2 : M1 is 12 : 20) | RV1, 44 ohm | DAC through MPV1 | 246 uA |
+| replica | MR[31:0], 32 M1 fingers of 1.875 um (7.8 um2), gate on VB1 | MRC (m=19), M2 fingers | RR, 6.9 ohm | VB1 | 1.58 mA |
+| VB2, VB3 | MV2[3:0], 4 M3 units (4 um, ng=2, 2.1 um2) | MC2 (m=6), 6 M4 units (M4 : M3 is 44 : 28) | | MPV2, 56 PMOS units | 0.93 mA |
+| VB4 | MV4, one M8 unit (25 um, ng=10) | MC4 (m=3), 3 M7 units (M7 : M8 is 30 : 9) | | MPV4, 40 PMOS units | 0.67 mA |
 
-The replica's load MPR is 96 units of 80/2 um (ng=16) at 16.4 uA, and MPO (6 units) mirrors it down to IREP, 100 uA when the replica carries 1.6 mA. MPV2 and MPV4 are further outputs of the same load, so the search trims the gain-stage and follower masters with the replica. A threshold error of the VB1 master is absorbed into the code and stays in stage 1. The two gain stages share one master, and RB3 (no DC current) keeps their bias feeds apart. A change of an RF device count is a change of the matching array count here. The ratios are centred on the stage currents of the RF cells at tt (5.0, 6.3, 6.3 and 5.7 mA), and the search puts 4.90, 6.29, 6.29 and 5.65 mA there (bias report, operating-point search, code 12). One code is about 2 % of IREP, so a stage lands within about 1 % of its centre.
+The replica's load MPR is 93 units of 80/2 um (ng=16) at 17 uA, and MPO (6 units) mirrors it down to IREP, 100 uA when the replica carries 1.58 mA. MPV2 and MPV4 are further outputs of the same load, so the search trims the gain-stage and follower masters with the replica. A threshold error of the VB1 master is absorbed into the code and stays in stage 1. The two gain stages share one master, and RB3 (no DC current) keeps their bias feeds apart. A change of an RF device count is a change of the matching array count here. The ratios are centred on the stage currents of the RF cells at tt (5.0, 6.7, 6.7 and 6.2 mA), and the search puts 5.00, 6.62, 6.62 and 6.17 mA there (bias report at tt, operating-point search, code 13). One code is about 2 % of IREP, so a stage lands within about 1 % of its centre.
 
 The PMOS units have 5 um fingers. One 40 um finger at the same current needs about 0.15 V more VSG (0.64 against 0.48 V at tt, 0.71 against 0.55 V at ss_cold), and MRC needs the replica's drain within about one NMOS threshold of VDD. With 80/2 um units MRC keeps 76 to 84 mV of VDS - VDSAT at ss_hot and ss_cold.
 
@@ -36,12 +36,12 @@ The DAC fold (MPM into MPV1) and the outputs of the replica load (MPO, MPV2, MPV
 | MPMC | MPM, the DAC side of the fold | 3 of 80/0.5 um (ng=8) | diode taken from its drain, SUM |
 | MPV1C | MPV1 | 14 of 80/0.5 um | feeds the VB1 master |
 | MPOC | MPO | 6 of 160/0.5 um (ng=32) | feeds IREP, the comparison node |
-| MPV2C | MPV2 | 58 of 160/0.5 um | feeds the gain-stage master |
-| MPV4C | MPV4 | 41 of 160/0.5 um | feeds the follower master |
+| MPV2C | MPV2 | 56 of 160/0.5 um | feeds the gain-stage master |
+| MPV4C | MPV4 | 40 of 160/0.5 um | feeds the follower master |
 
 MPG (48/2 um) sets GC about 0.6 V below VDD and MUG (64 DAC units, 70 uA at tt) sinks its current. The sink is that strong because GC carries the gates of every cascode and must come down within a microsecond on a fast ramp. The load cascodes are wide for a low VDSAT, because MPV2C works between VB2 and MPV2's drain.
 
-MPR itself has no cascode and stays a plain diode. The DAC side has its diode taken from the cascode drain (MPMC), and we first built the load the same way, with MPRC on MPR. That put MPR's 96 units and the gates of the load outputs, the largest capacitance of the block, inside a loop through a wide cascode in weak inversion, and ngspice then needed 4 to 20 Newton iterations a time point instead of about 3, so a trim run at tt took more than 30 minutes. Without MPRC, MPR sits at its own VSG while MPO, MPV2 and MPV4 sit at the lower VSD that GC sets. The three outputs share that VSD, so their ratios to each other hold, and the search, which trims IREP, absorbs the offset between the diode and its outputs. What is left is a fixed offset of stage 1 against the replica (stage1_over_replica is 3.19 at ss_hot and ss_cold).
+MPR itself has no cascode and stays a plain diode. The DAC side has its diode taken from the cascode drain (MPMC), and we first built the load the same way, with MPRC on MPR. That put MPR and the gates of the load outputs, the largest capacitance of the block, inside a loop through a wide cascode in weak inversion, and ngspice then needed 4 to 20 Newton iterations a time point instead of about 3, so a trim run at tt took more than 30 minutes. Without MPRC, MPR sits at its own VSG while MPO, MPV2 and MPV4 sit at the lower VSD that GC sets. The three outputs share that VSD, so their ratios to each other hold, and the search, which trims IREP, absorbs the offset between the diode and its outputs. What is left is an offset of the replica against IREP, about 3 %, which MPR absorbs with 93 units in place of 96. Without that the search put every stage 3 to 4 % above its centre and IDD at 29.26 mA at tt.
 
 MPH (one ninth of a reference unit) sources about 1 uA into the IREF net, half an IREP LSB, so the search ends within half an LSB of IREF. The cmp bench prints the LSB from the bias block itself (1.87 uA at tt, 1.59 uA at ss_hot).
 
@@ -58,31 +58,32 @@ The mismatch terms below are computed from the kit's sigma (3.9 mV·um NMOS, 2.2
 
 The stage masters miss their share. The shared gain-stage master is 4 M3 units (2.1 um2, about 2.0 % sigma on 12.6 mA), and every further unit costs 0.22 mA at M3's density of 56 uA/um. Its share of the 2.0 % would need about 12 units, which the power budget cannot pay. The follower master is one M8 unit (about 2.6 % sigma on 5.7 mA).
 
-The bias block draws 3.50 mA at tt (bias report, `bias_block_ma`), against the plan's 2.5 mA. Most of the difference is the replica. A replica of 32 fingers of 1.25 um (5.2 um2, 1.05 mA) tracked M1 only to within 1.08 to 1.18 of the width ratio over the four corners, because the narrower finger has another threshold. With M1's own finger the ratio stays within 1.003 to 1.031.
+The bias block draws 3.70 mA at tt (bias report, `bias_block_ma`), against the plan's 2.5 mA. Most of the difference is the replica. A replica of 32 fingers of 1.25 um (5.2 um2, 1.05 mA) tracked M1 only to within 1.08 to 1.18 of the width ratio over the four corners, because the narrower finger has another threshold. With M1's own finger the ratio stays within 1.003 to 1.031.
 
 ### Headroom
 
-The bias report in the sp bench prints VDS - VDSAT of the replica, every master, every mirror and every cascode, at the corner's supply and again at 1.32 V (suffix `_1v32`). The bottom devices MV1, MV2 and MR copy M1 and M3, so they show the RF devices' own headroom. The cascode copies MC1, MC2 and MC4 leave saturation above about 1.15 to 1.3 V (MC1 is at -76 mV and MC4 at -96 mV at ss_hot and 1.32 V), as expected for a copy whose drain sits at the bottom device's VGS.
+The bias report in the sp bench prints VDS - VDSAT of the replica, every master, every mirror and every cascode, at the corner's supply and again at 1.32 V (suffix `_1v32`). The bottom devices MV1, MV2 and MR copy M1 and M3, so they show the RF devices' own headroom. The cascode copies MC1, MC2 and MC4 leave saturation above about 1.15 to 1.3 V (MC1 is at -83 mV and MC4 at -101 mV at ss_hot and 1.32 V), as expected for a copy whose drain sits at the bottom device's VGS.
 
 Figures at 1.08 V after the operating-point search, schematic bias with the extracted RF cells, from `signoff sim signoff/lna.toml sp --corner ss_hot --samples 0` and the same at ss_cold (mV):
 
 | device | ss_hot | ss_cold | device | ss_hot | ss_cold |
 |---|---|---|---|---|---|
-| MR | 63 | 46 | MPM | 56 | 46 |
-| MRC | 83 | 89 | MPV1 | 55 | 43 |
-| MV1 | 68 | 56 | MPO | 94 | 75 |
-| MC1 | 144 | 261 | MPV2 | 80 | 70 |
-| MV2 | 48 | 36 | MPV4 | 92 | 73 |
-| MC2 | 228 | 330 | MPMC | 101 | 256 |
-| MV4 | 87 | 80 | MPV1C | 23 | 66 |
-| MC4 | 118 | 231 | MPOC | 213 | 308 |
-| MPR | 283 | 386 | MPV2C | -86 | -27 |
-| MUF | 113 | 66 | MPV4C | 19 | 73 |
-| MCAS | 77 | 194 | MPG | 376 | 450 |
+| MR | 70 | 52 | MPM | 59 | 48 |
+| MRC | 82 | 88 | MPV1 | 58 | 46 |
+| MV1 | 76 | 63 | MPO | 95 | 75 |
+| MC1 | 136 | 255 | MPV2 | 82 | 71 |
+| MV2 | 56 | 43 | MPV4 | 93 | 74 |
+| MC2 | 219 | 323 | MPMC | 97 | 253 |
+| MV4 | 92 | 85 | MPV1C | 28 | 70 |
+| MC4 | 113 | 226 | MPOC | 249 | 326 |
+| MPR | 283 | 385 | MPV2C | -81 | -21 |
+| MUF | 116 | 68 | MPV4C | 23 | 76 |
+| MCAS | 79 | 195 | MPG | 376 | 450 |
 | MRA | 216 | 288 | MUG | 197 | 258 |
-| MRB | 147 | 265 | | | |
+| MRB | 112 | 246 | | | |
 
-Nine entries miss the 50 mV target. The PMOS feeds are the hard part. MPV2 and MPV2C share VDD - VB2, and at ss_hot their two margins add up to -6 mV, so no choice of GC gives both 50 mV there. MPV1 with MPV1C under VB1 has 78 mV in all, also short of 100 mV. MPV4 with MPV4C has 111 mV, which would be enough for both only with a cascode gate of their own. Moving the common GC only trades each bottom device against its cascode. What would make room is a lower VB2 at ss_hot (a lower current density in M3, which the gain-stage master copies) or lower-VDSAT PMOS in both places. MV2, MR and the DAC fold (MPM, MPV1) also sit under 50 mV at ss_cold. MR and MV2 copy M1 and M3, whose own probes in the sp bench read 79 and 66 mV at ss_hot.
+Seven entries miss the 50 mV target. The PMOS feeds are the hard part. MPV2 and MPV2C share VDD - VB2, and at ss_hot their two margins add up to 1 mV, so no choice of GC gives both 50 mV there. MPV1 with MPV1C under VB1 has 86 mV in all, also short of 100 mV. MPV4 with MPV4C has 116 mV, which would be enough for both only with a cascode gate of their own. Moving the common GC only trades each bottom device against its cascode. What would make room is a lower VB2 at ss_hot (a lower current density in M3, which the gain-stage master copies) or lower-VDSAT PMOS in both places. At ss_cold MV2 (43 mV) and the DAC fold (MPM 48, MPV1 46 mV) are also short. MV2 copies M3, whose own probe in the sp bench reads 56 mV at ss_cold.
+
 
 ## lna_cmp
 
@@ -109,26 +110,31 @@ Figures with the cascoded mirrors, bias and comparator as schematics and the RF 
 
 | corner | code (transient, op) | idd_err_pct | idd_untrimmed_err_pct | power_mw | settle_us, 1 us and 100 us ramps | stage_settle_us, 1 us and 100 us | dropout_v |
 |---|---|---|---|---|---|---|---|
-| tt | 15, 15 | 0.00 | +1.61 | 35.11 | 0.30, 0 | 0.60, 0 | 0.835 |
-| ss_hot | 17, 17 | -1.17 | -5.70 | 31.23 | 0.55, 3.23 | 0.94, 1.71 | 0.890 |
-| ss_cold | 20, 20 | -0.24 | -9.72 | 31.52 | 0.33, 2.58 | 1.01, 0.55 | 0.819 |
-| ff_cold | 11, 11 | +0.14 | +9.76 | 38.67 | 0.06, 0 | 0.40, 0 | 0.769 |
+| tt | 13, 13 | 0.00 | +5.53 | 33.80 | 0.30, 0 | 0.60, 0 | 0.835 |
+| ss_hot | 15, 15 | -1.04 | -2.04 | 30.10 | 0.55, 3.23 | 0.94, 1.72 | 0.889 |
+| ss_cold | 18, 18 | +0.07 | -6.19 | 30.44 | 0.32, 2.56 | 1.01, 0.54 | 0.819 |
+| ff_cold | 9, 9 | +0.01 | +13.99 | 37.18 | 0.07, 0 | 0.40, 0 | 0.769 |
 
-A zero settling time means that every current was within 2 % before the supply reached 90 %. The typical current in the trim bench is the tt figure (29.258 mA), and the row idd_typical_current holds it within 0.5 %. Power is a row at tt only. One trim run at tt took 42 to 52 s of ngspice on one thread, depending on the load of the machine.
+A zero settling time means that every current was within 2 % before the supply reached 90 %. The typical current in the trim bench is the tt figure (28.165 mA), and the row idd_typical_current holds it within 0.5 %. Power is a row at tt only. One trim run at tt took 42 to 52 s of ngspice on one thread, depending on the load of the machine (48 s for the figures above).
 
-The trim bench with eight mismatch samples at ss_cold (`signoff sim signoff/lna.toml trim --corner ss_cold --samples 8 -j 2`) gave these figures. Seven runs ended, within -2.82 % and +2.32 %, with the two searches at most one code apart. Sample 2 stopped with a time step too small 16.6 ns after the first rising clock edge (see Failures met), so idd_trim_mismatch and trim_codes_agree read as not measured.
-
-| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
-|---|---|---|---|---|---|---|---|---|
-| idd_err_pct | -2.82 | stopped | +2.32 | -0.41 | -0.72 | -2.30 | -0.58 | +0.54 |
-| code (transient, op) | 22, 23 | none, 21 | 17, 17 | 21, 21 | 21, 21 | 17, 17 | 20, 20 | 17, 17 |
-
-The bias report at ss_hot and ss_cold (`signoff sim signoff/lna.toml sp --corner CORNER --samples 0`) puts these currents in the stages:
+The bias report (`signoff sim signoff/lna.toml sp --corner CORNER --samples 0`) puts these currents in the stages:
 
 | corner | code | stage 1 | stage A | stage B | follower | replica | bias block |
 |---|---|---|---|---|---|---|---|
-| ss_hot | 17 | 5.17 mA | 6.82 mA | 6.82 mA | 6.27 mA | 1.62 mA | 3.79 mA |
-| ss_cold | 20 | 5.33 mA | 6.84 mA | 6.84 mA | 6.26 mA | 1.67 mA | 3.86 mA |
+| tt | 13 | 5.00 mA | 6.62 mA | 6.62 mA | 6.17 mA | 1.58 mA | 3.70 mA |
+| ss_hot | 15 | 4.98 mA | 6.55 mA | 6.55 mA | 6.09 mA | 1.56 mA | 3.66 mA |
+| ss_cold | 18 | 5.14 mA | 6.58 mA | 6.58 mA | 6.09 mA | 1.61 mA | 3.73 mA |
+
+The same sp runs give a least gain of 13.46 dB at ss_hot (13.96 dB with every stage 3 % higher, before MPR went to 93 units) and 17.25 dB at ss_cold.
+
+The trim bench with eight mismatch samples at ss_cold (`signoff sim signoff/lna.toml trim --corner ss_cold --samples 8 -j 2`) gave these figures. Six runs ended, within -0.90 % and +2.68 %, with both searches on the same code. Samples 2 and 4 stopped with a time step too small (see Failures met), so idd_trim_mismatch and trim_codes_agree read as not measured.
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| idd_err_pct | -0.90 | stopped | +2.68 | stopped | -0.24 | -0.30 | -0.35 | +0.99 |
+| code (transient, op) | 21, 21 | none, 19 | 15, 15 | none, 19 | 19, 19 | 16, 16 | 18, 18 | 15, 15 |
+
+Before MPR went to 93 units the same run gave seven results within -2.82 % and +2.32 % (codes at most one step apart), and sample 2 stopped in the same way.
 
 Before the cascodes the startup row gave 5.00 us at ss_hot and 5.99 us at ss_cold on the 100 us ramp (6.07 us at ss_cold after the retune on the extracted core), and a trim run at tt took 60 to 80 s with the drawn core (Run times).
 
@@ -145,11 +151,11 @@ Before the cascodes, the trim bench with mismatch at tt (`signoff sim signoff/ln
 
 ### Open points
 
-- Nine headroom entries miss 50 mV at ss_hot or ss_cold (see Headroom). MPV2C is out of saturation at both (-86 and -27 mV), because VDD - VB2 at 1.08 V holds no two saturated PMOS. A lower VB2 needs a lower current density in M3, which is the gain stage's to change.
+- Seven headroom entries miss 50 mV at ss_hot or ss_cold (see Headroom). MPV2C is out of saturation at both (-81 and -21 mV), because VDD - VB2 at 1.08 V holds no two saturated PMOS. A lower VB2 needs a lower current density in M3, which is the gain stage's to change.
 - One trim run at tt takes 42 to 52 s, still above the 40 s we aimed for. Most of the transient's unknowns are internal nodes of the PSP model, some 14 for every MOS instance, and it spends about 3 Newton iterations a point, as the block did before the cascodes. The time step is limited to 2 ns because 5 ns and 3 ns stopped at the reset release at ss_hot.
-- The same stop at the reset release ended mismatch sample 29 at tt before the cascodes. It needs a fix in the release edge itself rather than a smaller time step.
+- Two of eight mismatch samples at ss_cold stop with a time step too small, one at the first CMP edge (2.016 us) and one on the supply ramp (0.665 us), so idd_trim_mismatch and trim_codes_agree are not measured there. Before the cascodes, sample 29 at tt stopped at the reset release. None of these is fixed, and the other corners were not run with mismatch.
 - The cmp bench takes about 5 minutes a corner and has not been run on the cascoded block.
-- The bias block draws 3.8 mA instead of 2.5 mA, and the stage masters exceed their share of the trim budget (3.5 % against 2.0 %, computed).
+- The bias block draws 3.7 mA instead of 2.5 mA, and the stage masters exceed their share of the trim budget (3.5 % against 2.0 %, computed).
 - The sp bench reads a gain flatness of 12.5 dB at ss_hot and 13.2 dB at ss_cold against 2 dB. The bias block before the cascodes gives the same at ss_cold (13.19 dB, scratch run), so it comes from the RF chain.
 
 ## Failures met
@@ -168,7 +174,9 @@ Before the cascodes, the trim bench with mismatch at tt (`signoff sim signoff/ln
 - The first cascode gate bias had a single sink unit (1.1 uA), because a parameter in m= on the PDK's device was not taken. GC then fell by about 20 mV/us on the 1 us ramp and the currents had not settled 11 us after it. MUG is now 64 units.
 - With the cascodes, one trim run at tt had not ended after 18 minutes, when we stopped it (more than 30 minutes in an earlier run). Profiling a scratch copy in chunks of 0.1 us with `rusage traniter tranpoints` showed about as many time points as before the cascodes but 4 to 20 Newton iterations a point from 1.5 us on, against about 3. No node rang, and the saved waveforms were smooth, so the time went into Newton iterations, not into steps. Removing cascodes one group at a time pinned it on MPRC, the cascode that carried MPR's diode connection: without it 2.5 iterations a point, without MPOC alone or with an ideal GC still 12 to 16 (Attempts). MPR is now a plain diode (see PMOS cascodes), and a trim run at tt takes 42 to 52 s.
 - The bias report read `xmprc` after MPRC was gone, and the sp bench then gave no figures at all. The report now lists the devices that exist.
-- Mismatch sample 2 of the trim bench at ss_cold stopped with a time step too small at 2.0166 us, naming M1's internal source. A scratch rerun of that sample with every node saved showed the analog nodes flat until CMP starts to fall, 16.6 ns after the first rising clock edge, and then out1 and the gate of the first gain stage jumping by 140 mV within one step and running away in steps of femtoseconds. Nothing in the circuit drives out1 from CMP, so we read it as a failed solve at the CMP edge rather than a real instability. It is not fixed. The earlier stops at the reset release (sample 29 at tt before the cascodes, sample 7 at ss_cold in the last whole run) were not rerun, so we do not know whether they share this cause.
+- Mismatch sample 2 of the trim bench at ss_cold stopped with a time step too small at 2.0166 us, naming M1's internal source (2.0157 us and the node bond after MPR went to 93 units). A scratch rerun of that sample with every node saved showed the analog nodes flat until CMP starts to fall, 16.6 ns after the first rising clock edge, and then out1 and the gate of the first gain stage jumping by 140 mV within one step and running away in steps of femtoseconds. Nothing in the circuit drives out1 from CMP, so we read it as a failed solve at the CMP edge rather than a real instability. It is not fixed. The earlier stops at the reset release (sample 29 at tt before the cascodes, sample 7 at ss_cold in the last whole run) were not rerun, so we do not know whether they share this cause.
+- Mismatch sample 4 at ss_cold, after MPR went to 93 units, stopped with a time step too small at 0.665 us, on the supply ramp, with no node named. It was not analysed.
+- After MPR went to 93 units, the dropout sweep of the startup bench at ss_cold failed its operating point near 0.6 V (gmin and source stepping both failed) and sat in a transient op for minutes. The sweep now runs down from 1.4 V, so every point starts from a solved neighbour, and takes about 2 s. The dropout is unchanged (0.819 V at ss_cold).
 
 ## Attempts
 
