@@ -175,7 +175,7 @@ Before the cascodes, the trim bench with mismatch at tt (`signoff sim signoff/ln
 - With the cascodes, one trim run at tt had not ended after 18 minutes, when we stopped it (more than 30 minutes in an earlier run). Profiling a scratch copy in chunks of 0.1 us with `rusage traniter tranpoints` showed about as many time points as before the cascodes but 4 to 20 Newton iterations a point from 1.5 us on, against about 3. No node rang, and the saved waveforms were smooth, so the time went into Newton iterations, not into steps. Removing cascodes one group at a time pinned it on MPRC, the cascode that carried MPR's diode connection: without it 2.5 iterations a point, without MPOC alone or with an ideal GC still 12 to 16 (Attempts). MPR is now a plain diode (see PMOS cascodes), and a trim run at tt takes 42 to 52 s.
 - The bias report read `xmprc` after MPRC was gone, and the sp bench then gave no figures at all. The report now lists the devices that exist.
 - Mismatch sample 2 of the trim bench at ss_cold stopped with a time step too small at 2.0166 us, naming M1's internal source (2.0157 us and the node bond after MPR went to 93 units). A scratch rerun of that sample with every node saved showed the analog nodes flat until CMP starts to fall, 16.6 ns after the first rising clock edge, and then out1 and the gate of the first gain stage jumping by 140 mV within one step and running away in steps of femtoseconds. Nothing in the circuit drives out1 from CMP, so we read it as a failed solve at the CMP edge rather than a real instability. It is not fixed. The earlier stops at the reset release (sample 29 at tt before the cascodes, sample 7 at ss_cold in the last whole run) were not rerun, so we do not know whether they share this cause.
-- Mismatch sample 4 at ss_cold, after MPR went to 93 units, stopped with a time step too small at 0.665 us, on the supply ramp, with no node named. It was not analysed.
+- Mismatch sample 4 at ss_cold, after MPR went to 93 units, stopped with a time step too small at 0.665 us, on the supply ramp, with no node named. In a scratch copy of sample 2 we set the delays of the bridge that reads CMP to 20 ps and 100 ps in place of 1 ps. With 20 ps it stopped at 2.0167 us as before, and with 100 ps it stopped at 0.669 us on the supply ramp, both naming the node bond. So the stops follow the bond wire and its decoupling rather than one edge of the logic, and they move with small changes. They are not fixed.
 - After MPR went to 93 units, the dropout sweep of the startup bench at ss_cold failed its operating point near 0.6 V (gmin and source stepping both failed) and sat in a transient op for minutes. The sweep now runs down from 1.4 V, so every point starts from a solved neighbour, and takes about 2 s. The dropout is unchanged (0.819 V at ss_cold).
 
 ## Attempts
