@@ -12,7 +12,7 @@ cblock1 rfin_source rfin 10p
 cmixer rfout 0 150f
 
 .save i(vsupply) v(supply) v(done) v(start) v(clockd) v(t4) v(t3) v(t2) v(t1) v(t0) v(irefp) v(xdut.irep)
-.tran 2n 6u
+.tran 2n 5.5u
 
 .control
 run

@@ -115,7 +115,7 @@ Figures with the cascoded mirrors, bias and comparator as schematics and the RF 
 | ss_cold | 18, 18 | +0.07 | -6.19 | 30.44 | 0.32, 2.56 | 1.01, 0.54 | 0.819 |
 | ff_cold | 9, 9 | +0.01 | +13.99 | 37.18 | 0.07, 0 | 0.40, 0 | 0.769 |
 
-A zero settling time means that every current was within 2 % before the supply reached 90 %. The typical current in the trim bench is the tt figure (28.165 mA), and the row idd_typical_current holds it within 0.5 %. Power is a row at tt only. One trim run at tt took 42 to 52 s of ngspice on one thread, depending on the load of the machine (48 s for the figures above).
+A zero settling time means that every current was within 2 % before the supply reached 90 %. The typical current in the trim bench is the tt figure (28.165 mA), and the row idd_typical_current holds it within 0.5 %. Power is a row at tt only. One trim run at tt took 40 s of ngspice on one thread with the machine otherwise quiet (43 s for the whole `signoff sim` command), and up to 52 s while other runs shared the cores. The transient ends at 5.5 us, 0.1 us after the current window closes, because the search always ends at 4.60 us.
 
 The bias report (`signoff sim signoff/lna.toml sp --corner CORNER --samples 0`) puts these currents in the stages:
 
@@ -152,7 +152,7 @@ Before the cascodes, the trim bench with mismatch at tt (`signoff sim signoff/ln
 ### Open points
 
 - Seven headroom entries miss 50 mV at ss_hot or ss_cold (see Headroom). MPV2C is out of saturation at both (-81 and -21 mV), because VDD - VB2 at 1.08 V holds no two saturated PMOS. A lower VB2 needs a lower current density in M3, which is the gain stage's to change.
-- One trim run at tt takes 42 to 52 s, still above the 40 s we aimed for. Most of the transient's unknowns are internal nodes of the PSP model, some 14 for every MOS instance, and it spends about 3 Newton iterations a point, as the block did before the cascodes. The time step is limited to 2 ns because 5 ns and 3 ns stopped at the reset release at ss_hot.
+- One trim run at tt takes 40 s on a quiet machine and up to 52 s while other runs share the cores, which is at the 40 s we aimed for with no margin. Most of the transient's unknowns are internal nodes of the PSP model, some 14 for every MOS instance, and it spends about 3 Newton iterations a point, as the block did before the cascodes. The time step is limited to 2 ns because 5 ns and 3 ns stopped at the reset release at ss_hot.
 - Two of eight mismatch samples at ss_cold stop with a time step too small, one at the first CMP edge (2.016 us) and one on the supply ramp (0.665 us), so idd_trim_mismatch and trim_codes_agree are not measured there. Before the cascodes, sample 29 at tt stopped at the reset release. None of these is fixed, and the other corners were not run with mismatch.
 - The cmp bench takes about 5 minutes a corner and has not been run on the cascoded block.
 - The bias block draws 3.7 mA instead of 2.5 mA, and the stage masters exceed their share of the trim budget (3.5 % against 2.0 %, computed).
@@ -172,7 +172,7 @@ Before the cascodes, the trim bench with mismatch at tt (`signoff sim signoff/ln
 - The cmp bench stopped with a time step too small at a rising clock edge at ss_cold while the clock came from a bare PULSE. The clock now passes 1 kohm and 1 pF, as in the trim bench. The time step is limited to 0.5 ns, because 2 ns stalled at tt.
 - The startup row missed at ss_hot (5.00 us) and ss_cold (5.99 us, 6.07 us after the retune on the extracted core) on the 100 us ramp. The feed of the gain-stage master followed the supply by about 50 %/V between 0.97 and 1.04 V. A DC sweep at ss_cold split the change of MPV2's current between 1.015 and 1.08 V into 1.55 % from MPV1's VSD (VDD - VB1, against MPM's diode), 0.56 % from the replica, and 1.12 % from MPV2's own VSD (VDD - VB2, 0.21 to 0.28 V, against MPR's diode). The fix is the PMOS cascodes on GC.
 - The first cascode gate bias had a single sink unit (1.1 uA), because a parameter in m= on the PDK's device was not taken. GC then fell by about 20 mV/us on the 1 us ramp and the currents had not settled 11 us after it. MUG is now 64 units.
-- With the cascodes, one trim run at tt had not ended after 18 minutes, when we stopped it (more than 30 minutes in an earlier run). Profiling a scratch copy in chunks of 0.1 us with `rusage traniter tranpoints` showed about as many time points as before the cascodes but 4 to 20 Newton iterations a point from 1.5 us on, against about 3. No node rang, and the saved waveforms were smooth, so the time went into Newton iterations, not into steps. Removing cascodes one group at a time pinned it on MPRC, the cascode that carried MPR's diode connection: without it 2.5 iterations a point, without MPOC alone or with an ideal GC still 12 to 16 (Attempts). MPR is now a plain diode (see PMOS cascodes), and a trim run at tt takes 42 to 52 s.
+- With the cascodes, one trim run at tt had not ended after 18 minutes, when we stopped it (more than 30 minutes in an earlier run). Profiling a scratch copy in chunks of 0.1 us with `rusage traniter tranpoints` showed about as many time points as before the cascodes but 4 to 20 Newton iterations a point from 1.5 us on, against about 3. No node rang, and the saved waveforms were smooth, so the time went into Newton iterations, not into steps. Removing cascodes one group at a time pinned it on MPRC, the cascode that carried MPR's diode connection: without it 2.5 iterations a point, without MPOC alone or with an ideal GC still 12 to 16 (Attempts). MPR is now a plain diode (see PMOS cascodes), and a trim run at tt takes 40 to 52 s.
 - The bias report read `xmprc` after MPRC was gone, and the sp bench then gave no figures at all. The report now lists the devices that exist.
 - Mismatch sample 2 of the trim bench at ss_cold stopped with a time step too small at 2.0166 us, naming M1's internal source (2.0157 us and the node bond after MPR went to 93 units). A scratch rerun of that sample with every node saved showed the analog nodes flat until CMP starts to fall, 16.6 ns after the first rising clock edge, and then out1 and the gate of the first gain stage jumping by 140 mV within one step and running away in steps of femtoseconds. Nothing in the circuit drives out1 from CMP, so we read it as a failed solve at the CMP edge rather than a real instability. It is not fixed. The earlier stops at the reset release (sample 29 at tt before the cascodes, sample 7 at ss_cold in the last whole run) were not rerun, so we do not know whether they share this cause.
 - Mismatch sample 4 at ss_cold, after MPR went to 93 units, stopped with a time step too small at 0.665 us, on the supply ramp, with no node named. In a scratch copy of sample 2 we set the delays of the bridge that reads CMP to 20 ps and 100 ps in place of 1 ps. With 20 ps it stopped at 2.0167 us as before, and with 100 ps it stopped at 0.669 us on the supply ramp, both naming the node bond. So the stops follow the bond wire and its decoupling rather than one edge of the logic, and they move with small changes. They are not fixed.
