@@ -81,7 +81,7 @@ end
 * master current against the supply, dropout at 2 %
 * The sweep runs down from 1.4 V so that every point starts from a solved
 * neighbour. Swept up from 0.6 V, ss_cold failed its operating point near
-* the bottom and ground on in a transient op for minutes.
+* the bottom and sat in a transient op for minutes.
 save @n.xdut.xbias.xmpm.nsg13_lv_pmos[ids]
 dc vsupply 1.4 0.6 -0.01
 let master = @n.xdut.xbias.xmpm.nsg13_lv_pmos[ids]
