@@ -12,12 +12,12 @@ cblock1 rfin_source rfin 10p
 cmixer rfout 0 150f
 
 .save i(vsupply) v(supply) v(done) v(start) v(clockd) v(t4) v(t3) v(t2) v(t1) v(t0) v(irefp) v(xdut.irep)
-.tran 2n 6u
+.tran 2n 5.5u
 
 .control
 run
-* typical supply current after trim: this bench at tt on the schematic
-let idd_typical = 28.335e-3
+* typical supply current after trim: this bench at tt
+let idd_typical = 28.165e-3
 
 * the window opens only once done has risen, so a search that never ends voids the run
 meas tran t_done when v(done)=0.6 rise=1

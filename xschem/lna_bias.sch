@@ -241,7 +241,7 @@ N 1620 -430 1620 -460 {lab=VDD}
 C {devices/lab_pin.sym} 1420 -460 0 0 {name=l61 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -400 0 0 {name=MPM w=40u l=1u ng=4 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -400 0 1 {name=l62 sig_type=std_logic lab=VDD}
-N 1420 -370 1420 -330 {lab=SUM}
+C {devices/lab_pin.sym} 1420 -370 0 1 {name=l110 sig_type=std_logic lab=XM}
 N 1420 -330 1420 -280 {lab=SUM}
 N 1380 -400 1360 -400 {lab=SUM}
 N 1360 -400 1360 -330 {lab=SUM}
@@ -252,14 +252,14 @@ C {devices/lab_pin.sym} 1620 -400 0 1 {name=l64 sig_type=std_logic lab=VDD}
 N 1580 -400 1560 -400 {lab=SUM}
 N 1560 -400 1560 -330 {lab=SUM}
 N 1560 -330 1420 -330 {lab=SUM}
-N 1620 -370 1620 -320 {lab=VB1}
+C {devices/lab_pin.sym} 1620 -370 0 1 {name=l111 sig_type=std_logic lab=XV1}
 N 1620 -320 1620 -280 {lab=VB1}
 N 1620 -320 1700 -320 {lab=VB1}
 C {devices/lab_pin.sym} 1700 -320 0 1 {name=l65 sig_type=std_logic lab=VB1}
 N 1580 -150 1540 -150 {lab=VB1}
 N 1540 -150 1540 -320 {lab=VB1}
 N 1540 -320 1620 -320 {lab=VB1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1600 -250 0 0 {name=MC1[2:0] l=0.13u w=1.875u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1600 -250 0 0 {name=MC1 l=0.13u w=1.875u ng=1 m=3 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -250 0 0 {name=l66 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1620 -250 0 1 {name=l67 sig_type=std_logic lab=VSS}
 N 1620 -220 1620 -200 {lab=C1}
@@ -277,16 +277,21 @@ C {devices/lab_pin.sym} 1620 -30 0 1 {name=l71 sig_type=std_logic lab=VSS}
 T {Replica and its PMOS load} 1940 -620 0 0 0.4 0.4 {}
 T {MR: 32 fingers of M1 (1.875 um, 7.8 um2, 1.6 mA), each its own instance
 so that the L draw averages. RR is L2's 2.2 ohm scaled to 60 of M1's 187.5 um.
-MRC copies M2 at the same ratio (19 fingers), gate at VDD.
-MPR: 96 units of 80/2 um at 16.4 uA; MPO (6 units) gives IREP = 100 uA
-at 1.6 mA in the replica. L = 2 um keeps the feeds within 2 % on a slow supply ramp. The fingers are 5 um wide because a single
+MRC copies M2 at the same ratio (19 fingers), gate at VDD. MRC and the
+other cascode copies are single devices with m, since their mismatch barely
+moves the current and each instance costs trim run time.
+MPR: 93 units of 80/2 um; MPO (6 units) gives IREP = 100 uA at about
+1.6 mA in the replica, because MPO sits at the lower VSD of the cascoded
+outputs. MPR is one device with m, whose mismatch the
+PDK scales with the area, because as separate instances it made the
+trim run half again as long. L = 2 um keeps the feeds within 2 % on a slow supply ramp. The fingers are 5 um wide because a single
 wide finger needs 0.15 V more VSG, which MRC cannot spare.
 MPV2 and MPV4 feed the stage masters, so the search trims them too.} 1940 -580 0 0 0.25 0.25 {}
 N 2020 -460 2220 -460 {lab=VDD}
 N 2220 -460 2420 -460 {lab=VDD}
 N 2420 -460 2820 -460 {lab=VDD}
 C {devices/lab_pin.sym} 2020 -460 0 0 {name=l72 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=MPR[95:0] w=80u l=2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=MPR w=80u l=2u ng=16 m=93 model=sg13_lv_pmos spiceprefix=X}
 N 2020 -430 2020 -460 {lab=VDD}
 C {devices/lab_pin.sym} 2020 -400 0 1 {name=l73 sig_type=std_logic lab=VDD}
 N 2020 -370 2020 -330 {lab=RG}
@@ -295,27 +300,26 @@ N 1980 -400 1960 -400 {lab=RG}
 N 1960 -400 1960 -330 {lab=RG}
 N 1960 -330 2020 -330 {lab=RG}
 C {devices/lab_pin.sym} 1960 -330 0 0 {name=l74 sig_type=std_logic lab=RG}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -400 0 0 {name=MPO[5:0] w=80u l=2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -400 0 0 {name=MPO w=80u l=2u ng=16 m=6 model=sg13_lv_pmos spiceprefix=X}
 N 2220 -430 2220 -460 {lab=VDD}
 C {devices/lab_pin.sym} 2220 -400 0 1 {name=l75 sig_type=std_logic lab=VDD}
 N 2180 -400 2160 -400 {lab=RG}
 N 2160 -400 2160 -330 {lab=RG}
 N 2160 -330 2020 -330 {lab=RG}
-N 2220 -370 2220 -320 {lab=IREP}
-C {devices/lab_pin.sym} 2220 -320 0 1 {name=l76 sig_type=std_logic lab=IREP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=MPV2 w=80u l=2u ng=16 m=58 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -370 0 1 {name=l113 sig_type=std_logic lab=XO}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=MPV2 w=80u l=2u ng=16 m=56 model=sg13_lv_pmos spiceprefix=X}
 N 2420 -430 2420 -460 {lab=VDD}
 C {devices/lab_pin.sym} 2420 -400 0 1 {name=l77 sig_type=std_logic lab=VDD}
 N 2380 -400 2360 -400 {lab=RG}
 N 2360 -400 2360 -330 {lab=RG}
 N 2360 -330 2160 -330 {lab=RG}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -400 0 0 {name=MPV4 w=80u l=2u ng=16 m=41 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -400 0 0 {name=MPV4 w=80u l=2u ng=16 m=40 model=sg13_lv_pmos spiceprefix=X}
 N 2820 -430 2820 -460 {lab=VDD}
 C {devices/lab_pin.sym} 2820 -400 0 1 {name=l78 sig_type=std_logic lab=VDD}
 N 2780 -400 2760 -400 {lab=RG}
 N 2760 -400 2760 -330 {lab=RG}
 N 2760 -330 2360 -330 {lab=RG}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2000 -250 0 0 {name=MRC[18:0] l=0.13u w=1.875u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2000 -250 0 0 {name=MRC l=0.13u w=1.875u ng=1 m=19 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 1980 -250 0 0 {name=l79 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2020 -250 0 1 {name=l80 sig_type=std_logic lab=VSS}
 N 2020 -220 2020 -200 {lab=RC}
@@ -332,19 +336,19 @@ C {devices/lab_pin.sym} 2060 -100 0 1 {name=l84 sig_type=std_logic lab=RS}
 C {sg13g2_pr/rppd.sym} 2020 -60 0 0 {name=RR w=28.9e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l85 sig_type=std_logic lab=VSS}
 T {Gain-stage master, shared by both gain stages} 2340 -60 0 0 0.4 0.4 {}
-T {MV2: 4 M3 units (4 um, ng=2, 2.1 um2), 0.96 mA from MPV2 (58 units) for 6.7 mA
+T {MV2: 4 M3 units (4 um, ng=2, 2.1 um2), 0.94 mA from MPV2 (56 units) for 6.7 mA
 in each stage, raised from 6.3 mA for the least gain at ss_hot. MC2: 6 M4 units, M4's ratio to M3 (44 : 28) rounded.
 Fewer units lift the mismatch of both stages together, more cost
 0.22 mA each at M3's density. RB3 carries no DC current and keeps
 the two stages' bias feeds apart.} 2340 -20 0 0 0.25 0.25 {}
-N 2420 -370 2420 -320 {lab=VB2}
+C {devices/lab_pin.sym} 2420 -370 0 1 {name=l114 sig_type=std_logic lab=XV2}
 N 2420 -320 2420 -280 {lab=VB2}
 N 2380 -150 2340 -150 {lab=VB2}
 N 2340 -150 2340 -320 {lab=VB2}
 N 2340 -320 2420 -320 {lab=VB2}
 N 2420 -320 2560 -320 {lab=VB2}
 C {devices/lab_pin.sym} 2560 -320 0 1 {name=l86 sig_type=std_logic lab=VB2}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2400 -250 0 0 {name=MC2[5:0] l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2400 -250 0 0 {name=MC2 l=0.13u w=4u ng=2 m=6 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 2380 -250 0 0 {name=l87 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2420 -250 0 1 {name=l88 sig_type=std_logic lab=VSS}
 N 2420 -220 2420 -200 {lab=C2}
@@ -360,16 +364,16 @@ N 2560 -220 2560 -190 {lab=VB3}
 C {devices/lab_pin.sym} 2560 -190 0 1 {name=l92 sig_type=std_logic lab=VB3}
 T {Follower master} 2740 -140 0 0 0.4 0.4 {}
 T {MV4: one M8 unit (25 um, ng=10, 3.25 um2),
-0.69 mA from MPV4 (41 units) for 6.2 mA, raised from 5.7 mA for the 18 GHz edge. MC4: three M7 units
+0.67 mA from MPV4 (40 units) for 6.2 mA, raised from 5.7 mA for the 18 GHz edge. MC4: three M7 units
 (M7 : M8 is 30 : 9), gate at VDD like M7's.} 2740 -100 0 0 0.25 0.25 {}
-N 2820 -370 2820 -320 {lab=VB4}
+C {devices/lab_pin.sym} 2820 -370 0 1 {name=l115 sig_type=std_logic lab=XV4}
 N 2820 -320 2820 -280 {lab=VB4}
 N 2780 -150 2740 -150 {lab=VB4}
 N 2740 -150 2740 -320 {lab=VB4}
 N 2740 -320 2820 -320 {lab=VB4}
 N 2820 -320 2900 -320 {lab=VB4}
 C {devices/lab_pin.sym} 2900 -320 0 1 {name=l93 sig_type=std_logic lab=VB4}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2800 -250 0 0 {name=MC4[2:0] l=0.13u w=5u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2800 -250 0 0 {name=MC4 l=0.13u w=5u ng=2 m=3 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 2780 -250 0 0 {name=l94 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2820 -250 0 1 {name=l95 sig_type=std_logic lab=VSS}
 N 2820 -220 2820 -200 {lab=C4}
@@ -395,3 +399,55 @@ C {devices/lab_pin.sym} -100 330 0 1 {name=l106 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 0 300 0 0 {name=CWIREP m=1 value=10f}
 C {devices/lab_pin.sym} 0 270 0 1 {name=l107 sig_type=std_logic lab=IREP}
 C {devices/lab_pin.sym} 0 330 0 1 {name=l108 sig_type=std_logic lab=VSS}
+T {PMOS cascodes} 1340 -1320 0 0 0.4 0.4 {}
+T {Cascodes on GC hold the VSD of each mirror output whatever its drain
+does, so the feeds stop following the supply (50 %/V at ss_cold without).
+MPR stays a plain diode: taken through a cascode, its 200 units of gate
+line needed 4 to 20 Newton iterations a step and the trim run went past
+30 min. IREP, MPV2, MPV4 share one VSD, so their ratios hold and the
+search absorbs the diode's offset. Load cascodes are 160/0.5 um units
+(32 fingers) for a low VDSAT under VB2 at 1.08 V; MPMC, MPV1C 80/0.5 um.} 1340 -1280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -1100 0 0 {name=MPMC w=80u l=0.5u ng=8 m=3 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -1130 0 1 {name=l120 sig_type=std_logic lab=XM}
+C {devices/lab_pin.sym} 1420 -1100 0 1 {name=l121 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1380 -1100 0 0 {name=l122 sig_type=std_logic lab=GC}
+C {devices/lab_pin.sym} 1420 -1070 0 1 {name=l123 sig_type=std_logic lab=SUM}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -1100 0 0 {name=MPV1C w=80u l=0.5u ng=8 m=14 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -1130 0 1 {name=l124 sig_type=std_logic lab=XV1}
+C {devices/lab_pin.sym} 1620 -1100 0 1 {name=l125 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1580 -1100 0 0 {name=l126 sig_type=std_logic lab=GC}
+C {devices/lab_pin.sym} 1620 -1070 0 1 {name=l127 sig_type=std_logic lab=VB1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -1100 0 0 {name=MPOC w=160u l=0.5u ng=32 m=6 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -1130 0 1 {name=l132 sig_type=std_logic lab=XO}
+C {devices/lab_pin.sym} 2220 -1100 0 1 {name=l133 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2180 -1100 0 0 {name=l134 sig_type=std_logic lab=GC}
+C {devices/lab_pin.sym} 2220 -1070 0 1 {name=l135 sig_type=std_logic lab=IREP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -1100 0 0 {name=MPV2C w=160u l=0.5u ng=32 m=56 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -1130 0 1 {name=l136 sig_type=std_logic lab=XV2}
+C {devices/lab_pin.sym} 2420 -1100 0 1 {name=l137 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2380 -1100 0 0 {name=l138 sig_type=std_logic lab=GC}
+C {devices/lab_pin.sym} 2420 -1070 0 1 {name=l139 sig_type=std_logic lab=VB2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -1100 0 0 {name=MPV4C w=160u l=0.5u ng=32 m=40 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -1130 0 1 {name=l140 sig_type=std_logic lab=XV4}
+C {devices/lab_pin.sym} 2820 -1100 0 1 {name=l141 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2780 -1100 0 0 {name=l142 sig_type=std_logic lab=GC}
+C {devices/lab_pin.sym} 2820 -1070 0 1 {name=l143 sig_type=std_logic lab=VB4}
+T {Cascode gate} 840 -1320 0 0 0.4 0.4 {}
+T {MPG sets GC about 0.6 V below VDD. MUG is 64 DAC units
+(70 uA at tt), so that GC comes down within about a
+microsecond on a fast ramp against the cascode gates.
+With one unit the 1 us ramp did not settle in 11 us.} 840 -1280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -1100 0 0 {name=MPG w=48u l=2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -1130 0 1 {name=l144 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1020 -1100 0 1 {name=l145 sig_type=std_logic lab=VDD}
+N 980 -1100 960 -1100 {lab=GC}
+N 960 -1100 960 -1050 {lab=GC}
+N 960 -1050 1020 -1050 {lab=GC}
+N 1020 -1070 1020 -1050 {lab=GC}
+N 1020 -1050 1020 -1010 {lab=GC}
+N 1020 -1050 1080 -1050 {lab=GC}
+C {devices/lab_pin.sym} 1080 -1050 0 1 {name=l146 sig_type=std_logic lab=GC}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -980 0 0 {name=MUG w=1u l=6u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 -980 0 0 {name=l147 sig_type=std_logic lab=VN}
+C {devices/lab_pin.sym} 1020 -980 0 1 {name=l148 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1020 -950 0 1 {name=l149 sig_type=std_logic lab=VSS}
