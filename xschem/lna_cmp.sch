@@ -309,7 +309,7 @@ N 1400 330 1500 330 {lab=TRIP}
 C {devices/lab_pin.sym} 1400 330 0 0 {name=l72 sig_type=std_logic lab=TRIP}
 C {sg13g2_pr/cap_cmim.sym} 1500 360 0 0 {name=CK model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 390 0 1 {name=l73 sig_type=std_logic lab=VSS}
-T {SR latch: OUTN low sets CMP high (IREP above IREF)} 1560 -100 0 0 0.4 0.4 {}
+T {SR latch: SETN low sets CMP high (IREP above IREF)} 1560 -100 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MQP1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l74 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l75 sig_type=std_logic lab=VDD}
@@ -332,7 +332,7 @@ C {devices/lab_pin.sym} 1620 210 0 1 {name=l83 sig_type=std_logic lab=VSS}
 N 1580 0 1560 0 {lab=OUTN}
 N 1560 0 1560 120 {lab=OUTN}
 N 1560 120 1580 120 {lab=OUTN}
-C {devices/lab_pin.sym} 1560 0 0 0 {name=l84 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 1560 0 0 0 {name=l84 sig_type=std_logic lab=SETN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1950 0 0 0 {name=MBP1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1970 -30 0 1 {name=l85 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1970 0 0 1 {name=l86 sig_type=std_logic lab=VDD}
@@ -355,10 +355,77 @@ C {devices/lab_pin.sym} 1970 210 0 1 {name=l94 sig_type=std_logic lab=VSS}
 N 1930 0 1910 0 {lab=OUTP}
 N 1910 0 1910 120 {lab=OUTP}
 N 1910 120 1930 120 {lab=OUTP}
-C {devices/lab_pin.sym} 1910 0 0 0 {name=l95 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 1910 0 0 0 {name=l95 sig_type=std_logic lab=CLRN}
 C {devices/lab_pin.sym} 2240 100 0 0 {name=l96 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 2360 100 0 1 {name=l97 sig_type=std_logic lab=CMP}
 T {output buffer} 2260 210 0 0 0.25 0.25 {}
+T {Latch output buffers} 1600 420 0 0 0.4 0.4 {}
+T {OUTN and OUTP each drive two small inverters before the SR latch. A NAND
+input loads its node more while the other NAND input is high, so the held
+state slowed one side of the StrongARM and the comparator leaned towards its
+last decision. The inverters load both sides alike.} 1600 460 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 620 0 0 {name=MPSB1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1680 590 0 1 {name=l104 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1680 620 0 1 {name=l105 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 740 0 0 {name=MNSB1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1680 770 0 1 {name=l106 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1680 740 0 1 {name=l107 sig_type=std_logic lab=VSS}
+N 1640 620 1620 620 {}
+N 1620 620 1620 680 {}
+N 1620 680 1620 740 {}
+N 1620 740 1640 740 {}
+N 1600 680 1620 680 {}
+N 1680 650 1680 680 {}
+N 1680 680 1680 710 {}
+N 1680 680 1720 680 {}
+C {devices/lab_pin.sym} 1600 680 0 0 {name=l108 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 1720 680 0 1 {name=l109 sig_type=std_logic lab=SETI}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 620 0 0 {name=MPSB2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1800 590 0 1 {name=l110 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1800 620 0 1 {name=l111 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 740 0 0 {name=MNSB2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1800 770 0 1 {name=l112 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1800 740 0 1 {name=l113 sig_type=std_logic lab=VSS}
+N 1760 620 1740 620 {}
+N 1740 620 1740 680 {}
+N 1740 680 1740 740 {}
+N 1740 740 1760 740 {}
+N 1720 680 1740 680 {}
+N 1800 650 1800 680 {}
+N 1800 680 1800 710 {}
+N 1800 680 1840 680 {}
+C {devices/lab_pin.sym} 1840 680 0 1 {name=l114 sig_type=std_logic lab=SETN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 620 0 0 {name=MPCB1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2000 590 0 1 {name=l115 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2000 620 0 1 {name=l116 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 740 0 0 {name=MNCB1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2000 770 0 1 {name=l117 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2000 740 0 1 {name=l118 sig_type=std_logic lab=VSS}
+N 1960 620 1940 620 {}
+N 1940 620 1940 680 {}
+N 1940 680 1940 740 {}
+N 1940 740 1960 740 {}
+N 1920 680 1940 680 {}
+N 2000 650 2000 680 {}
+N 2000 680 2000 710 {}
+N 2000 680 2040 680 {}
+C {devices/lab_pin.sym} 1920 680 0 0 {name=l119 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 2040 680 0 1 {name=l120 sig_type=std_logic lab=CLRI}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 620 0 0 {name=MPCB2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 590 0 1 {name=l121 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2120 620 0 1 {name=l122 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 740 0 0 {name=MNCB2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 770 0 1 {name=l123 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2120 740 0 1 {name=l124 sig_type=std_logic lab=VSS}
+N 2080 620 2060 620 {}
+N 2060 620 2060 680 {}
+N 2060 680 2060 740 {}
+N 2060 740 2080 740 {}
+N 2040 680 2060 680 {}
+N 2120 650 2120 680 {}
+N 2120 680 2120 710 {}
+N 2120 680 2160 680 {}
+C {devices/lab_pin.sym} 2160 680 0 1 {name=l125 sig_type=std_logic lab=CLRN}
 T {wire estimates} 0 300 0 0 0.3 0.3 {}
 C {devices/capa.sym} 40 400 0 0 {name=CWIREP m=1 value=10f}
 C {devices/lab_pin.sym} 40 370 0 1 {name=l98 sig_type=std_logic lab=IREP}
