@@ -48,7 +48,7 @@ The bias report in the sp bench prints VDS - VDSAT of the replica, every master 
 
 ## lna_cmp
 
-IREF enters the diode MRA (24/4 um), and MRB sinks the same current from the IREP net, which is the comparison node. The node is reset to IREF's own diode level, the trip level, through MTN and MTP. The StrongARM latch compares the node with the IREF diode on the rising clock edge, and a NAND SR latch holds CMP until the next one. The latch's reference input (TRIP) is fed from the IREF diode through RK (60 kohm) with CK (74 fF), so that it takes the same kickback as the comparison node. CMP is high when IREP exceeds IREF. An operating-point search reads the sign of v(IREP) - v(IREF) with the clock low, when the node is free.
+IREF enters the diode MRA (24/4 um), and MRB sinks the same current from the IREP net, which is the comparison node. The node is reset to IREF's own diode level, the trip level, through MTN and MTP. The StrongARM latch compares the node with the IREF diode on the rising clock edge, and a NAND SR latch holds CMP until the next one. OUTN and OUTP reach the SR latch through two small inverters each (SETN and CLRN), so that both latch outputs see the same load whatever state the SR latch holds. The latch's reference input (TRIP) is fed from the IREF diode through RK (60 kohm) with CK (74 fF), so that it takes the same kickback as the comparison node. CMP is high when IREP exceeds IREF. An operating-point search reads the sign of v(IREP) - v(IREF) with the clock low, when the node is free.
 
 ### Timing
 
@@ -78,23 +78,27 @@ Figures from the schematic, code set by the search, no mismatch unless stated. C
 
 The headroom column comes from the bias report (benches/bias_report.inc) run after the same operating-point search in a scratch copy of the sp bench without its S-parameter part. The typical current typed into the trim bench is the tt figure above (26.639 mA), and the row idd_typical_current holds it within 0.5 %.
 
-Comparator bench before the second retune of the RF chain, which changed only the master arrays:
+The comparator is judged by two benches. The cmp bench holds lna_cmp alone on a behavioural IREP that ramps from 99.5 to 100.5 uA over ten cycles and prints offset_pct, so that the mismatch row (30 runs of cmp) stays short. The cmp_bias bench measures the LSB on lna_bias from two operating points, runs the six quarter-LSB step cases on one comparator and, in the same transient, lets lna_bias step its code into a second comparator. Both read CMP 50 ns after the first decision on the new level.
 
-| corner | lsb_ua | offset_pct | cmp_step_errors | cmp_bias_step_errors | search code of the bias case |
-|---|---|---|---|---|---|
-| tt | 1.94 | 0.165 | 0 | 0 | 13 |
-| ss_hot | 1.79 | 0.165 | 0 | 0 | 17 |
-| ss_cold | 1.72 | 0.065 | 0 | 0 | 19 |
-| ff_cold | | | | | stopped with a time step too small at 4.4 us |
+| corner | lsb_ua | offset_pct | cmp_step_errors | cmp_bias_step_errors | search code of the bias case | cmp run | cmp_bias run |
+|---|---|---|---|---|---|---|---|
+| tt | 1.957 | 0.065 | 0 | 0 | 13 | 12 s | 145 s |
+| ss_hot | 1.810 | 0.065 | 0 | 0 | 17 | 13 s | 130 s |
+| ss_cold | 1.733 | 0.065 | 0 | 0 | 19 | 15 s | 146 s |
+| ff_cold | 2.113 | 0.065 | 0 | 0 | 7 | 14 s | 151 s |
+
+These are schematic figures from `signoff sim signoff/lna.toml cmp --corner CORNER --samples 0` and the same command for cmp_bias, two runs at a time. The ramp moves 0.1 % a cycle, so offset_pct is read to that step. With the ramp turned round (100.5 down to 99.5 uA, scratch copy of the cmp deck at tt) CMP falls at +0.035 %, so the comparator no longer leans on its last decision.
 
 The trim bench with mismatch at tt (`signoff sim signoff/lna.toml trim --corner tt --samples 30 -j 2`, schematic) gave idd_err_pct from -2.84 % (sample 15) to +3.81 % (sample 18) in 29 samples, with the transient and operating-point codes at most one step apart. Sample 29 stopped with a time step too small 251 ns after a falling edge, at the reset release, so the mismatch rows read as not measured. The other corners were not run with mismatch.
+
+The trim bench at ss_cold with the buffered latch (`signoff sim signoff/lna.toml trim --corner ss_cold --samples 8 -j 2`, schematic, 435 s) ended in 8 of 9 runs, with idd_err_pct from -3.64 % (sample 7) to +0.32 % (sample 2) and the transient and operating-point codes equal in every run that ended. Sample 6 stopped during power-up (see open points). One nominal trim run at tt takes 81.6 s with the buffered latch and 79.0 s without it (scratch copies of the signoff deck run side by side), with the same code (12) and idd_err_pct.
 
 ### Open points
 
 - The startup row misses at ss_hot (5.00 us) and ss_cold (5.99 us) on the 100 us ramp. The stage currents settle in 3.5 to 4.0 us there, but the feed of the gain-stage master follows the supply by about 50 %/V while the supply is between 0.97 and 1.04 V, because the replica's cascode copy loses its headroom on the way up and MPV2 follows its own VDS (VDD - VB2). Recorded attempts: L = 1 to 2 um in the replica load (tt 5.34 to 4.67 us), and units of 160/2 um in place of 80/2 um (ss_cold 6.29 to 6.13 us, ss_hot 5.52 to 5.18 us, but the tt search then ended one code from the operating-point search at ss_hot), which we did not keep.
-- The same stop at the reset release ends mismatch sample 29 at tt. It needs a fix in the release edge itself rather than a smaller time step.
+- Mismatch sample 29 at tt once stopped 251 ns after a falling edge, at the reset release. A scratch copy of the trim deck with the kit's mismatch models and seed 29 ran to 6 us with the comparator before the buffers, so that stop was not reproduced. At the release RST rises 27 mV above VDD and the node takes +22 mV and then -10 mV (ss_cold sample 7), because RST follows RSTB by about 0.2 ns through a 1/0.5 um inverter loaded with 12 um of switch gate. It has not stopped a run since, and is not changed.
 - One tt trim run takes about 56 s, above the 40 s we aimed for. The time step is limited to 2 ns because 5 ns and 3 ns stopped at the reset release at ss_hot (`timestep too small` 231 ns after a falling edge).
-- The cmp bench takes about 4 minutes a corner and still stops with a time step too small at ff_cold.
+- With the buffered latch, ss_cold sample 7 of the trim bench ends (code 19, one step from the operating-point search at most), but sample 6 now stops at 0.67 us, during the power-up ramp and before the clock starts, at node bond. This is the same Sparse pivoting trouble as in the comparator bench, moved by the changed matrix. The trim bench needs the same pivot threshold (pivrel=1e-6) as cmp_bias.
 - The bias block draws 3.5 mA instead of 2.5 mA, and the stage masters exceed their share of the trim budget (3.5 % against 2.0 %, computed).
 
 ## Failures met
@@ -109,3 +113,6 @@ The trim bench with mismatch at tt (`signoff sim signoff/lna.toml trim --corner 
 - A trim step kicks VN through the DAC units' drain capacitance (8 mV for bit 3) and VN recovers with about 60 ns, so the VB1 master overshoots by 12 % and settles within 0.1 % only after about 190 ns. The reset delay is sized for that. Current steering in the DAC would remove the kick, and is not built.
 - In the cmp bench, `let sign = v(a) > v(b)` wrote a file named after v(b), because `>` redirects. The comparison is written `gt`. A negative LSB from the same run turned the quarter-LSB cases round and read as four step errors.
 - The cmp bench stopped with a time step too small at a rising clock edge at ss_cold while the clock came from a bare PULSE. The clock now passes 1 kohm and 1 pF, as in the trim bench. The time step is limited to 0.5 ns, because 2 ns stalled at tt.
+- The cmp bench with the bias-driven cases ran past the 30-minute time-out at tt, ss_hot and ss_cold. ngspice's resource report on a scratch copy showed where the time went. With lna_bias in the circuit, Sparse 1.3 spent 21 s of 25 s in factoring, and the first steps failed at node vdd when the step was 1 ns. A 0.4 us stretch in which nothing moved took 43 s. The default pivot threshold (pivrel 1e-3) forces a pivot order with heavy fill-in. We split the bench: cmp keeps lna_cmp alone (12 to 15 s a corner), and cmp_bias sets pivrel=1e-6, which ran the operating points and 1 us of the transient in 21 s against 60 s, and steps at 2 ns at most over 10 us (130 to 151 s a corner). KLU took the same 0.4 us in 3.8 s, but it found the zero-bias matrix singular (internal source node of MRC) and the first operating point of the bench failed, so we did not keep it.
+- After the split, cmp_bias at tt read case 2 (code 31 down to 13) as IREP above IREF. At code 13 the comparison node settles 9 mV below the trip level, and the latch still set CMP. The NAND SR latch was the cause. While Q is high, MBN1's source is held at ground by MBN2, so OUTP carried more gate capacitance than OUTN and the StrongARM leaned towards the state the SR latch already held. The cmp bench showed the same hysteresis as an offset of +0.165 % on a rising ramp against -0.065 % on a falling one (scratch copy at tt). Two inverters on each output (SETN, CLRN) fixed it, with +0.065 % and +0.035 %, and case 2 now reads right at every corner.
+- Trim mismatch sample 7 at ss_cold stopped at 4.0173 us with a time step of 2.5e-21 s. In a scratch copy of its deck with the comparator's nodes saved, the stop came 17 ns after the rising edge at 4.0 us, not at the reset release (3.912 us). The SR latch was flipping on a slowly falling OUTP, because at ss_cold the latch inputs sit at 0.41 and 0.51 V, close to threshold, and the StrongARM took about 17 ns to resolve 100 mV. The slow output drove the NAND gates directly, so the two regenerative loops were coupled through the NAND's gate capacitance. With the buffered outputs the same deck runs to 6 us.
