@@ -98,7 +98,7 @@ The trim bench at ss_cold with the buffered latch (`signoff sim signoff/lna.toml
 - The startup row misses at ss_hot (5.00 us) and ss_cold (5.99 us) on the 100 us ramp. The stage currents settle in 3.5 to 4.0 us there, but the feed of the gain-stage master follows the supply by about 50 %/V while the supply is between 0.97 and 1.04 V, because the replica's cascode copy loses its headroom on the way up and MPV2 follows its own VDS (VDD - VB2). Recorded attempts: L = 1 to 2 um in the replica load (tt 5.34 to 4.67 us), and units of 160/2 um in place of 80/2 um (ss_cold 6.29 to 6.13 us, ss_hot 5.52 to 5.18 us, but the tt search then ended one code from the operating-point search at ss_hot), which we did not keep.
 - Mismatch sample 29 at tt once stopped 251 ns after a falling edge, at the reset release. A scratch copy of the trim deck with the kit's mismatch models and seed 29 ran to 6 us with the comparator before the buffers, so that stop was not reproduced. At the release RST rises 27 mV above VDD and the node takes +22 mV and then -10 mV (ss_cold sample 7), because RST follows RSTB by about 0.2 ns through a 1/0.5 um inverter loaded with 12 um of switch gate. It has not stopped a run since, and is not changed.
 - One tt trim run takes about 56 s, above the 40 s we aimed for. The time step is limited to 2 ns because 5 ns and 3 ns stopped at the reset release at ss_hot (`timestep too small` 231 ns after a falling edge).
-- With the buffered latch, ss_cold sample 7 of the trim bench ends (code 19, one step from the operating-point search at most), but sample 6 now stops at 0.67 us, during the power-up ramp and before the clock starts, at node bond. This is the same Sparse pivoting trouble as in the comparator bench, moved by the changed matrix. The trim bench needs the same pivot threshold (pivrel=1e-6) as cmp_bias.
+- With the buffered latch, ss_cold sample 7 of the trim bench ends (code 19, one step from the operating-point search at most), but sample 6 now stops at 0.67 us, during the power-up ramp and before the clock starts, at node bond. This is the same Sparse pivoting trouble as in the comparator bench, moved by the changed matrix. The trim bench needs the same pivot threshold (pivrel=1e-6) as cmp_bias. A scratch copy of sample 6's deck with that option ran to the end in 59 s, with code 19 from both searches and idd_err_pct -2.37 %.
 - The bias block draws 3.5 mA instead of 2.5 mA, and the stage masters exceed their share of the trim budget (3.5 % against 2.0 %, computed).
 
 ## Failures met
