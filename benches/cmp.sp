@@ -20,8 +20,9 @@ IREF vdd iref 100u
 RREF vdd iref 1meg
 
 * IREP set by v(iset) in uA, with a compliance that ends at VDD like a PMOS
-* source, ramped from 99.5 to 100.5 uA over 10 cycles
-VSET iset 0 PWL(0 99.5 1u 99.5 6u 100.5 6.5u 100.5)
+* source. The ramp spans +-2.5 % over 25 cycles, because a ramp of +-0.5 %
+* missed the latch's offset in mismatch samples.
+VSET iset 0 PWL(0 97.5 1u 97.5 13.5u 102.5 14u 102.5)
 BREP vdd irep I=v(iset)*1e-6*(1-exp(-max(v(vdd)-v(irep),-0.05)/0.05))
 RREP vdd irep 1meg
 
@@ -30,7 +31,7 @@ CLOAD cmp 0 5f
 
 .control
 save v(cmp) v(clk) v(iset) v(vdd)
-tran 0.5n 6.5u
+tran 0.5n 14u
 meas tran vsup find v(vdd) at=1u
 let half = vsup / 2
 meas tran t_rise1 when v(clk)=$&half rise=1

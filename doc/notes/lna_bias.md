@@ -138,7 +138,7 @@ Before MPR went to 93 units the same run gave seven results within -2.82 % and +
 
 Before the cascodes the startup row gave 5.00 us at ss_hot and 5.99 us at ss_cold on the 100 us ramp (6.07 us at ss_cold after the retune on the extracted core), and a trim run at tt took 60 to 80 s with the drawn core (Run times).
 
-The comparator is judged by two benches. The cmp bench holds lna_cmp alone on a behavioural IREP that ramps from 99.5 to 100.5 uA over ten cycles and prints offset_pct, so that the mismatch row (30 runs of cmp) stays short. The cmp_bias bench measures the LSB on lna_bias from two operating points, runs the six quarter-LSB step cases on one comparator and, in the same transient, lets lna_bias step its code into a second comparator. Both read CMP 50 ns after the first decision on the new level.
+The comparator is judged by two benches. The cmp bench holds lna_cmp alone on a behavioural IREP that ramps from 97.5 to 102.5 uA over 25 cycles and prints offset_pct, so that the mismatch row (30 runs of cmp) stays short. The cmp_bias bench measures the LSB on lna_bias from two operating points, runs the six quarter-LSB step cases on one comparator and, in the same transient, lets lna_bias step its code into a second comparator. Both read CMP 50 ns after the first decision on the new level.
 
 | corner | lsb_ua | offset_pct | cmp_step_errors | cmp_bias_step_errors | search code of the bias case | cmp run | cmp_bias run |
 |---|---|---|---|---|---|---|---|
@@ -147,7 +147,7 @@ The comparator is judged by two benches. The cmp bench holds lna_cmp alone on a 
 | ss_cold | 1.733 | 0.065 | 0 | 0 | 19 | 15 s | 146 s |
 | ff_cold | 2.113 | 0.065 | 0 | 0 | 7 | 14 s | 151 s |
 
-These are schematic figures from `signoff sim signoff/lna.toml cmp --corner CORNER --samples 0` and the same command for cmp_bias, two runs at a time. The ramp moves 0.1 % a cycle, so offset_pct is read to that step. With the ramp turned round (100.5 down to 99.5 uA, scratch copy of the cmp deck at tt) CMP falls at +0.035 %, so the comparator no longer leans on its last decision.
+These are schematic figures from `signoff sim signoff/lna.toml cmp --corner CORNER --samples 0` and the same command for cmp_bias, two runs at a time. These figures were taken with a ramp from 99.5 to 100.5 uA over ten cycles (0.1 % a cycle). That ramp missed the offset of mismatch sample 1 at tt, so the bench now ramps over +-2.5 % at 0.2 % a cycle and reads offset_pct to that step. With the ramp turned round (100.5 down to 99.5 uA, scratch copy of the cmp deck at tt) CMP falls at +0.035 %, so the comparator no longer leans on its last decision.
 
 Before the cascodes, the trim bench with mismatch at tt (`signoff sim signoff/lna.toml trim --corner tt --samples 30 -j 2`, schematic) gave idd_err_pct from -2.84 % (sample 15) to +3.81 % (sample 18) in 29 samples, with the transient and operating-point codes at most one step apart. Sample 29 stopped with a time step too small 251 ns after a falling edge, at the reset release, so the mismatch rows read as not measured. The other corners were not run with mismatch.
 
