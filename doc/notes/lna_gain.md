@@ -333,6 +333,12 @@ to design review.
 - A 4 mA follower (120 um over 300 um) gave 0.5 dB more at ss_hot but fell only
   99 mV at RFOUT for 176 mV up at ss_cold, because M7 ran out of current into
   the load. The follower runs 5 mA.
+- A gate stopper in front of M3 (2 to 50 ohm, a plain resistor inserted in
+  the extracted netlist only) was tried against the ring-down of the whole chain. At 6 ohm
+  it damps the 11 GHz mode, but the least gain at ss_hot falls to 12.95 dB and
+  NF at 18 GHz rises by 0.14 dB, while a second mode on LD3 near 17 GHz keeps
+  the ring-down at ff_cold at -35.3 dB. lna_gain has no stopper. The figures
+  are in the upper level notes (Ring-down after the tone, attempt 5).
 
 ## Open points
 

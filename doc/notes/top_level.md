@@ -194,7 +194,7 @@ fall to about 9 at ff_cold.
 
 ### Attempts at the ring-down
 
-Every figure here is extracted. Attempts 1, 3 and 4 used the scratch deck at
+Every figure here is extracted. Attempts 1, 3, 4 and 5 used the scratch deck at
 fixed codes (16 at ss_hot, 7 at ff_cold) with the ring-down predicted from
 the sweep. That deck is the run deck that the sp bench writes, with the
 inductors and tap sizes made parameters and only the sweep kept, run by
@@ -208,11 +208,66 @@ inductors and tap sizes made parameters and only the sweep kept, run by
 | 2 | cascode node of lna_gain drawn as 1 um metal3 bars across M3's gate strap, kept 1.2 um from M4's drain strap (`make layout extracted`) | not run | not run | OUT to cascode node 37.2 to 33.9 fF, cascode node to gate 19.7 to 18.7 fF. Most of the coupling is inside the device rows, so the change was not kept |
 | 3 | the three couplings of the table above at 5 fF, then the tanks searched again (LD1 0.607, LD2 0.395, LD3 0.237, series 0.215, L2 0.442 nH) | 13.74 dB | -42.2 dB predicted | a sensitivity only, since the drawn cells cannot reach 5 fF |
 | 4 | a resistor across LD2 (ideal, scratch deck, 19 pF taps): 1.5 kohm, 600 ohm, 300 ohm | 13.64, 13.33, 12.39 dB | -31.1, -33.1, -34.0 dB predicted | loses gain and S11 (-9.42 dB at ss_hot with 600 ohm) long before the row. 1.5 kohm across LD1 gave 13.63 dB and -30.1 dB. Not adopted, since each costs least gain and adds tank noise |
+| 5 | gate stopper in lna_gain between C1 and M3's gate (a plain resistor standing for an rppd), in both gain stages, tanks unchanged: 2 to 50 ohm (table below) | 12.96 dB at 6 ohm | -33.9 dB predicted at 6 ohm, -35.3 dB from the main bench | the 11 GHz mode is damped, but a second mode on LD3 near 17 GHz is left at ff_cold and the least gain at ss_hot falls under 13 dB from 6 ohm. Not adopted |
+| 5a | as 5 with LD1, LD2, LD3, series inductor and L2 searched with the stopper (100 random sets, 2 rounds) | 13.06 dB for the best ring-down that holds 13 dB | -33.3 dB predicted | the 12 sets that reach -40 dB at ff_cold keep at most 8.74 dB at ss_hot |
+| 5b | as 5 in stage A only (stage B without the stopper), 4 to 20 ohm | 13.42 dB at 8 ohm, 12.95 dB at 12 ohm | -32.8 and -33.4 dB predicted | no better than 5 |
+| 5c | 6 ohm as 5, and the follower's stopper in lna_sf narrowed from 60 to 30, 20 and 12 um (about 6.6, 10 and 16 ohm) | 12.15, 10.45, 7.60 dB | -43.3, -50.2, -54.6 dB predicted | both modes are damped, at a cost of 1.6 dB or more of least gain. 60 random sets of the tanks with both stoppers (2 to 7 ohm, 22 to 60 um) held at most 11.66 dB at ss_hot with -41 dB or less at ff_cold |
+
+The stopper of attempt 5 puts a positive series resistance in front of the
+negative input conductance of each gain stage. For the scratch runs we
+inserted it into the extracted netlist of lna_gain as a plain resistor
+between C1's bottom plate and the gates of M3, with the couplings of the gate
+strap to the cascode node and to OUT moved to the gate side. It was not drawn.
+Every run of this attempt has the 19 pF taps (Least gain with fast passives).
+Predicted from the sweep (scratch deck, codes 16 at ss_hot and 7 at ff_cold):
+
+| stopper | least gain, ss_hot | S11 worst, ss_hot | ring-down, ss_hot | least gain, ff_cold | ring-down, ff_cold | peak gain, ff_cold |
+|---|---|---|---|---|---|---|
+| none | 13.71 dB | -9.56 dB | -32.6 dB | 20.16 dB | -28.8 dB | 32.5 dB |
+| 2 ohm | 13.62 dB | -9.52 dB | -35.4 dB | 20.01 dB | -31.5 dB | 31.0 dB |
+| 4 ohm | 13.40 dB | -9.47 dB | -37.7 dB | 19.86 dB | -33.1 dB | 29.7 dB |
+| 6 ohm | 12.96 dB | -9.41 dB | -39.5 dB | 19.65 dB | -33.9 dB | 28.5 dB |
+| 8 ohm | 12.49 dB | -9.36 dB | -40.6 dB | 19.16 dB | -34.2 dB | 27.8 dB |
+| 10 ohm | 12.00 dB | -9.31 dB | -41.3 dB | 18.63 dB | -34.2 dB | 27.7 dB |
+| 16 ohm | 10.49 dB | -9.17 dB | -41.9 dB | 16.92 dB | -33.5 dB | 27.5 dB |
+| 35 ohm | 5.80 dB | -8.88 dB | -40.4 dB | 11.60 dB | -31.7 dB | 26.5 dB |
+| 50 ohm | 2.53 dB | -8.74 dB | -39.0 dB | 8.05 dB | -30.6 dB | 25.8 dB |
+
+mu stays at 1.22 (ss_hot) and 1.24 (ff_cold) throughout. At ss_hot the row
+would be met from about 8 ohm, but at ff_cold the ring-down stops near
+-34 dB whatever the value, so no stopper meets the row there. Once the
+11 GHz peak is down, the sharp second peak near 17.6 GHz (27.5 dB, stage B's
+tank) sets the residual, and the stopper does not reach it. With 8 ohm, a
+1.5 kohm damper across LD3 gives -41.4 dB predicted at ff_cold and 12.27 dB
+at ss_hot, and moving LD3 to 0.21 nH gives -51.9 dB and 10.15 dB.
+
+We confirmed the prediction with copies of the benches' own run decks
+(from `signoff sim signoff/lna.toml main --corner ff_cold --samples 0`, and
+sp and nf at ss_hot in the same way), with the stopper inserted as above and
+each copy run by `ngspice -b`:
+
+| bench, corner | stopper | figure | without the stopper |
+|---|---|---|---|
+| main, ff_cold | 6 ohm | ring-down -35.3 dB, gain 21.34 dB | -29.7 dB, 22.23 dB |
+| main, ff_cold | 10 ohm | ring-down -35.2 dB, gain 20.79 dB | -29.7 dB, 22.23 dB |
+| sp, ss_hot | 6 ohm | least gain 12.95 dB at 10 GHz, S11 -9.41 dB, mu 1.224 | 13.71 dB, -9.55 dB, 1.224 |
+| nf, ss_hot | 6 ohm | NF 10.67 dB greatest, 4.74 / 5.26 / 10.67 dB at 10 / 14 / 18 GHz | 10.53 dB, 4.33 / 5.12 / 10.53 dB |
+
+In the main bench the residual is now a tone near 17 GHz that falls from
+0.50 to 0.15 mV over 0.5 ns (Q about 22). Even the 6 ohm stopper misses the
+specification's 13 dB of least gain at ss_hot and costs 0.14 dB of NF at
+18 GHz (0.41 dB at 10 GHz), so nothing was drawn and lna_gain is unchanged.
+The sp, nf and main benches were not run at tt or ss_cold with the stopper,
+and the crossing was not run.
 
 Attempt 3 shows what the chain could do with better reverse isolation in
 its cascodes. Without it, a chain that meets the row must run its first two
 tanks apart, as the plan had them (LD1 near 15.5 GHz), and that costs the
-10 GHz edge several dB at ss_hot. The row stays missed. The larger tap
+10 GHz edge several dB at ss_hot. A stopper in the gain stages (attempt 5)
+removes the 11 GHz mode but leaves the 17 GHz one on LD3, so a fix at
+ff_cold must damp stage B's tank as well. Damping both (attempt 5c) meets
+the row in the scratch deck but takes the least gain at ss_hot well under
+13 dB. The row stays missed. The larger tap
 capacitors below moved the main bench to -29.7 dB at ff_cold.
 
 ## Least gain with fast passives
