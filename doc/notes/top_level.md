@@ -242,12 +242,15 @@ tank) sets the residual, and the stopper does not reach it. With 8 ohm, a
 at ss_hot, and moving LD3 to 0.21 nH gives -51.9 dB and 10.15 dB.
 
 We confirmed the prediction with copies of the benches' own run decks
-(from `signoff sim signoff/lna.toml main --corner ff_cold --samples 0`, and
+(from `signoff sim signoff/lna.toml main --corner CORNER --samples 0`, and
 sp and nf at ss_hot in the same way), with the stopper inserted as above and
 each copy run by `ngspice -b`:
 
 | bench, corner | stopper | figure | without the stopper |
 |---|---|---|---|
+| main, tt | 6 ohm | ring-down -39.0 dB, gain 19.18 dB | -32.8 dB, 20.04 dB |
+| main, ss_hot | 6 ohm | ring-down -38.4 dB, gain 15.23 dB | -32.3 dB, 16.06 dB |
+| main, ss_cold | 6 ohm | ring-down -37.0 dB, gain 18.60 dB | -30.6 dB, 19.40 dB |
 | main, ff_cold | 6 ohm | ring-down -35.3 dB, gain 21.34 dB | -29.7 dB, 22.23 dB |
 | main, ff_cold | 10 ohm | ring-down -35.2 dB, gain 20.79 dB | -29.7 dB, 22.23 dB |
 | sp, ss_hot | 6 ohm | least gain 12.95 dB at 10 GHz, S11 -9.41 dB, mu 1.224 | 13.71 dB, -9.55 dB, 1.224 |
@@ -257,8 +260,9 @@ In the main bench the residual is now a tone near 17 GHz that falls from
 0.50 to 0.15 mV over 0.5 ns (Q about 22). Even the 6 ohm stopper misses the
 specification's 13 dB of least gain at ss_hot and costs 0.14 dB of NF at
 18 GHz (0.41 dB at 10 GHz), so nothing was drawn and lna_gain is unchanged.
-The sp, nf and main benches were not run at tt or ss_cold with the stopper,
-and the crossing was not run.
+The stopper gains 5.6 to 6.4 dB of ring-down at every corner and still
+misses -40 dB at all four. The sp and nf benches were not run at tt, ss_cold
+or ff_cold with the stopper, and the crossing was not run.
 
 Attempt 3 shows what the chain could do with better reverse isolation in
 its cascodes. Without it, a chain that meets the row must run its first two
