@@ -86,7 +86,7 @@ CROSSINGS := ss_cold_1v32,ff_hot_1v08,ss_hot_bcs,ff_cold_wcs
 
 crossings: all
 	$(RECORD) doc/runs/crossings.md "Crossings of the specification's ranges" \
-	  signoff/extra/crossings.toml sp cmp startup trim --corner $(CROSSINGS) --samples 0 -j 4
+	  signoff/extra/crossings.toml sp cmp cmp_bias startup trim --corner $(CROSSINGS) --samples 0 -j 4
 
 supply: all
 	$(RECORD) doc/runs/supply.md "Supply route estimates at half and one and a half times" \

@@ -4,9 +4,7 @@ load: power-up with a stored code applied in load mode, then supply current
 .include spice/lna_top.spice
 .include benches/powerup.inc
 .param load_mode=1
-* Sparse's default pivot threshold gave heavy fill-in with lna_bias in the
-* matrix and stopped some mismatch samples on the supply ramp
-.option method=gear reltol=1e-4 rshunt=1e12 pivrel=1e-6
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * RF ports idle: 50 ohm source behind a DC block, mixer load
 rsource rfin_source 0 50

@@ -3,9 +3,7 @@ trim: power-up and trim search in one transient, then supply current
 .include spice/passives.spice
 .include spice/lna_top.spice
 .include benches/powerup.inc
-* Sparse's default pivot threshold gave heavy fill-in with lna_bias in the
-* matrix and stopped some mismatch samples on the supply ramp
-.option method=gear reltol=1e-4 rshunt=1e12 pivrel=1e-6
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * RF ports idle: 50 ohm source behind a DC block, mixer load
 rsource rfin_source 0 50

@@ -259,14 +259,14 @@ C {devices/lab_pin.sym} 1700 -320 0 1 {name=l65 sig_type=std_logic lab=VB1}
 N 1580 -150 1540 -150 {lab=VB1}
 N 1540 -150 1540 -320 {lab=VB1}
 N 1540 -320 1620 -320 {lab=VB1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1600 -250 0 0 {name=MC1 l=0.13u w=1.875u ng=1 m=3 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -250 0 0 {name=MC1 l=0.13u w=1.875u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -250 0 0 {name=l66 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1620 -250 0 1 {name=l67 sig_type=std_logic lab=VSS}
 N 1620 -220 1620 -200 {lab=C1}
 N 1620 -200 1620 -180 {lab=C1}
 N 1620 -200 1660 -200 {lab=C1}
 C {devices/lab_pin.sym} 1660 -200 0 1 {name=l68 sig_type=std_logic lab=C1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1600 -150 0 0 {name=MV1 l=0.13u w=9.375u ng=5 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -150 0 0 {name=MV1 l=0.13u w=9.375u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -150 0 1 {name=l69 sig_type=std_logic lab=VSS}
 N 1620 -120 1620 -100 {lab=S1}
 N 1620 -100 1620 -90 {lab=S1}
@@ -319,14 +319,14 @@ C {devices/lab_pin.sym} 2820 -400 0 1 {name=l78 sig_type=std_logic lab=VDD}
 N 2780 -400 2760 -400 {lab=RG}
 N 2760 -400 2760 -330 {lab=RG}
 N 2760 -330 2360 -330 {lab=RG}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2000 -250 0 0 {name=MRC l=0.13u w=1.875u ng=1 m=19 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -250 0 0 {name=MRC l=0.13u w=1.875u ng=1 m=19 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1980 -250 0 0 {name=l79 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2020 -250 0 1 {name=l80 sig_type=std_logic lab=VSS}
 N 2020 -220 2020 -200 {lab=RC}
 N 2020 -200 2020 -180 {lab=RC}
 N 2020 -200 2060 -200 {lab=RC}
 C {devices/lab_pin.sym} 2060 -200 0 1 {name=l81 sig_type=std_logic lab=RC}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2000 -150 0 0 {name=MR[31:0] l=0.13u w=1.875u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -150 0 0 {name=MR[31:0] l=0.13u w=1.875u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1980 -150 0 0 {name=l82 sig_type=std_logic lab=VB1}
 C {devices/lab_pin.sym} 2020 -150 0 1 {name=l83 sig_type=std_logic lab=VSS}
 N 2020 -120 2020 -100 {lab=RS}
@@ -348,14 +348,14 @@ N 2340 -150 2340 -320 {lab=VB2}
 N 2340 -320 2420 -320 {lab=VB2}
 N 2420 -320 2560 -320 {lab=VB2}
 C {devices/lab_pin.sym} 2560 -320 0 1 {name=l86 sig_type=std_logic lab=VB2}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2400 -250 0 0 {name=MC2 l=0.13u w=4u ng=2 m=6 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -250 0 0 {name=MC2 l=0.13u w=4u ng=2 m=6 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2380 -250 0 0 {name=l87 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2420 -250 0 1 {name=l88 sig_type=std_logic lab=VSS}
 N 2420 -220 2420 -200 {lab=C2}
 N 2420 -200 2420 -180 {lab=C2}
 N 2420 -200 2460 -200 {lab=C2}
 C {devices/lab_pin.sym} 2460 -200 0 1 {name=l89 sig_type=std_logic lab=C2}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2400 -150 0 0 {name=MV2[3:0] l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -150 0 0 {name=MV2[3:0] l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -120 0 1 {name=l90 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2420 -150 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 2560 -250 0 0 {name=RB3 w=0.5e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -373,14 +373,14 @@ N 2740 -150 2740 -320 {lab=VB4}
 N 2740 -320 2820 -320 {lab=VB4}
 N 2820 -320 2900 -320 {lab=VB4}
 C {devices/lab_pin.sym} 2900 -320 0 1 {name=l93 sig_type=std_logic lab=VB4}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2800 -250 0 0 {name=MC4 l=0.13u w=5u ng=2 m=3 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -250 0 0 {name=MC4 l=0.13u w=5u ng=2 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2780 -250 0 0 {name=l94 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2820 -250 0 1 {name=l95 sig_type=std_logic lab=VSS}
 N 2820 -220 2820 -200 {lab=C4}
 N 2820 -200 2820 -180 {lab=C4}
 N 2820 -200 2860 -200 {lab=C4}
 C {devices/lab_pin.sym} 2860 -200 0 1 {name=l96 sig_type=std_logic lab=C4}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2800 -150 0 0 {name=MV4 l=0.13u w=25u ng=10 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -150 0 0 {name=MV4 l=0.13u w=25u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -120 0 1 {name=l97 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2820 -150 0 1 {name=l98 sig_type=std_logic lab=VSS}
 T {wire estimates} -440 220 0 0 0.3 0.3 {}

@@ -156,12 +156,11 @@ The trim bench at ss_cold with the buffered latch (`signoff sim signoff/lna.toml
 ### Open points
 
 - Seven headroom entries miss 50 mV at ss_hot or ss_cold (see Headroom). MPV2C is out of saturation at both (-81 and -21 mV), because VDD - VB2 at 1.08 V holds no two saturated PMOS. A lower VB2 needs a lower current density in M3, which is the gain stage's to change.
-- One trim run at tt takes 40 s on a quiet machine and up to 52 s while other runs share the cores, which is at the 40 s we aimed for with no margin. Most of the transient's unknowns are internal nodes of the PSP model, some 14 for every MOS instance, and it spends about 3 Newton iterations a point, as the block did before the cascodes. The time step is limited to 2 ns because 5 ns and 3 ns stopped at the reset release at ss_hot.
-- Two of eight mismatch samples at ss_cold stop with a time step too small, one at the first CMP edge (2.016 us) and one on the supply ramp (0.665 us), so idd_trim_mismatch and trim_codes_agree are not measured there. Before the cascodes, sample 29 at tt stopped at the reset release. None of these is fixed, and the other corners were not run with mismatch.
+- One trim run at tt takes 31 s with eight runs side by side, since the masters use the quasi-static model (40 s on a quiet machine before). Most of the transient's unknowns are internal nodes of the PSP model, some 14 for every MOS instance, and it spends about 3 Newton iterations a point, as the block did before the cascodes. The time step is limited to 2 ns because 5 ns and 3 ns stopped at the reset release at ss_hot.
 - The bias block draws 3.7 mA instead of 2.5 mA, and the stage masters exceed their share of the trim budget (3.5 % against 2.0 %, computed).
 - The sp bench reads a gain flatness of 12.5 dB at ss_hot and 13.2 dB at ss_cold against 2 dB. The bias block before the cascodes gives the same at ss_cold (13.19 dB, scratch run), so it comes from the RF chain.
 - Mismatch sample 29 at tt once stopped 251 ns after a falling edge, at the reset release. A scratch copy of the trim deck with the kit's mismatch models and seed 29 ran to 6 us with the comparator before the buffers, so that stop was not reproduced. At the release RST rises 27 mV above VDD and the node takes +22 mV and then -10 mV (ss_cold sample 7), because RST follows RSTB by about 0.2 ns through a 1/0.5 um inverter loaded with 12 um of switch gate. It has not stopped a run since, and is not changed.
-- With the buffered latch, ss_cold sample 7 of the trim bench ends (code 19, one step from the operating-point search at most), but sample 6 now stops at 0.67 us, during the power-up ramp and before the clock starts, at node bond. This is the same Sparse pivoting trouble as in the comparator bench, moved by the changed matrix. The trim bench needs the same pivot threshold (pivrel=1e-6) as cmp_bias. A scratch copy of sample 6's deck with that option ran to the end in 59 s, with code 19 from both searches and idd_err_pct -2.37 %.
+- About one mismatch run of the trim bench in 32 still stops with a time step too small inside the non-quasi-static model of an extracted RF device (see Failures met). The RF devices keep rfmode=1, because the S-parameter and noise benches need it.
 
 ## Failures met
 
@@ -185,6 +184,7 @@ The trim bench at ss_cold with the buffered latch (`signoff sim signoff/lna.toml
 - The cmp bench with the bias-driven cases ran past the 30-minute time-out at tt, ss_hot and ss_cold. ngspice's resource report on a scratch copy showed where the time went. With lna_bias in the circuit, Sparse 1.3 spent 21 s of 25 s in factoring, and the first steps failed at node vdd when the step was 1 ns. A 0.4 us stretch in which nothing moved took 43 s. The default pivot threshold (pivrel 1e-3) forces a pivot order with heavy fill-in. We split the bench: cmp keeps lna_cmp alone (12 to 15 s a corner), and cmp_bias sets pivrel=1e-6, which ran the operating points and 1 us of the transient in 21 s against 60 s, and steps at 2 ns at most over 10 us (130 to 151 s a corner). KLU took the same 0.4 us in 3.8 s, but it found the zero-bias matrix singular (internal source node of MRC) and the first operating point of the bench failed, so we did not keep it.
 - After the split, cmp_bias at tt read case 2 (code 31 down to 13) as IREP above IREF. At code 13 the comparison node settles 9 mV below the trip level, and the latch still set CMP. The NAND SR latch was the cause. While Q is high, MBN1's source is held at ground by MBN2, so OUTP carried more gate capacitance than OUTN and the StrongARM leaned towards the state the SR latch already held. The cmp bench showed the same hysteresis as an offset of +0.165 % on a rising ramp against -0.065 % on a falling one (scratch copy at tt). Two inverters on each output (SETN, CLRN) fixed it, with +0.065 % and +0.035 %, and case 2 now reads right at every corner.
 - Trim mismatch sample 7 at ss_cold stopped at 4.0173 us with a time step of 2.5e-21 s. In a scratch copy of its deck with the comparator's nodes saved, the stop came 17 ns after the rising edge at 4.0 us, not at the reset release (3.912 us). The SR latch was flipping on a slowly falling OUTP, because at ss_cold the latch inputs sit at 0.41 and 0.51 V, close to threshold, and the StrongARM took about 17 ns to resolve 100 mV. The slow output drove the NAND gates directly, so the two regenerative loops were coupled through the NAND's gate capacitance. With the buffered outputs the same deck runs to 6 us.
+- After the merge of the buffered latch, mismatch samples of the trim bench still stopped with a time step too small, 1 to 4 of 32 runs over the four corners (`signoff sim signoff/lna.toml trim --corner tt,ss_hot,ss_cold,ff_cold --samples 8 -j 8`), on the supply ramp near 0.7 us at ss_cold or at a CMP edge, naming bond, clockp or rfin. A dump of every node of ss_cold sample 5 up to the stop showed the internal nodes of one master device (MV2[2]) running away to kilovolts within femtoseconds. The masters and the replica used the RF symbol with rfmode=1, which selects the kit's non-quasi-static PSP model and its extra internal nodes. A bias copy carries DC only, so they now use the plain sg13_lv_nmos, whose quasi-static model gives the same DC (idd_err_pct at tt moved by 0.0001 %). Sample 5 now ends, and one trim run at tt fell from 41 to 31 s with eight runs side by side. The pivot threshold (pivrel=1e-6) and a looser reltol (1e-3) were tried on the trim bench first and each stopped other samples, so neither is kept. ss_cold sample 1 still stops at 0.698 us, now in the non-quasi-static model of a device of the extracted lna_gain (the RF devices keep rfmode=1), and is not fixed.
 
 ## Attempts
 
