@@ -186,6 +186,8 @@ independent reading. Its findings follow, with the same columns.
      - Stage masters of 5 um2 or more in repeated instances; the mismatch
        row runs its 30 samples at every corner.
      - idd_trim_mismatch at every corner; make mismatch (300 samples).
+       Status: every run that ended met the row; make mismatch not run
+       (signoff/pending).
    * - R18
      - mu of 1.22 held only on one ideal internal supply node; 100 pH to each
        stage gave 0.86 at tt.
@@ -210,13 +212,17 @@ independent reading. Its findings follow, with the same columns.
      - The comparison node's reset is released a fixed delay after each bit
        change; the reset switch is balanced.
      - trim_codes_agree in every sample of the mismatch run at every corner;
-       a cmp case driven by the real bias block.
+       the cmp_bias bench, where lna_bias steps its code into a comparator.
+       Status: both met at every corner in the runs that end; about one trim
+       run in 32 stops on a time step (signoff/pending).
    * - R21
      - The startup figure at ss_hot passes by 48 ns only because the bias
        lines reach 2 % as the supply passes their dropout.
      - medium
      - Settling judged on the bias currents, the dropout printed apart.
-     - startup bench at every corner.
+       PMOS cascodes on a common gate for every mirror of the bias block.
+     - startup bench at every corner. Status: met, 3.2 us at worst (ss_hot,
+       100 us ramp).
    * - R22
      - Every S-parameter test input was real, so a conjugated load
        reflection, a sign slip in a complex column, the greatest mu, S11 over

@@ -11,9 +11,10 @@ which a successive-approximation search trims at power-up so that a replica
 branch matches the reference current from the tester.
 
 ```
-            VDD (bond wire 0.5 nH + 0.2 ohm; 30 pF plus a damped 30 pF on chip)
+            VDD (bond wire 0.5 nH + 0.2 ohm; 29 pF plus a damped 29 pF, then a
+              |     50 pH route and a 19 pF tap with a damped 8 pF to each stage)
               |                |                 |                |
-             LD1 0.545 nH     LD2 0.84 nH       LD3 0.252 nH       |
+             LD1 0.502 nH     LD2 0.454 nH      LD3 0.226 nH       |
               |                |                 |               M7 follower --+-- RFOUT --> mixer 150 fF
  RFIN ---+   M2 CG ---C--+   M4 CG ---C--+     M4 CG ------------+             |
          |    |           |    |          |      |                             M8 sink
@@ -32,26 +33,33 @@ branch matches the reference current from the tester.
 
 RF figures of the drawn core, with the three RF cells extracted and the route
 estimates of lna_top in place, the bias and comparator as schematics. They
-come from `signoff sim signoff/lna.toml sp nf --corner tt,ss_hot,ss_cold,ff_cold
---samples 0` at commit ee395b4; the design notes "Upper level and benches"
-(Retune on the extracted core) give every corner. The schematic column is
-the same command with `--schematic`, whose leaf cells carry no wiring, so the
-tanks tuned on the extracted core sit off there. The limits are the
-specification's. Everything not met is in signoff/pending, which CI prints.
+come from `signoff sim signoff/lna.toml sp nf main --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0` at commit 5475f82; the design notes
+"Upper level and benches" give the history. The schematic column is the
+earlier run with `--schematic` at commit ee395b4, whose leaf cells carry no
+wiring, so the tanks tuned on the extracted core sit off there. The limits
+are the specification's. Everything not met is in signoff/pending, which CI
+prints.
 
 | row | limit | extracted, tt | extracted, worst | schematic, worst | status |
 |---|---|---|---|---|---|
-| gain 2·Vout/Vs into 150 fF, least over 10 to 18 GHz | 13 dB or more | 17.68 dB | 13.71 dB (ss_hot) | 10.11 dB (ss_hot) | met on the extracted core |
-| NF, greatest over 10 to 18 GHz | 5.0 dB or less | 7.87 dB | 10.53 dB (ss_hot) | 10.70 dB (ss_hot) | out of reach |
-| S11, greatest over 11 to 17 GHz | -8 dB or less | -9.59 dB | -9.53 dB (ss_hot) | -9.45 dB (ss_hot) | met |
-| mu, least over 1 to 40 GHz | above 1 | 1.235 | 1.224 (ss_hot) | 1.339 (ss_cold) | met |
-| power after trim, tt | 36 mW or less | 34.0 mW | | | met (trim bench at tt) |
+| gain 2·Vout/Vs into 150 fF, least over 10 to 18 GHz | 13 dB or more | 17.75 dB | 13.44 dB (ss_hot) | 10.11 dB (ss_hot) | met on the extracted core |
+| NF, greatest over 10 to 18 GHz | 5.0 dB or less | 7.88 dB | 10.61 dB (ss_hot) | 10.70 dB (ss_hot) | out of reach |
+| S11, greatest over 11 to 17 GHz | -8 dB or less | -9.48 dB | -9.48 dB (tt) | -9.45 dB (ss_hot) | met |
+| mu, least over 1 to 40 GHz | above 1 | 1.234 | 1.223 (ss_hot) | 1.339 (ss_cold) | met |
+| 14 GHz tone gain in the whole transient after trim | 13 dB or more | 19.92 dB | 15.90 dB (ss_hot) | | met |
+| ring-down 1 ns after the tone | -40 dB or less | -32.9 dB | -30.0 dB (ff_cold) | | missed |
+| power after trim, tt | 36 mW or less | 33.8 mW | | | met (trim bench at tt) |
+| bias settled after the supply ramp | 5 us or less | 0.30 us | 3.23 us (ss_hot) | | met (startup bench) |
 
-The last whole `signoff run signoff/lna.toml` on this design (66 minutes on
-8 cores) missed ringdown at ff_cold (-26.7 dB), startup at ss_cold
-(6.07 us), two trim samples that stopped on a time step, and three comparator
-runs that did not finish in 30 minutes; signoff/pending lists each. The
-supply and drift targets are recorded in doc/runs.
+The ring-down is set by a 10.6 GHz mode with a Q of about 14, where LD1 and
+LD2 sit together after the retune and the cascodes couple back; every damping
+tried that reaches -40 dB costs more least gain at ss_hot than its margin
+(design notes "Upper level and benches", Attempts at the ring-down). About
+one trim run in 32 with mismatch stops on a time step inside the kit's
+non-quasi-static model of an extracted RF device, so the mismatch rows of the
+trim bench stay open. The crossings, supply and drift targets are recorded in
+doc/runs, with what they missed.
 
 ## Use
 
