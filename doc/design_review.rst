@@ -213,8 +213,9 @@ independent reading. Its findings follow, with the same columns.
        change; the reset switch is balanced.
      - trim_codes_agree in every sample of the mismatch run at every corner;
        the cmp_bias bench, where lna_bias steps its code into a comparator.
-       Status: both met at every corner in the runs that end; about one trim
-       run in 32 stops on a time step (signoff/pending).
+       Status: trim_codes_agree met at every corner in the runs that end,
+       about one trim run in 32 stops on a time step; cmp_bias reads the
+       step from code 0 wrong at ss_hot (signoff/pending).
    * - R21
      - The startup figure at ss_hot passes by 48 ns only because the bias
        lines reach 2 % as the supply passes their dropout.

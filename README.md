@@ -58,7 +58,8 @@ tried that reaches -40 dB costs more least gain at ss_hot than its margin
 (design notes "Upper level and benches", Attempts at the ring-down). About
 one trim run in 32 with mismatch stops on a time step inside the kit's
 non-quasi-static model of an extracted RF device, so the mismatch rows of the
-trim bench stay open. The crossings, supply and drift targets are recorded in
+trim bench stay open, and the cmp_bias bench reads its step from code 0 wrong at
+ss_hot. The crossings, supply and drift targets are recorded in
 doc/runs, with what they missed.
 
 ## Use
