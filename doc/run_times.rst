@@ -41,3 +41,15 @@ whose cases driven by the bias block ran past signoff's 30-minute time-out at
 three corners, and the 120 trim runs of the mismatch row at about 60 to 80 s
 each. The run ended with SIGNOFF OPEN for lna and SIGNOFF PASS for lna_in,
 lna_gain and lna_sf. This is well over the 30 minutes that CI aims at.
+
+With the cascoded bias and the split comparator bench
+-----------------------------------------------------
+
+``bash .ci/run`` on a clean clone with an empty HOME, at commit 8fb6b3f on 8
+cores, took 12 min 46 s (90 CPU-minutes). The spec check of ``signoff run
+signoff/lna.toml`` took 688 s and the fault check 44 s. One trim run at tt
+takes about 31 s with eight runs side by side, one cmp run 12 to 25 s and
+one cmp_bias run about 150 s. That run ended in SIGNOFF FAIL, because the
+cmp_bias row missed at ss_hot and was not yet in signoff/pending, so the
+configurations of the drawn cells did not run after it; each takes about a
+minute.
