@@ -53,3 +53,8 @@ one cmp_bias run about 150 s. That run ended in SIGNOFF FAIL, because the
 cmp_bias row missed at ss_hot and was not yet in signoff/pending, so the
 configurations of the drawn cells did not run after it; each takes about a
 minute.
+
+With the cmp_bias row in signoff/pending, ``bash .ci/run`` on a clean clone
+with an empty HOME at commit 4f439cf on 8 cores took 16 min 59 s and exited
+0: 52 tests passed, SIGNOFF OPEN for lna (spec check 864 s) and SIGNOFF PASS
+for lna_gain, lna_in and lna_sf.
