@@ -185,6 +185,7 @@ The trim bench at ss_cold with the buffered latch (`signoff sim signoff/lna.toml
 - After the split, cmp_bias at tt read case 2 (code 31 down to 13) as IREP above IREF. At code 13 the comparison node settles 9 mV below the trip level, and the latch still set CMP. The NAND SR latch was the cause. While Q is high, MBN1's source is held at ground by MBN2, so OUTP carried more gate capacitance than OUTN and the StrongARM leaned towards the state the SR latch already held. The cmp bench showed the same hysteresis as an offset of +0.165 % on a rising ramp against -0.065 % on a falling one (scratch copy at tt). Two inverters on each output (SETN, CLRN) fixed it, with +0.065 % and +0.035 %, and case 2 now reads right at every corner.
 - Trim mismatch sample 7 at ss_cold stopped at 4.0173 us with a time step of 2.5e-21 s. In a scratch copy of its deck with the comparator's nodes saved, the stop came 17 ns after the rising edge at 4.0 us, not at the reset release (3.912 us). The SR latch was flipping on a slowly falling OUTP, because at ss_cold the latch inputs sit at 0.41 and 0.51 V, close to threshold, and the StrongARM took about 17 ns to resolve 100 mV. The slow output drove the NAND gates directly, so the two regenerative loops were coupled through the NAND's gate capacitance. With the buffered outputs the same deck runs to 6 us.
 - After the merge of the buffered latch, mismatch samples of the trim bench still stopped with a time step too small, 1 to 4 of 32 runs over the four corners (`signoff sim signoff/lna.toml trim --corner tt,ss_hot,ss_cold,ff_cold --samples 8 -j 8`), on the supply ramp near 0.7 us at ss_cold or at a CMP edge, naming bond, clockp or rfin. A dump of every node of ss_cold sample 5 up to the stop showed the internal nodes of one master device (MV2[2]) running away to kilovolts within femtoseconds. The masters and the replica used the RF symbol with rfmode=1, which selects the kit's non-quasi-static PSP model and its extra internal nodes. A bias copy carries DC only, so they now use the plain sg13_lv_nmos, whose quasi-static model gives the same DC (idd_err_pct at tt moved by 0.0001 %). Sample 5 now ends, and one trim run at tt fell from 41 to 31 s with eight runs side by side. The pivot threshold (pivrel=1e-6) and a looser reltol (1e-3) were tried on the trim bench first and each stopped other samples, so neither is kept. ss_cold sample 1 still stops at 0.698 us, now in the non-quasi-static model of a device of the extracted lna_gain (the RF devices keep rfmode=1), and is not fixed.
+- The cmp_bias bench at ss_hot, after the cascodes were merged, read the case that steps from code 0 to code 16 as IREP above IREF (`signoff run signoff/lna.toml` in CI). An operating point of a scratch copy of the run deck, with IREP held at the trip level, gives IREP - IREF of -2.07, -0.20 and +1.66 uA at codes 15, 16 and 17, so code 16 sits 0.2 % below the reference, within the comparator's offset and the settling left at the decision. It is open in signoff/pending.
 
 ## Attempts
 
