@@ -32,9 +32,9 @@ def commit():
     return result.stdout.strip()
 
 
-def figure(title):
+def figure(title, command):
     fig, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    axis.set_title(title.replace(")", f" at {commit()})"), fontsize=9)
+    axis.set_title(f"{title} ({command} at {commit()})", fontsize=9)
     axis.grid(True, alpha=0.3)
     return fig, axis
 
@@ -42,7 +42,7 @@ def figure(title):
 def plot_sparam(runs, out):
     net = sparam.network(run_file(runs, "sp", "sp.dat"))
     ghz = net.f / 1e9
-    fig, axis = figure("Gain 2*Vout/Vs into 150 fF and S11, extracted RF core, tt (signoff sim sp)")
+    fig, axis = figure("Gain 2*Vout/Vs into 150 fF and S11, extracted RF core, tt", "signoff sim sp")
     axis.plot(ghz, 20 * np.log10(np.abs(sparam.mixer_gain(net))), label="gain into 150 fF")
     axis.plot(ghz, 20 * np.log10(np.abs(net.s[:, 0, 0])), label="S11")
     axis.axvspan(10, 18, color="0.9")
@@ -58,7 +58,7 @@ def plot_noise(runs, out):
     table = read(run_file(runs, "nf", "nf.dat"))
     f = column(table, "frequency")
     nf = noise.noise_figure_db(column(table, "onoise_spectrum"), column(table, "onoise_rsig"))
-    fig, axis = figure("Noise figure, 50 ohm source at 290 K, extracted RF core, tt (signoff sim nf)")
+    fig, axis = figure("Noise figure, 50 ohm source at 290 K, extracted RF core, tt", "signoff sim nf")
     axis.plot(f / 1e9, nf)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("NF (dB)")
@@ -71,7 +71,7 @@ def plot_tone(runs, out):
     time = column(table, "time")
     tone_off, _ = tone.tone_end(time, column(table, "v(tone)"))
     grid, values = tone.window(time, column(table, "v(rfout)"), tone_off - 3.2e-9, tone_off + 2e-9)
-    fig, axis = figure("RFOUT, 14 GHz tone and ring-down, extracted RF core, tt (signoff sim main)")
+    fig, axis = figure("RFOUT, 14 GHz tone and ring-down, extracted RF core, tt", "signoff sim main")
     axis.plot((grid - tone_off) * 1e9, values * 1e3)
     axis.set_xlabel("time from tone off (ns)")
     axis.set_ylabel("v(rfout) (mV)")

@@ -336,7 +336,7 @@ C {devices/lab_pin.sym} 2060 -100 0 1 {name=l84 sig_type=std_logic lab=RS}
 C {sg13g2_pr/rppd.sym} 2020 -60 0 0 {name=RR w=28.9e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l85 sig_type=std_logic lab=VSS}
 T {Gain-stage master, shared by both gain stages} 2340 -60 0 0 0.4 0.4 {}
-T {MV2: 4 M3 units (4 um, ng=2, 2.1 um2), 0.94 mA from MPV2 (56 units) for 6.7 mA
+T {MV2: 4 M3 units (4 um, ng=2, 2.1 um2), 0.94 mA from MPV2 (56 units) for 6.6 mA
 in each stage, raised from 6.3 mA for the least gain at ss_hot. MC2: 6 M4 units, M4's ratio to M3 (44 : 28) rounded.
 Fewer units lift the mismatch of both stages together, more cost
 0.22 mA each at M3's density. RB3 carries no DC current and keeps
