@@ -58,3 +58,7 @@ With the cmp_bias row in signoff/pending, ``bash .ci/run`` on a clean clone
 with an empty HOME at commit 4f439cf on 8 cores took 16 min 59 s and exited
 0: 52 tests passed, SIGNOFF OPEN for lna (spec check 864 s) and SIGNOFF PASS
 for lna_gain, lna_in and lna_sf.
+
+The same command at commit 3fba618 took 10 min 51 s (spec check 538 s) and
+exited 0 with the same verdicts; its figures are those of the README's
+results table.
