@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_in lna_gain lna_sf lna_bias lna_cmp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist cosim layout extracted test typical clean crossings supply mismatch drift
+.PHONY: all netlist cosim layout extracted test typical datasheet clean crossings supply mismatch drift
 all: netlist cosim layout extracted
 
 netlist: $(NETLISTS)
@@ -79,6 +79,20 @@ typical: all
 	-signoff sim signoff/lna.toml nf --corner tt
 	-signoff sim signoff/lna.toml main --corner tt
 	python3 -m meas.plots build/signoff doc/plots
+
+# Characteristics and curves of the datasheet at the four corners. The
+# benches exit 1 on a missed row, so their status is ignored here; a run
+# that left no values makes the table or plot step fail.
+DATASHEET_CORNERS := tt,ss_hot,ss_cold,ff_cold
+DATASHEET_BENCHES := sp nf main trim startup idd_code model
+datasheet: all
+	rm -rf build/datasheet
+	-signoff sim signoff/lna.toml $(DATASHEET_BENCHES) --corner $(DATASHEET_CORNERS) --samples 0 -j 8 \
+	  --out build/datasheet > build/datasheet.log 2>&1
+	python3 -m meas.plots build/datasheet doc/plots --corners
+	python3 -m meas.datasheet doc/datasheet.md signoff/lna.limits.toml \
+	  "\`signoff sim signoff/lna.toml $(DATASHEET_BENCHES) --corner $(DATASHEET_CORNERS) --samples 0\` (make datasheet) at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with uncommitted changes')" \
+	  --transistors "transistors, RF cells extracted" build/datasheet/spec/values.csv
 
 # Runs too long for CI, each recorded in doc/runs with its command and commit
 RECORD := benches/record.sh

@@ -1,10 +1,12 @@
-"""Main plots of the typical run: gain and S11, noise figure, the tone.
+"""Plots of the LNA runs: the typical run, the corners, the drawn cells.
 
-Reads the run folders that `signoff sim signoff/lna.toml BENCH --corner tt`
+Reads the run folders that `signoff sim signoff/lna.toml BENCH --corner ...`
 leaves, and writes small PNG files whose titles name the run.
 """
 
 import argparse
+import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -79,13 +81,108 @@ def plot_tone(runs, out):
     fig.savefig(out / "tone_tt.png")
 
 
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+
+
+def corner_file(sim, bench, name, corner):
+    path = Path(sim) / "spec" / bench / corner / name
+    if not path.is_file():
+        raise SystemExit(f"{path}: missing; run `make datasheet` first")
+    return path
+
+
+def corner_plot(sim, bench, name, title, ylabel, curve, out_name, out, xlabel="frequency (GHz)"):
+    fig, axis = figure(title, "make datasheet")
+    for corner in CORNERS:
+        x, y = curve(corner_file(sim, bench, name, corner))
+        axis.plot(x, y, label=corner)
+    if xlabel.startswith("frequency"):
+        axis.axvspan(10, 18, color="0.9")
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out / out_name)
+    plt.close(fig)
+
+
+def gain_curve(path):
+    net = sparam.network(path)
+    return net.f / 1e9, 20 * np.log10(np.abs(sparam.mixer_gain(net)))
+
+
+def s11_curve(path):
+    net = sparam.network(path)
+    return net.f / 1e9, 20 * np.log10(np.abs(net.s[:, 0, 0]))
+
+
+def nf_curve(path):
+    table = read(path)
+    f = column(table, "frequency")
+    return f / 1e9, noise.noise_figure_db(column(table, "onoise_spectrum"), column(table, "onoise_rsig"))
+
+
+def idd_curve(path):
+    found = dict(re.findall(r"^idd_ma_code(\d+) = (\S+)", path.read_text(), re.M))
+    if sorted(int(code) for code in found) != list(range(32)):
+        raise SystemExit(f"{path}: expected idd_ma_code0 to idd_ma_code31")
+    codes = np.arange(32)
+    return codes, np.array([float(found[str(code)]) for code in codes])
+
+
+def plot_corners(runs, out):
+    corner_plot(runs, "sp", "sp.dat", "Gain 2*Vout/Vs into 150 fF, extracted RF core", "gain (dB)",
+                gain_curve, "gain_corners.png", out)
+    corner_plot(runs, "sp", "sp.dat", "S11, extracted RF core", "S11 (dB)",
+                s11_curve, "s11_corners.png", out)
+    corner_plot(runs, "nf", "nf.dat", "Noise figure, 50 ohm source at 290 K, extracted RF core", "NF (dB)",
+                nf_curve, "nf_corners.png", out)
+    corner_plot(runs, "idd_code", "run.log", "Supply current against trim code, clock held", "IDD (mA)",
+                idd_curve, "idd_code.png", out, xlabel="trim code")
+
+
+def plot_layout(cell, gds, out):
+    """Render a drawn cell with the PDK's layer colours."""
+    import klayout.lay as lay
+
+    lyp = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+    view = lay.LayoutView()
+    view.load_layout(str(gds))
+    view.load_layer_props(str(lyp))
+    view.max_hier()
+    view.zoom_fit()
+    image = out / f"{cell}_layout.raw.png"
+    view.save_image(str(image), 900, 600)
+    fig, axis = plt.subplots(figsize=(6, 4.2), dpi=100)
+    axis.imshow(plt.imread(image))
+    axis.set_axis_off()
+    axis.set_title(f"{cell}, drawn ({gds} from make layout at {commit()})", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out / f"{cell}_layout.png")
+    plt.close(fig)
+    image.unlink()
+
+    # a palette of 64 colours keeps the file small
+    from PIL import Image
+
+    with Image.open(out / f"{cell}_layout.png") as picture:
+        small = picture.convert("RGB").convert("P", palette=Image.ADAPTIVE, colors=64)
+    small.save(out / f"{cell}_layout.png", optimize=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("runs", help="folder holding the lna.sim.BENCH run folders")
+    parser.add_argument("runs", help="folder holding the lna.sim.BENCH run folders, or with --corners the one run folder")
     parser.add_argument("out", help="folder for the PNG files")
+    parser.add_argument("--corners", action="store_true", help="curves at the four corners and the layouts")
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
+    if args.corners:
+        plot_corners(args.runs, out)
+        for cell in ("lna_in", "lna_gain", "lna_sf"):
+            plot_layout(cell, Path("build/layout") / f"{cell}.gds", out)
+        return
     plot_sparam(args.runs, out)
     plot_noise(args.runs, out)
     plot_tone(args.runs, out)
