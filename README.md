@@ -84,7 +84,8 @@ took 11 to 17 minutes on 8 cores (doc/run_times.rst).
   signed off; `SIGNOFF OPEN` means that everything that failed is listed in
   signoff/pending.
 - ngspice 45 with OSDI, xschem, Verilator (for d_cosim through
-  `ngspice vlnggen`), GNU make and g++.
+  `ngspice vlnggen`), Icarus Verilog 13 (the logic testbench and reset
+  test), GNU make and g++.
 - The IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk).
 - Python 3.11 with the packages pinned in requirements.txt (scikit-rf reads
   the port sweeps). Every package named by the specification is served, so
