@@ -87,6 +87,8 @@ took 11 to 17 minutes on 8 cores (doc/run_times.rst).
   `ngspice vlnggen`), Icarus Verilog 13 (the logic testbench and reset
   test), GNU make and g++.
 - The IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk).
+- OpenROAD, Yosys and the stock OpenROAD flow scripts under $FLOW_HOME
+  (default /opt/orfs/flow), for the trim logic's flow bench.
 - Python 3.11 with the packages pinned in requirements.txt (scikit-rf reads
   the port sweeps). Every package named by the specification is served, so
   none is replaced.
@@ -98,6 +100,7 @@ took 11 to 17 minutes on 8 cores (doc/run_times.rst).
 | xschem/ | leaf schematics, drawn with wires and instance arrays |
 | spice/ | lna_top.spice (the upper level) and passives.spice (inductors and T1, Q = 10) |
 | rtl/ | lna_trim.sv and its one-vector d_cosim wrapper |
+| flow/ | the stock flow's configuration and SDC for lna_trim, and run.sh, which runs it and prints violations and slack |
 | benches/ | ngspice decks and the fixtures and trim search they include |
 | meas/ | measurement code (gain into 150 fF, mu, NF, tone gain), tested in tests/ |
 | layout/ | one Magic script a drawn cell, the resistor-layer patch and the finger merge of the extracted netlists |
