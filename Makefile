@@ -112,6 +112,7 @@ drift: all
 mismatch: all
 	$(RECORD) doc/runs/mismatch.md "Trim over 300 mismatch samples" \
 	  signoff/lna.toml trim --corner tt,ss_hot,ff_cold --samples 300 -j 8
+	python3 benches/mismatch_spread.py build/runs/mismatch/spec/trim doc/runs/mismatch.md
 
 clean:
 	rm -rf build
