@@ -279,3 +279,13 @@ independent reading. Its findings follow, with the same columns.
        estimates, the input re-centred with it; lna_in drawn first.
      - sp bench at every corner, printing each estimate against the device's
        own gate capacitance; the extracted core.
+   * - R30
+     - The drawn half-unit source MPH gives 0.92 uA against half an LSB of
+       0.98 uA at tt, so the search can end up to 0.53 LSB below the
+       reference instead of 0.5 LSB.
+     - low
+     - None. The 0.03 LSB is 0.06 % of IDD and sits inside the quantisation
+       share of the trim budget; the logic testbench judges the search with
+       an exact half unit so that it tests the logic alone.
+     - logic bench (design notes "lna_trim: trim search and its testbenches"); idd_trim at every corner and
+       make mismatch.

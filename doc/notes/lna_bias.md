@@ -134,6 +134,8 @@ The trim bench with eight mismatch samples at ss_cold (`signoff sim signoff/lna.
 | idd_err_pct | -0.90 | stopped | +2.68 | stopped | -0.24 | -0.30 | -0.35 | +0.99 |
 | code (transient, op) | 21, 21 | none, 19 | 15, 15 | none, 19 | 19, 19 | 16, 16 | 18, 18 | 15, 15 |
 
+The long mismatch run (`make mismatch`, 300 samples each at tt, ss_hot and ff_cold, at commit fe6e6fa, doc/runs "Trim over 300 mismatch samples") gave figures in 897 of 900 runs. After trim the supply current sat within -4.24 to +4.65 % at tt (sigma 1.46 %), -4.10 to +3.03 % at ss_hot (1.24 %) and -4.68 to +5.21 % at ff_cold (1.70 %), against -5.98 to +14.71 %, -11.81 to +5.49 % and +0.94 to +24.21 % before it. Both searches ended within one step in every run that ended. Three runs stopped with a time step too small, two at ff_cold near 0.4 us on the supply ramp and one at tt after the search.
+
 Before MPR went to 93 units the same run gave seven results within -2.82 % and +2.32 % (codes at most one step apart), and sample 2 stopped in the same way.
 
 Before the cascodes the startup row gave 5.00 us at ss_hot and 5.99 us at ss_cold on the 100 us ramp (6.07 us at ss_cold after the retune on the extracted core), and a trim run at tt took 60 to 80 s with the drawn core (Run times).
