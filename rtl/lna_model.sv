@@ -1,4 +1,208 @@
-`timescale 1ns/1ps
+// Real-number model of the whisper-ku LNA macro
+
+`timescale 1ps/1ps
+
+// One gain stage: a gain with its tank's resonance and Q,
+//   H(s) = Gain * (s*w0/Q) / (s^2 + s*w0/Q + w0^2),
+// taken to a fixed step by the bilinear transform, prewarped at PrewarpHz.
+// Gain is the stage's transfer at resonance (negative for an inverting stage).
+module lna_model_stage #(
+  parameter real Gain      = -3.0,
+  parameter real CenterHz  = 14e9,
+  parameter real Q         = 3.0,
+  parameter real PrewarpHz = 14e9,
+  parameter real StepPs    = 1.0
+) (
+  input  logic sample,
+  input  real  x,
+  output real  y
+);
+
+  localparam real Pi = 3.141592653589793;
+  localparam real Step = StepPs * 1e-12;
+  localparam real W0 = 2.0 * Pi * CenterHz;
+  localparam real Bandwidth = W0 / Q;
+  localparam real K = 2.0 * Pi * PrewarpHz / $tan(Pi * PrewarpHz * Step);
+  localparam real Norm = K * K + Bandwidth * K + W0 * W0;
+  localparam real B0 = Gain * Bandwidth * K / Norm;
+  localparam real A1 = 2.0 * (W0 * W0 - K * K) / Norm;
+  localparam real A2 = (K * K - Bandwidth * K + W0 * W0) / Norm;
+
+  real x1 = 0.0, x2 = 0.0, y1 = 0.0, y2 = 0.0;
+
+  // every stage reads the values of the last sample, so each adds one step
+  always @(sample) begin
+    y1 <= B0 * (x - x2) - A1 * y1 - A2 * y2;
+    y2 <= y1;
+    x1 <= x;
+    x2 <= x1;
+  end
+
+  assign y = y1;
+
+endmodule
+
+// Source follower into the mixer: a gain with one pole,
+//   H(s) = Gain / (1 + s/wp),
+// by the same bilinear transform.
+module lna_model_follower #(
+  parameter real Gain      = 0.8,
+  parameter real PoleHz    = 20e9,
+  parameter real PrewarpHz = 14e9,
+  parameter real StepPs    = 1.0
+) (
+  input  logic sample,
+  input  real  x,
+  output real  y
+);
+
+  localparam real Pi = 3.141592653589793;
+  localparam real Step = StepPs * 1e-12;
+  localparam real Wp = 2.0 * Pi * PoleHz;
+  localparam real K = 2.0 * Pi * PrewarpHz / $tan(Pi * PrewarpHz * Step);
+  localparam real Norm = 1.0 + K / Wp;
+  localparam real B0 = Gain / Norm;
+  localparam real A1 = (1.0 - K / Wp) / Norm;
+
+  real x1 = 0.0, y1 = 0.0;
+
+  always @(sample) begin
+    y1 <= B0 * (x + x1) - A1 * y1;
+    x1 <= x;
+  end
+
+  assign y = y1;
+
+endmodule
+
+// Input stage, two gain stages and the follower in a row. The input stage
+// adds its input-referred noise at the source EMF, white at NoiseDensity
+// (V/sqrt(Hz)) up to half the sample rate. Stage B and the follower compress
+// by a clipped cubic whose 1 dB point is at 0.6594 of its clip level.
+module lna_model_chain #(
+  parameter real InGain        = -3.0,
+  parameter real InCenterHz    = 13e9,
+  parameter real InQ           = 2.0,
+  parameter real NoiseDensity  = 0.0,
+  parameter int  NoiseSeed     = 1,
+  parameter real AGain         = -3.0,
+  parameter real ACenterHz     = 11e9,
+  parameter real AQ            = 3.0,
+  parameter real BGain         = -3.0,
+  parameter real BCenterHz     = 17e9,
+  parameter real BQ            = 3.0,
+  parameter real BClip         = 1.0,
+  parameter real FollowerGain   = 0.8,
+  parameter real FollowerPoleHz = 20e9,
+  parameter real FollowerClip  = 1.0,
+  parameter real PrewarpHz     = 14e9,
+  parameter real StepPs        = 1.0
+) (
+  input  logic sample,
+  input  real  rf_in,
+  output real  rf_out
+);
+
+  // y = x - x^3 / (3 clip^2) inside the clip level, flat at 2/3 clip beyond
+  function automatic real compress(input real x, input real clip);
+    if (x >= clip) return 2.0 / 3.0 * clip;
+    if (x <= -clip) return -2.0 / 3.0 * clip;
+    return x - x * x * x / (3.0 * clip * clip);
+  endfunction
+
+  // input-referred noise
+  localparam real NoiseSigma = NoiseDensity * $sqrt(0.5 / (StepPs * 1e-12));
+  integer seed = NoiseSeed;
+  real noise = 0.0;
+  real uniform1, uniform2;
+  always @(sample) begin
+    uniform1 = ($unsigned($random(seed)) + 1.0) / 4294967297.0;
+    uniform2 = ($unsigned($random(seed)) + 1.0) / 4294967297.0;
+    noise <= NoiseSigma * $sqrt(-2.0 * $ln(uniform1)) * $cos(6.283185307179586 * uniform2);
+  end
+
+  real noisy_in, out1, out2, out3_linear, out3, follower_linear;
+  assign noisy_in = rf_in + noise;
+
+  lna_model_stage #(
+    .Gain(InGain), .CenterHz(InCenterHz), .Q(InQ), .PrewarpHz(PrewarpHz), .StepPs(StepPs)
+  ) stage_in (.sample(sample), .x(noisy_in), .y(out1));
+
+  lna_model_stage #(
+    .Gain(AGain), .CenterHz(ACenterHz), .Q(AQ), .PrewarpHz(PrewarpHz), .StepPs(StepPs)
+  ) stage_a (.sample(sample), .x(out1), .y(out2));
+
+  lna_model_stage #(
+    .Gain(BGain), .CenterHz(BCenterHz), .Q(BQ), .PrewarpHz(PrewarpHz), .StepPs(StepPs)
+  ) stage_b (.sample(sample), .x(out2), .y(out3_linear));
+
+  assign out3 = compress(out3_linear, BClip);
+
+  lna_model_follower #(
+    .Gain(FollowerGain), .PoleHz(FollowerPoleHz), .PrewarpHz(PrewarpHz), .StepPs(StepPs)
+  ) follower (.sample(sample), .x(out3), .y(follower_linear));
+
+  assign rf_out = compress(follower_linear, FollowerClip);
+
+endmodule
+
+// The macro: RF chain on its own sample clock, and the trim path.
+module lna_model #(
+  parameter real InGain         = -3.0,
+  parameter real InCenterHz     = 13e9,
+  parameter real InQ            = 2.0,
+  parameter real NoiseDensity   = 0.0,
+  parameter int  NoiseSeed      = 1,
+  parameter real AGain          = -3.0,
+  parameter real ACenterHz      = 11e9,
+  parameter real AQ             = 3.0,
+  parameter real BGain          = -3.0,
+  parameter real BCenterHz      = 17e9,
+  parameter real BQ             = 3.0,
+  parameter real BClip          = 1.0,
+  parameter real FollowerGain   = 0.8,
+  parameter real FollowerPoleHz = 20e9,
+  parameter real FollowerClip   = 1.0,
+  parameter real PrewarpHz      = 14e9,
+  parameter real StepPs         = 1.0,
+  parameter real IrepCode0      = 70e-6,
+  parameter real IrepCode31     = 130e-6,
+  parameter real IddCode0       = 20e-3,
+  parameter real IddCode31      = 36e-3,
+  parameter real HalfUnit       = 0.9e-6,
+  parameter real CmpOffset      = 0.0
+) (
+  input  real        rf_in,   // source EMF behind 50 ohm (V)
+  output real        rf_out,  // voltage on the 150 fF load (V)
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic [4:0] code,
+  input  real        iref,
+  output real        irep,
+  output real        idd,
+  output logic       cmp
+);
+
+  logic sample = 1'b0;
+  always #(StepPs) sample = ~sample;
+
+  lna_model_chain #(
+    .InGain(InGain), .InCenterHz(InCenterHz), .InQ(InQ),
+    .NoiseDensity(NoiseDensity), .NoiseSeed(NoiseSeed),
+    .AGain(AGain), .ACenterHz(ACenterHz), .AQ(AQ),
+    .BGain(BGain), .BCenterHz(BCenterHz), .BQ(BQ), .BClip(BClip),
+    .FollowerGain(FollowerGain), .FollowerPoleHz(FollowerPoleHz),
+    .FollowerClip(FollowerClip), .PrewarpHz(PrewarpHz), .StepPs(StepPs)
+  ) chain (.sample(sample), .rf_in(rf_in), .rf_out(rf_out));
+
+  lna_model_trim #(
+    .IrepCode0(IrepCode0), .IrepCode31(IrepCode31), .IddCode0(IddCode0), .IddCode31(IddCode31),
+    .HalfUnit(HalfUnit), .CmpOffset(CmpOffset)
+  ) trim (
+    .clk(clk), .rst_n(rst_n), .code(code), .iref(iref), .irep(irep), .idd(idd), .cmp(cmp)
+  );
+
+endmodule
 
 // Trim path of the LNA model: DAC, replica and comparator against the
 // reference. The defaults are the tt figures of the bias report with the

@@ -5,6 +5,11 @@
 * sits outside the drawn core.
 .param route_scale=1 tank_route=30f
 
+* Tank and transformer values. The model bench's block decks read the same
+* parameters, so a change here moves the chain and the model together.
+.param l_series=0.258n t1_l1=0.124n t1_l2=0.497n t1_k=0.78
+.param ld1=0.502n ld2=0.454n ld3=0.226n
+
 .subckt lna_top VDD VSS RFIN RFOUT IREF CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMP
 
 * input stage and T1
@@ -13,15 +18,15 @@ xin vdd1 VSS RFIN src1 drn1 cas1 out1 vb1 lna_in
 * so that the drain current enters L1 undotted and L2 dotted and M opposes.
 * xls, a short series inductance between M1's drain and L1, lowers NF at
 * 18 GHz at no cost to gain or S11.
-xls drn1 drn1s ind_q10 l=0.258n
-xt1 drn1s cas1 src1 VSS xfmr_q10 l1=0.124n l2=0.497n k=0.78
-xld1 vdd1 out1 ind_q10 l=0.502n
+xls drn1 drn1s ind_q10 l={l_series}
+xt1 drn1s cas1 src1 VSS xfmr_q10 l1={t1_l1} l2={t1_l2} k={t1_k}
+xld1 vdd1 out1 ind_q10 l={ld1}
 
 * stagger-tuned gain stages
 xga vdda VSS out1 out2 vb2 lna_gain
-xld2 vdda out2 ind_q10 l=0.454n
+xld2 vdda out2 ind_q10 l={ld2}
 xgb vddb VSS out2 out3 vb3 lna_gain
-xld3 vddb out3 ind_q10 l=0.226n
+xld3 vddb out3 ind_q10 l={ld3}
 
 * output follower, on a supply branch of its own
 xsf vddf VSS out3 RFOUT vb4 lna_sf

@@ -84,8 +84,8 @@ took 11 to 17 minutes on 8 cores (doc/run_times.rst).
   signed off; `SIGNOFF OPEN` means that everything that failed is listed in
   signoff/pending.
 - ngspice 45 with OSDI, xschem, Verilator (for d_cosim through
-  `ngspice vlnggen`), Icarus Verilog 13 (the logic testbench and reset
-  test), GNU make and g++.
+  `ngspice vlnggen`), Icarus Verilog 13 (the model bench, the logic testbench
+  and the reset test), GNU make and g++.
 - The IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk).
 - OpenROAD, Yosys and the stock OpenROAD flow scripts under $FLOW_HOME
   (default /opt/orfs/flow), for the trim logic's flow bench.
@@ -99,10 +99,10 @@ took 11 to 17 minutes on 8 cores (doc/run_times.rst).
 |---|---|
 | xschem/ | leaf schematics, drawn with wires and instance arrays |
 | spice/ | lna_top.spice (the upper level) and passives.spice (inductors and T1, Q = 10) |
-| rtl/ | lna_trim.sv and its one-vector d_cosim wrapper |
+| rtl/ | lna_trim.sv and its one-vector d_cosim wrapper, lna_model.sv (the real-number model) |
 | flow/ | the stock flow's configuration and SDC for lna_trim, and run.sh, which runs it and prints violations and slack |
 | benches/ | ngspice decks and the fixtures and trim search they include |
-| meas/ | measurement code (gain into 150 fF, mu, NF, tone gain), tested in tests/ |
+| meas/ | measurement code (gain into 150 fF, mu, NF, tone gain, the model's fits), tested in tests/ |
 | layout/ | one Magic script a drawn cell, the resistor-layer patch and the finger merge of the extracted netlists |
 | signoff/ | lna.toml, the locked lna.limits.toml, pending, one configuration a drawn cell, extra/crossings.toml |
 | doc/ | design review, design notes of each block with the failures met, run times, plots |
