@@ -428,6 +428,8 @@ def main():
         gains.append(20 * np.log10(2 * level_out / level_in))
     model_gain = gains[0]
     p1db = model_fit.input_p1db(SWEEP_DBM, np.array(gains[1:]))
+    (run_dir / "compression.dat").write_text(
+        "input_dbm gain_db\n" + "".join(f"{p:g} {g:.6f}\n" for p, g in zip(SWEEP_DBM, gains[1:])))
 
     # model noise alone, read back at 14 GHz against the small-signal gain
     noisy = dict(parameters, NoiseDensity=density)

@@ -130,6 +130,14 @@ def idd_curve(path):
     return codes, np.array([float(found[str(code)]) for code in codes])
 
 
+def compression_curve(path):
+    lines = path.read_text().split("\n")
+    if not lines or lines[0].split() != ["input_dbm", "gain_db"]:
+        raise SystemExit(f"{path}: expected the columns input_dbm gain_db")
+    table = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    return table[:, 0], table[:, 1]
+
+
 def plot_corners(runs, out):
     corner_plot(runs, "sp", "sp.dat", "Gain 2*Vout/Vs into 150 fF, extracted RF core", "gain (dB)",
                 gain_curve, "gain_corners.png", out)
@@ -139,6 +147,8 @@ def plot_corners(runs, out):
                 nf_curve, "nf_corners.png", out)
     corner_plot(runs, "idd_code", "run.log", "Supply current against trim code, clock held", "IDD (mA)",
                 idd_curve, "idd_code.png", out, xlabel="trim code")
+    corner_plot(runs, "model", "compression.dat", "Model gain at 15 GHz against input power", "gain (dB)",
+                compression_curve, "p1db_model.png", out, xlabel="available input power (dBm)")
 
 
 def plot_layout(cell, gds, out):
