@@ -43,6 +43,10 @@ def limit_text(row):
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
+def number(value):
+    return "0.000" if abs(value) < 5e-4 else f"{value:.4g}"
+
+
 def table(limits, values, run, transistors):
     lines = [
         "| characteristic | limit | least | typical (tt) | greatest | unit | corners | from |",
@@ -52,14 +56,18 @@ def table(limits, values, run, transistors):
         found = values.get(row["name"])
         if not found:
             continue
-        numbers = {corner: value for corner, (value, _) in found.items()}
+        # a row held at fewer corners is shown at those alone
+        corners = row.get("corners", CORNERS)
+        numbers = {corner: value for corner, (value, _) in found.items() if corner in corners}
+        if not numbers:
+            continue
         least = min(numbers, key=numbers.get)
         greatest = max(numbers, key=numbers.get)
-        typical = f"{numbers['tt']:.4g}" if "tt" in numbers else ""
+        typical = number(numbers["tt"]) if "tt" in numbers else ""
         source = "model" if row["figure"].startswith("model.") else transistors
         lines.append(
             f"| {row.get('about', row['name'])} | {limit_text(row)} "
-            f"| {numbers[least]:.4g} ({least}) | {typical} | {numbers[greatest]:.4g} ({greatest}) "
+            f"| {number(numbers[least])} ({least}) | {typical} | {number(numbers[greatest])} ({greatest}) "
             f"| {row.get('unit', '')} | {', '.join(c for c in CORNERS if c in numbers)} | {source} |"
         )
     lines.append("")

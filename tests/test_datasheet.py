@@ -7,6 +7,7 @@ LIMITS = {
         {"name": "gain", "figure": "sp.gain_min_db", "min": 13.0, "unit": "dB", "about": "Gain"},
         {"name": "model_gain", "figure": "model.gain_err_db", "min": -1.0, "max": 1.0, "unit": "dB"},
         {"name": "nf", "figure": "nf.nf_max_db", "max": 5.0, "unit": "dB"},
+        {"name": "power", "figure": "trim.power_mw", "max": 36.0, "unit": "mW", "corners": ["tt"]},
     ]
 }
 
@@ -19,14 +20,18 @@ def write_values(path, rows):
 def test_least_typical_greatest(tmp_path):
     values = datasheet.read_values([write_values(tmp_path / "v.csv", [
         ("gain", "tt", "17.75"), ("gain", "ss_hot", "13.44"), ("gain", "ff_cold", "19.89"),
-        ("gain", "tt_sample_3", "1.0"), ("model_gain", "tt", "-0.3"),
+        ("gain", "tt_sample_3", "1.0"), ("model_gain", "tt", "-0.0001"),
+        ("power", "tt", "33.8"), ("power", "ff_cold", "37.2"),
     ])])
     text = datasheet.table(LIMITS, values, "a run", "extracted core")
     gain = next(line for line in text.splitlines() if line.startswith("| Gain"))
     assert "13.44 (ss_hot)" in gain and "| 17.75 |" in gain and "19.89 (ff_cold)" in gain
     assert "13 dB or more" in gain and gain.endswith("| extracted core |")
     model = next(line for line in text.splitlines() if "model_gain" in line)
-    assert model.endswith("| model |") and "-1 dB or more and 1 dB or less" in model
+    assert model.endswith("| model |") and "-1 dB or more and 1 dB or less" in model and "0.000 (tt)" in model
+    # a row held at tt alone is not shown at the other corners
+    power = next(line for line in text.splitlines() if "| power |" in line)
+    assert "33.8 (tt)" in power and "37.2" not in power
     # a sample of the mismatch run is not a corner, and a row with no value is left out
     assert "1 (tt_sample_3)" not in text and "| nf |" not in text
 
