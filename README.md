@@ -31,15 +31,16 @@ branch matches the reference current from the tester.
 
 ## Results
 
-RF figures of the drawn core, with the three RF cells extracted and the route
-estimates of lna_top in place, the bias and comparator as schematics. They
-come from `signoff sim signoff/lna.toml sp nf main --corner
-tt,ss_hot,ss_cold,ff_cold --samples 0` at commit 5475f82; the design notes
-"Upper level and benches" give the history. The schematic column is the
-earlier run with `--schematic` at commit ee395b4, whose leaf cells carry no
-wiring, so the tanks tuned on the extracted core sit off there. The limits
-are the specification's. Everything not met is in signoff/pending, which CI
-prints.
+The datasheet (doc/datasheet.md) gives every characteristic at the four
+corners with its curves, and doc/tester.md the trim procedure. The table
+below sums it up. The extracted figures come from `make datasheet`
+(`signoff sim signoff/lna.toml sp nf main trim startup idd_code model
+--corner tt,ss_hot,ss_cold,ff_cold --samples 0`) at commit b7f3a31, with
+the three RF cells extracted, the route estimates of lna_top in place and
+the bias and comparator as schematics. The schematic column is the earlier
+run with `--schematic` at commit ee395b4, whose leaf cells carry no wiring,
+so the tanks tuned on the extracted core sit off there. The limits are the
+specification's. Everything not met is in signoff/pending, which CI prints.
 
 | row | limit | extracted, tt | extracted, worst | schematic, worst | status |
 |---|---|---|---|---|---|
@@ -49,24 +50,37 @@ prints.
 | mu, least over 1 to 40 GHz | above 1 | 1.234 | 1.223 (ss_hot) | 1.339 (ss_cold) | met |
 | 14 GHz tone gain in the whole transient after trim | 13 dB or more | 19.92 dB | 15.90 dB (ss_hot) | | met |
 | ring-down 1 ns after the tone | -40 dB or less | -32.9 dB | -30.0 dB (ff_cold) | | missed |
+| supply current after trim against typical | within 6 % | 0.00 % | -1.04 % (ss_hot) | | met |
+| the same over 300 mismatch samples (make mismatch, commit fe6e6fa) | within 6 % | -4.24 to +4.65 % | +5.21 % (ff_cold) | | 897 of 900 runs met, 3 stopped in ngspice |
 | power after trim, tt | 36 mW or less | 33.8 mW | | | met (trim bench at tt) |
-| bias settled after the supply ramp | 5 us or less | 0.30 us | 3.23 us (ss_hot) | | met (startup bench) |
+| bias settled after the supply ramp | 5 us or less | 0 us | 3.23 us (ss_hot) | | met (startup bench) |
+| model gain at 14 GHz less the transistors' (model) | within 1 dB | -0.18 dB | -0.28 dB (ss_hot) | | met |
+| input P1dB at 15 GHz (model, stretch) | -25 dBm or more | -21.4 dBm | -22.6 dBm (ff_cold) | | met |
+| trim logic: testbench failures, unknown outputs after reset | 0 | 0, 0 | | | met |
+| trim logic through the stock flow: violations, least slack | 0, 0 ns or more | 0, 0.18 ns (hold, fast) | | | met |
 
 The ring-down is set by a 10.6 GHz mode with a Q of about 14, where LD1 and
 LD2 sit together after the retune and the cascodes couple back; every damping
 tried that reaches -40 dB costs more least gain at ss_hot than its margin
-(design notes "Upper level and benches", Attempts at the ring-down). About
-one trim run in 32 with mismatch stops on a time step inside the kit's
-non-quasi-static model of an extracted RF device, so the mismatch rows of the
-trim bench stay open, and the cmp_bias bench reads its step from code 0 wrong at
-ss_hot. The crossings, supply and drift targets are recorded in
-doc/runs, with what they missed.
+(design notes "Upper level and benches", Attempts at the ring-down). A few
+trim runs with mismatch stop with a time step too small in ngspice, so the
+mismatch rows of the trim bench stay open, and the cmp_bias bench reads its
+step from code 0 wrong at ss_hot. The crossings, supply, drift and mismatch
+targets are recorded in doc/runs, with what they missed.
 
 ## Use
 
 Run the amplifier at the typical corner and write its main plots:
 
     make typical
+
+Run the benches of the datasheet at the four corners, and write its table
+and curves (about 6 minutes on 8 cores):
+
+    make datasheet
+
+The long runs (`make mismatch`, `make crossings`, `make supply`,
+`make drift`) write their records into doc/runs.
 
 Run the tests (what CI runs after installing the packages):
 
@@ -105,4 +119,4 @@ took 11 to 17 minutes on 8 cores (doc/run_times.rst).
 | meas/ | measurement code (gain into 150 fF, mu, NF, tone gain, the model's fits), tested in tests/ |
 | layout/ | one Magic script a drawn cell, the resistor-layer patch and the finger merge of the extracted netlists |
 | signoff/ | lna.toml, the locked lna.limits.toml, pending, one configuration a drawn cell, extra/crossings.toml |
-| doc/ | design review, design notes of each block with the failures met, run times, plots |
+| doc/ | datasheet, tester procedure, design review, design notes of each block with the failures met, run records, run times, plots |
