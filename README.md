@@ -115,7 +115,7 @@ took 11 to 17 minutes on 8 cores (doc/run_times.rst).
 | spice/ | lna_top.spice (the upper level) and passives.spice (inductors and T1, Q = 10) |
 | rtl/ | lna_trim.sv and its one-vector d_cosim wrapper, lna_model.sv (the real-number model) |
 | flow/ | the stock flow's configuration and SDC for lna_trim, and run.sh, which runs it and prints violations and slack |
-| benches/ | ngspice decks and the fixtures and trim search they include |
+| benches/ | ngspice decks with the fixtures and trim search they include, and the model, logic and reset command benches |
 | meas/ | measurement code (gain into 150 fF, mu, NF, tone gain, the model's fits), tested in tests/ |
 | layout/ | one Magic script a drawn cell, the resistor-layer patch and the finger merge of the extracted netlists |
 | signoff/ | lna.toml, the locked lna.limits.toml, pending, one configuration a drawn cell, extra/crossings.toml |
