@@ -165,11 +165,11 @@ module lna_model #(
   parameter real FollowerClip   = 1.0,
   parameter real PrewarpHz      = 14e9,
   parameter real StepPs         = 1.0,
-  parameter real IrepCode0      = 70e-6,
-  parameter real IrepCode31     = 130e-6,
-  parameter real IddCode0       = 20e-3,
-  parameter real IddCode31      = 36e-3,
-  parameter real HalfUnit       = 0.9e-6,
+  parameter real IrepCode0      = 74.71e-6,
+  parameter real IrepCode31     = 135.38e-6,
+  parameter real IddCode0       = 21.12e-3,
+  parameter real IddCode31      = 37.93e-3,
+  parameter real HalfUnit       = 0.92e-6,
   parameter real CmpOffset      = 0.0
 ) (
   input  real        rf_in,   // source EMF behind 50 ohm (V)
