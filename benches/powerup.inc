@@ -48,13 +48,10 @@ agate [dclockraw ~ddone] dclock clock_and
 alogic [dclock dresetn dstart dload dcode4 dcode3 dcode2 dcode1 dcode0 dcmp] [dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 ddone] trim_logic
 aout [dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 ddone dclock] [code4 code3 code2 code1 code0 done clockd] to_analog
 
-* clock to the comparator with 1 ns edges behind 50 ohm, and the CLK pad's
-* capacitance. Without the pad the pin node was so stiff that a few mismatch
-* runs stopped with a time step too small on the supply ramp.
+* clock to the comparator with 1 ns edges behind 50 ohm
 rclockedge clockd clocke 1k
 cclockedge clocke 0 1p
 rclock clocke clockp 50
-cclockpad clockp 0 200f
 
 * operating-point search override (sel=1), then the standard buffers
 bmux4 mux4 0 v = sel*trim4*v(vlogic) + (1-sel)*v(code4)

@@ -3,8 +3,8 @@ trim: power-up and trim search in one transient, then supply current
 .include spice/passives.spice
 .include spice/lna_top.spice
 .include benches/powerup.inc
-* pivrel=1e-6 as in cmp_bias: with the default pivot tolerance a few runs
-* stopped with a time step too small on the supply ramp
+* pivrel=1e-6 as in cmp_bias: with the default pivot tolerance more
+* mismatch runs stopped with a time step too small on the supply ramp
 .option method=gear reltol=1e-4 rshunt=1e12 pivrel=1e-6
 
 * RF ports idle: 50 ohm source behind a DC block, mixer load

@@ -191,7 +191,12 @@ The trim bench at ss_cold with the buffered latch (`signoff sim signoff/lna.toml
 
 - The cmp_bias case that steps lna_bias from code 0 to code 16 read IREP above IREF at ss_hot. A scratch copy of the bench, with code 16 held one cycle longer and the node saved, put the comparison node 4.5 mV above the trip level at the first decision (9.89 us) and read the second decision right, so the bias has not settled from the 16-unit step when the reset releases about 231 ns after the falling edge. Code 16 is only 0.2 % below IREF at ss_hot. A longer reset delay (a larger CD) would leave too little of the 400 ns low phase for the node at ss_cold, where the release comes about 310 ns after the edge, and a slower clock would take a trim run past about 40 s. Neither is built, and the case stays a listed miss. The search never makes this step, since its first trial is the reset code, held since power-up.
 
-- make mismatch (commit fe6e6fa) had three runs stop with a time step too small: ff_cold samples 102 and 115 near 0.39 us on the supply ramp, naming the clock input node, and tt sample 203 at 4.85 us after the search. The same failure stopped the trim bench at the ff_cold_wcs crossing at 0.37 us. A pivot tolerance of 1e-6 (as in cmp_bias) carried sample 115 and the crossing through, and a repeat of the 420 runs at ff_cold and tt (`signoff sim signoff/lna.toml trim --corner ff_cold,tt --samples 210 -j 8`) stopped only at ff_cold sample 102 and tt sample 203, now naming out3 and out2. Scratch reruns of those two decks finished with either 200 fF on the CLK pin or a 0.5 ns step limit (-1.53 % and -1.73 % after trim). The pin node sat behind 50 ohm with only gate capacitance on it, which a real pad does not, so the power-up fixture now carries 200 fF of pad capacitance there. The step limit made a run about 70 % slower and is not used.
+- make mismatch (commit fe6e6fa) had three runs stop with a time step too small: ff_cold samples 102 and 115 near 0.39 us on the supply ramp, naming the clock input node, and tt sample 203 at 4.85 us after the search. The same failure stopped the trim bench at the ff_cold_wcs crossing at 0.37 us. Three changes to the bench were tried, none to the circuit:
+  1. A pivot tolerance of 1e-6 (as in cmp_bias) carried sample 115 and the crossing through. A repeat of the 420 runs at ff_cold and tt (`signoff sim signoff/lna.toml trim --corner ff_cold,tt --samples 210 -j 8`) stopped only at ff_cold sample 102 and tt sample 203, now naming out3 and out2. The bench keeps this tolerance.
+  2. With 200 fF of pad capacitance on CLK, scratch reruns of those two decks ended, but the 30-sample runs of the mismatch row at four corners (`signoff sim signoff/lna.toml trim --corner tt,ss_hot,ss_cold,ff_cold --samples 30 -j 5`) then stopped at ss_cold sample 9 (1.38 us, node rfin).
+  3. A step limit of 1 ns ended all three of those decks in scratch reruns (-1.53 %, -1.73 % and +2.00 % after trim), but the same 30-sample runs then stopped at ss_cold samples 1, 19 and 26 (0.65 to 0.77 us on the supply ramp) before they were ended.
+
+  The stops follow the solver's step sequence rather than one node, and the pad capacitance and the step limit were taken out again.
 
 ## Attempts
 
