@@ -193,7 +193,7 @@ The trim bench at ss_cold with the buffered latch (`signoff sim signoff/lna.toml
 
 - make mismatch (commit fe6e6fa) had three runs stop with a time step too small: ff_cold samples 102 and 115 near 0.39 us on the supply ramp, naming the clock input node, and tt sample 203 at 4.85 us after the search. The same failure stopped the trim bench at the ff_cold_wcs crossing at 0.37 us. Three changes to the bench were tried, none to the circuit:
   1. A pivot tolerance of 1e-6 (as in cmp_bias) carried sample 115 and the crossing through. A repeat of the 420 runs at ff_cold and tt (`signoff sim signoff/lna.toml trim --corner ff_cold,tt --samples 210 -j 8`) stopped only at ff_cold sample 102 and tt sample 203, now naming out3 and out2. The bench keeps this tolerance.
-  2. With 200 fF of pad capacitance on CLK, scratch reruns of those two decks ended, but the 30-sample runs of the mismatch row at four corners (`signoff sim signoff/lna.toml trim --corner tt,ss_hot,ss_cold,ff_cold --samples 30 -j 5`) then stopped at ss_cold sample 9 (1.38 us, node rfin).
+  2. With 200 fF of pad capacitance on CLK, scratch reruns of those two decks ended, but the 30-sample runs of the mismatch row at four corners (`signoff sim signoff/lna.toml trim --corner tt,ss_hot,ss_cold,ff_cold --samples 30 -j 5`) then stopped at ss_cold sample 9 (1.38 us, node rfin). The crossings record at commit 95cc502 ran with this capacitance in place.
   3. A step limit of 1 ns ended all three of those decks in scratch reruns (-1.53 %, -1.73 % and +2.00 % after trim), but the same 30-sample runs then stopped at ss_cold samples 1, 19 and 26 (0.65 to 0.77 us on the supply ramp) before they were ended.
 
   The stops follow the solver's step sequence rather than one node, and the pad capacitance and the step limit were taken out again.
