@@ -62,3 +62,14 @@ for lna_gain, lna_in and lna_sf.
 The same command at commit 3fba618 took 10 min 51 s (spec check 538 s) and
 exited 0 with the same verdicts; its figures are those of the README's
 results table.
+
+With the model, the logic benches and the flow
+----------------------------------------------
+
+``bash .ci/run`` on a clean clone with an empty HOME, at commit a87a218 on 8
+cores, took 14 min 29 s (98 CPU-minutes) and exited 0: 77 tests passed,
+SIGNOFF OPEN for lna (spec check 722 s, fault check 68 s) and SIGNOFF PASS
+for lna_gain, lna_in and lna_sf. The model bench takes about 4 minutes a
+corner on one thread, the flow bench about 50 s, and the logic and reset
+benches a second each. ``make datasheet`` took about 6 minutes and ``make
+mismatch`` (900 trim runs) about 55 minutes on 8 cores.

@@ -89,7 +89,7 @@ Run the tests (what CI runs after installing the packages):
 `make test` builds the leaf netlists and the trim logic, runs the measurement
 tests with pytest, prints signoff/pending, and then runs `signoff run` whole
 on every configuration in signoff/. CI on a clean clone
-took 11 to 17 minutes on 8 cores (doc/run_times.rst).
+took about 15 minutes on 8 cores (doc/run_times.rst).
 
 ## Requirements
 

@@ -196,7 +196,7 @@ The trim bench at ss_cold with the buffered latch (`signoff sim signoff/lna.toml
   2. With 200 fF of pad capacitance on CLK, scratch reruns of those two decks ended, but the 30-sample runs of the mismatch row at four corners (`signoff sim signoff/lna.toml trim --corner tt,ss_hot,ss_cold,ff_cold --samples 30 -j 5`) then stopped at ss_cold sample 9 (1.38 us, node rfin). The crossings record at commit 95cc502 ran with this capacitance in place.
   3. A step limit of 1 ns ended all three of those decks in scratch reruns (-1.53 %, -1.73 % and +2.00 % after trim), but the same 30-sample runs then stopped at ss_cold samples 1, 19 and 26 (0.65 to 0.77 us on the supply ramp) before they were ended.
 
-  The stops follow the solver's step sequence rather than one node, and the pad capacitance and the step limit were taken out again.
+  The stops follow the solver's step sequence rather than one node, and the pad capacitance and the step limit were taken out again. With the pivot tolerance alone, CI on a clean clone at commit a87a218 stopped in ss_cold samples 1 (0.698 us, node clockp) and 30 (0.689 us, node bond), both on the supply ramp.
 
 ## Attempts
 
