@@ -189,7 +189,7 @@ The trim bench at ss_cold with the buffered latch (`signoff sim signoff/lna.toml
 - After the merge of the buffered latch, mismatch samples of the trim bench still stopped with a time step too small, 1 to 4 of 32 runs over the four corners (`signoff sim signoff/lna.toml trim --corner tt,ss_hot,ss_cold,ff_cold --samples 8 -j 8`), on the supply ramp near 0.7 us at ss_cold or at a CMP edge, naming bond, clockp or rfin. A dump of every node of ss_cold sample 5 up to the stop showed the internal nodes of one master device (MV2[2]) running away to kilovolts within femtoseconds. The masters and the replica used the RF symbol with rfmode=1, which selects the kit's non-quasi-static PSP model and its extra internal nodes. A bias copy carries DC only, so they now use the plain sg13_lv_nmos, whose quasi-static model gives the same DC (idd_err_pct at tt moved by 0.0001 %). Sample 5 now ends, and one trim run at tt fell from 41 to 31 s with eight runs side by side. The pivot threshold (pivrel=1e-6) and a looser reltol (1e-3) were tried on the trim bench first and each stopped other samples, so neither is kept. ss_cold sample 1 still stops at 0.698 us, now in the non-quasi-static model of a device of the extracted lna_gain (the RF devices keep rfmode=1), and is not fixed.
 - The cmp_bias bench at ss_hot, after the cascodes were merged, read the case that steps from code 0 to code 16 as IREP above IREF (`signoff run signoff/lna.toml` in CI). An operating point of a scratch copy of the run deck, with IREP held at the trip level, gives IREP - IREF of -2.07, -0.20 and +1.66 uA at codes 15, 16 and 17, so code 16 sits 0.2 % below the reference, within the comparator's offset and the settling left at the decision. It is open in signoff/pending.
 
-- The cmp_bias case that steps lna_bias from code 0 to code 16 read IREP above IREF at ss_hot. A scratch copy of the bench, with code 16 held one cycle longer and the node saved, put the comparison node 4.5 mV above the trip level at the first decision (9.89 us) and read the second decision right, so the bias has not settled from the 16-unit step when the reset releases about 231 ns after the falling edge. Code 16 is only 0.2 % below IREF at ss_hot. A longer reset delay (a larger CD) would leave too little of the 400 ns low phase for the node at ss_cold, where the release comes about 310 ns after the edge, and a slower clock would take a trim run past about 40 s. Neither is built, and the case stays a listed miss. The search never makes this step, since its first trial is the reset code, held since power-up.
+- The cmp_bias case that steps lna_bias from code 0 to code 16 read IREP above IREF at ss_hot. A scratch copy of the bench, with code 16 held one cycle longer and the node saved, put the comparison node 4.5 mV above the trip level at the first decision (9.89 us) and read the second decision right, so the bias has not settled from the 16-unit step when the reset releases about 231 ns after the falling edge. Code 16 is only 0.2 % below IREF at ss_hot. Two longer reset delays were tried on a scratch copy, with CD at 17 x 17 and 18 x 18 um (`signoff sim signoff/lna.toml cmp_bias --corner ss_hot,ss_cold`). ss_cold read every case right with both, and ss_hot still read this case wrong with both, so the bias needs more than the 60 ns or so that the larger CD adds. More would leave too little of the 400 ns low phase for the node at ss_cold, where the release comes about 310 ns after the edge, and a slower clock would take a trim run past about 40 s. Nothing is built, and the case stays a listed miss. The search never makes this step, since its first trial is the reset code, held since power-up.
 
 - make mismatch (commit fe6e6fa) had three runs stop with a time step too small: ff_cold samples 102 and 115 near 0.39 us on the supply ramp, naming the clock input node, and tt sample 203 at 4.85 us after the search. The same failure stopped the trim bench at the ff_cold_wcs crossing at 0.37 us. Three changes to the bench were tried, none to the circuit:
   1. A pivot tolerance of 1e-6 (as in cmp_bias) carried sample 115 and the crossing through. A repeat of the 420 runs at ff_cold and tt (`signoff sim signoff/lna.toml trim --corner ff_cold,tt --samples 210 -j 8`) stopped only at ff_cold sample 102 and tt sample 203, now naming out3 and out2. The bench keeps this tolerance.
