@@ -71,7 +71,7 @@ def netlist_kind(netlist):
 
 
 def write_spiceinit(run_dir, root):
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     for name in ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]:
         path = osdi / f"{name}.osdi"
@@ -120,7 +120,7 @@ def top_body(root):
     return match.group(1).split(), match.group(2).splitlines()
 
 
-def block_subckt(root, block):
+def block_subckt(root, block, hold_irep=False):
     """lna_top with only the block's RF elements, the chain nodes as ports and
     an ammeter between the replica output and the comparator."""
     ports, body = top_body(root)
@@ -137,11 +137,11 @@ def block_subckt(root, block):
             if fields[3] != "irep":
                 raise BenchError("spice/lna_top.spice: xcmp does not take the replica on irep")
             fields[3] = "irep_meter"
-            # The bias deck holds the comparison node at the trip level (IREF's
-            # diode), so that the replica stays in saturation at code 31.
-            line = " ".join(fields) + ("\nvmeter_irep irep irep_meter dc 0"
-                                       "\nehold_irep irep_level 0 IREF 0 1"
-                                       "\nrhold_irep irep_meter irep_level {irep_hold_ohm}")
+            line = " ".join(fields) + "\nvmeter_irep irep irep_meter dc 0"
+            if hold_irep:
+                # the comparison node held at the trip level (IREF's diode),
+                # so that the replica stays in saturation at code 31
+                line += "\nehold_irep irep_level 0 IREF 0 1\nrhold_irep irep_meter irep_level 1"
             metered = True
         lines.append(line)
     if found != set(RF_ELEMENTS) or not metered:
@@ -207,14 +207,13 @@ def chain_deck(env, root):
 
 
 def block_deck(env, root, block, code, drive, control, hold_irep=False):
-    name, subckt = block_subckt(root, block)
+    name, subckt = block_subckt(root, block, hold_irep)
     kept = set(BLOCKS[block])
     ties = [f"rtie_{node} {node} 0 1k" for node, users in NODE_USERS.items() if not users & kept]
     return "\n".join([
         preamble(env, root, f"model bench: block {block} at code {code}"),
         fixture(root),
         f".param {code_levels(code)}",
-        f".param irep_hold_ohm={1 if hold_irep else 1e12:g}",
         subckt,
         f"xdut vddp 0 rfin rfout irefp clockp t4 t3 t2 t1 t0 cmp out1 out2 out3 {name}",
         *ties,

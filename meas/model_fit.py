@@ -97,6 +97,16 @@ def p1db_amplitude(clip):
     return 2 * clip * math.sqrt(1 - ONE_DB)
 
 
+def compression_points(linear_amplitude, compression):
+    linear_amplitude = np.asarray(linear_amplitude, dtype=float)
+    compression = np.asarray(compression, dtype=float)
+    if linear_amplitude.shape != compression.shape or linear_amplitude.size < 3:
+        raise MeasureError("a compression law needs three or more drive levels")
+    if not (np.all(np.isfinite(linear_amplitude)) and np.all(np.isfinite(compression))):
+        raise MeasureError("a compression point is not finite")
+    return linear_amplitude, compression
+
+
 def fit_clip(linear_amplitude, compression):
     """Clip level of the law from a stage's compression against its linear output.
 
@@ -105,12 +115,7 @@ def fit_clip(linear_amplitude, compression):
     drive. Points compressed by more than 3 dB are left out, because the
     law is meant to hold up to the 1 dB point.
     """
-    linear_amplitude = np.asarray(linear_amplitude, dtype=float)
-    compression = np.asarray(compression, dtype=float)
-    if linear_amplitude.shape != compression.shape or linear_amplitude.size < 3:
-        raise MeasureError("a compression fit needs three or more drive levels")
-    if not (np.all(np.isfinite(linear_amplitude)) and np.all(np.isfinite(compression))):
-        raise MeasureError("a compression point is not finite")
+    linear_amplitude, compression = compression_points(linear_amplitude, compression)
     used = compression >= 10 ** (-3 / 20)
     if np.count_nonzero(used) < 2:
         raise MeasureError("fewer than two drive levels lie inside 3 dB of compression")
@@ -128,12 +133,7 @@ def clip_floor(linear_amplitude, compression, allowance_db=0.2):
     """Lowest clip level that the drive levels allow, for a stage that does
     not compress over them: the law then loses allowance_db at the largest
     drive, which is more than the stage lost there."""
-    linear_amplitude = np.asarray(linear_amplitude, dtype=float)
-    compression = np.asarray(compression, dtype=float)
-    if linear_amplitude.shape != compression.shape or linear_amplitude.size < 3:
-        raise MeasureError("a compression floor needs three or more drive levels")
-    if not (np.all(np.isfinite(linear_amplitude)) and np.all(np.isfinite(compression))):
-        raise MeasureError("a compression point is not finite")
+    linear_amplitude, compression = compression_points(linear_amplitude, compression)
     if np.min(compression) < 10 ** (-allowance_db / 20):
         raise MeasureError(f"the stage compresses by more than {allowance_db} dB, so its clip level is fitted")
     largest = float(np.max(linear_amplitude))

@@ -155,7 +155,7 @@ def plot_layout(cell, gds, out):
     """Render a drawn cell with the PDK's layer colours."""
     import klayout.lay as lay
 
-    lyp = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+    lyp = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
     view = lay.LayoutView()
     view.load_layout(str(gds))
     view.load_layer_props(str(lyp))

@@ -102,7 +102,7 @@ took about 15 minutes on 8 cores (doc/run_times.rst).
   and the reset test), GNU make and g++.
 - The IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk).
 - OpenROAD, Yosys and the stock OpenROAD flow scripts under $FLOW_HOME
-  (default /opt/orfs/flow), for the trim logic's flow bench.
+  (which must be set), for the trim logic's flow bench.
 - Python 3.11 with the packages pinned in requirements.txt (scikit-rf reads
   the port sweeps). Every package named by the specification is served, so
   none is replaced.

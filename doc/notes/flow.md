@@ -56,9 +56,9 @@ sg13g2_buf_1 with its route as 10 fF.
 
 ## Results
 
-From `signoff sim signoff/lna.toml flow --corner tt --out /tmp/wt_flow/sim`
-at commit c09815a, 47 s on two cores. The run before, whose SDC differed in
-comments only, gave the same figures.
+From the flow bench in CI's `signoff run signoff/lna.toml` at commit a87a218.
+A run alone (`signoff sim signoff/lna.toml flow --corner tt`) takes about
+50 s on two cores.
 
 | figure | value |
 |---|---|

@@ -97,9 +97,8 @@ transistor figures came from.
 
 Model figures against the extracted transistors (lna_in, lna_gain and lna_sf
 extracted, lna_bias and lna_cmp as schematics), from
-`signoff sim signoff/lna.toml model --corner CORNER --out /tmp/...`, at tt
-and ss_hot at commit 2ad1be7, at ss_cold at 44f6ab9 (the same model files)
-and at ff_cold at 886513e, which added the clip floor below.
+the model bench in CI's `signoff run signoff/lna.toml` at commit a87a218.
+The clip floor below applies at ff_cold.
 
 | corner | code | transistors, 14 GHz | model, 14 GHz | gain_err_db | p1db_in_dbm | Vc of stage B, follower | en of the input stage |
 |---|---|---|---|---|---|---|---|

@@ -109,7 +109,8 @@ or the run fails or the figure is not the last one printed.
 | `signoff sim signoff/lna.toml logic --corner tt` | cases 4158, checks 25704, failures 0 | logic_bench met |
 | `signoff sim signoff/lna.toml reset --corner tt` | samples 55, unknown_outputs 0 | logic_reset met |
 
-These are RTL results at commit b5b31a5. The logic bench takes under a second
+These are RTL results of the logic and reset benches in CI's `signoff run
+signoff/lna.toml` at commit a87a218. The logic bench takes under a second
 of simulation. Its code at 100 uA for each base and offset:
 
 | base over nominal | -3.0 uA | -1.2 uA | -0.6 uA | 0 | +0.6 uA | +1.2 uA | +3.0 uA |
