@@ -3,7 +3,7 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
-: "${FLOW_HOME:?the stock flow's folder, FLOW_HOME, is not set}"
+: "${FLOW_HOME:?FLOW_HOME, the folder of the stock flow, is not set}"
 work=${SIGNOFF_DIR:-$PWD/build}/flow
 design=ihp-sg13g2/lna_trim/base
 
