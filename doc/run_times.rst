@@ -73,3 +73,8 @@ for lna_gain, lna_in and lna_sf. The model bench takes about 4 minutes a
 corner on one thread, the flow bench about 50 s, and the logic and reset
 benches a second each. ``make datasheet`` took about 6 minutes and ``make
 mismatch`` (900 trim runs) about 55 minutes on 8 cores.
+
+After the review mends, ``bash .ci/run`` on a clean clone with an empty HOME
+at commit 1c36880 took 14 min 9 s (95 CPU-minutes) and exited 0, with the
+same verdicts, the same figures of the model, logic and flow benches, and the
+same two stopped mismatch runs (ss_cold samples 1 and 30).
