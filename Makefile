@@ -53,14 +53,14 @@ layout:
 	    -rd target=build/layout/$$cell.gds || exit 1; \
 	done
 
-# Magic's netlist has a line a finger. The whole-circuit benches read it with
-# the parallel fingers merged, which runs about 40 times faster.
+# Magic's netlist has a line a finger. The benches read it with the fingers
+# grouped back into the copies as drawn, as the kit's RF model needs.
 extracted: netlist layout
 	@mkdir -p build/extracted
 	@for cell in $(LAYOUT_CELLS); do \
 	  signoff extract signoff/$$cell.toml $$cell > build/extracted/$$cell.log 2>&1 \
 	    || { cat build/extracted/$$cell.log; exit 1; }; \
-	  python3 layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
+	  python3 layout/group_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.grouped.spice || exit 1; \
 	done
 
 # Tests: measurement code, then every sign-off configuration whole
