@@ -19,6 +19,7 @@ vport2 p2 0 dc 0 ac 1 portnum 2 z0 50
 * The probes' nets touch nothing else, so the ports do not see them.
 .param unit_w_in=9.375u unit_ng_in=5 unit_w_gain=4u unit_ng_gain=2
 .param unit_w_m7=5u unit_ng_m7=2 unit_w_m8=25u unit_ng_m8=10
+.param unit_w_m2=7.5u unit_ng_m2=4
 vprobe_m1g probe_m1g probe_m1s dc 0
 vprobe_m1d probe_m1d probe_m1s dc 0
 vprobe_m1s probe_m1s 0 dc 0
@@ -26,7 +27,7 @@ xprobe_m1 probe_m1d probe_m1g probe_m1s 0 sg13_lv_nmos w={unit_w_in} l=0.13u ng=
 vprobe_m2g probe_m2g probe_m2s dc 0
 vprobe_m2d probe_m2d probe_m2s dc 0
 vprobe_m2s probe_m2s 0 dc 0
-xprobe_m2 probe_m2d probe_m2g probe_m2s 0 sg13_lv_nmos w={unit_w_in} l=0.13u ng={unit_ng_in} m=1 rfmode=1
+xprobe_m2 probe_m2d probe_m2g probe_m2s 0 sg13_lv_nmos w={unit_w_m2} l=0.13u ng={unit_ng_m2} m=1 rfmode=1
 vprobe_m3ag probe_m3ag probe_m3as dc 0
 vprobe_m3ad probe_m3ad probe_m3as dc 0
 vprobe_m3as probe_m3as 0 dc 0

@@ -6,8 +6,8 @@ set m1_w 1.875
 set m1_nf 5
 set m1_count 20
 set m2_w 1.875
-set m2_nf 5
-set m2_count 12
+set m2_nf 4
+set m2_count 15
 set r1_w 0.5
 set r1_l 10
 set r2_w 2
@@ -49,13 +49,22 @@ proc pin {name label} {
 # via2 to a metal3 and metal4 strap over the row, gates to a metal2 strap
 # above. The bottom gate contacts are left off because they would short the
 # source extensions, and metal1 joins the top ones because their pads sit
-# closer than M1.b allows.
-proc mos_row {prefix count w nf x y} {
+# closer than M1.b allows. The generator's D diffusions are 0, 2, ... from
+# the left, so with drains "inner" its S diffusions take the drain straps
+# instead, which keeps the drain off the copy's outer ends for an even nf.
+proc mos_row {prefix count w nf x y {drains outer}} {
     global gap bus strap
+    if {$drains eq "inner"} {
+        set source_parity 0
+        set no_via viadrn
+    } else {
+        set source_parity 1
+        set no_via viasrc
+    }
     set row [dict create]
     set left $x
     for {set i 0} {$i < $count} {incr i} {
-        set b [place sg13_lv_nmos ${prefix}_$i $x $y w $w l 0.13 nf $nf botc 0 viasrc 0]
+        set b [place sg13_lv_nmos ${prefix}_$i $x $y w $w l 0.13 nf $nf botc 0 $no_via 0]
         set x [expr {[lindex $b 2] + $gap}]
     }
     set right [expr {$x - $gap}]
@@ -71,7 +80,7 @@ proc mos_row {prefix count w nf x y} {
         lassign [pin ${prefix}_$i D0] xd
         for {set k 0} {$k <= $nf} {incr k} {
             set xk [expr {$xd + $k * $pitch}]
-            if {$k % 2} {
+            if {$k % 2 == $source_parity} {
                 rect metal1 [expr {$xk - 0.13}] [expr {$bus_top - 0.01}] [expr {$xk + 0.13}] [expr {$diff_bottom + 0.2}]
             } else {
                 rect via2 [expr {$xk - 0.1}] [expr {$yc - $stripe}] [expr {$xk + 0.1}] [expr {$yc + $stripe}]
@@ -106,11 +115,12 @@ proc stack {x1 y1 x2 y2 {from 1} {to 4}} {
 load lna_in -force
 select top cell
 
-# M1 row, then M2 above it on its own source bus (CAS)
+# M1 row, then M2 above it on its own source bus (CAS), with OUT on the
+# inner diffusions of each copy to keep the tank node's junctions shared
 set x0 8
 set m1 [mos_row m1 $m1_count $m1_w $m1_nf $x0 6]
 set cas_bottom [expr {[lindex [dict get $m1 gate] 1] + 0.6}]
-set m2 [mos_row m2 $m2_count $m2_w $m2_nf $x0 [expr {$cas_bottom + $bus + 0.4 - 0.02}]]
+set m2 [mos_row m2 $m2_count $m2_w $m2_nf $x0 [expr {$cas_bottom + $bus + 0.4 - 0.02}] inner]
 
 # SRC and CAS buses doubled on metal2 for the 5 mA that each carries to its end
 foreach row [list $m1 $m2] {

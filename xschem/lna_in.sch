@@ -5,15 +5,17 @@ V {}
 S {}
 E {}
 T {Input stage: M1 common source under M2 common gate. T1 and LD1 are placed in lna_top.} -480 -580 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 -300 0 0 {name=M2 l=0.13u w=9.375u ng=5 m=12 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 -300 0 0 {name=M2 l=0.13u w=7.5u ng=4 m=15 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=lM2d lab=OUT}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=lM2g lab=CG}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=lM2s lab=CAS}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=lM2b lab=VSS}
-T {M2: 12 x 9.375 um (ng=5), 112.5 um, 44 uA/um. Its VGS sets M1's
-VDS at 1.08 V, and at 6 copies M1 sat 9 mV below VDSAT at ss_hot.
-Wider still adds drain capacitance at OUT and noise through the
-capacitance at CAS.} 200 -400 0 0 0.3 0.3 {}
+T {M2: 15 x 7.5 um (ng=4, 1.875 um fingers), 112.5 um, 44 uA/um.
+An even finger count puts OUT on the inner, shared diffusions and
+CAS outside. 15 copies keep the gate resistance at 2.7 ohm.
+Its VGS sets M1's VDS at 1.08 V, and at 56 um M1 sat 9 mV below
+VDSAT at ss_hot. Wider still adds drain capacitance at OUT and
+noise through the capacitance at CAS.} 200 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=9.375u ng=5 m=20 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=lM1d lab=DRN1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=lM1g lab=RFIN}

@@ -33,6 +33,14 @@ are left off (`viasrc 0`), because on the follower they doubled the drain to
 source coupling (OUT to VSS went from 120 to 71 fF with 14 copies of M8)
 and carried no current.
 
+The generator puts its drains on diffusions 0, 2, ... of a copy, so a copy
+with an odd finger count has one drain at its outer end. That is harmless
+where the drain is not a tank node, but on lna_in's M2 the drain is OUT. M2
+is therefore drawn with 4 fingers a copy and `mos_row ... inner`, which swaps
+the roles: the generator's S diffusions (1 and 3) take the via2 and the drain
+strap, its D diffusions (0, 2 and 4) go down to the CAS bus, and `viadrn 0`
+leaves the metal2 off them. Every OUT diffusion is then shared by two fingers.
+
 Every cell sits in a substrate ring (psubdiff with contacts, metal1, 1.5 um)
 that is VSS. The MOS copies have no guard ring of their own and the resistors
 are drawn with `guard 0`, so their bodies are the substrate inside the ring.
@@ -49,7 +57,7 @@ away from the plate.
 
 | cell | contents as drawn | area (um2) | DRC | LVS |
 |---|---|---|---|---|
-| lna_in | M1 20 x (5 x 1.875 um), M2 12 x (5 x 1.875 um), R1 rppd 0.5 x 10 um, R2 rppd 2 x 1 um, C1 4 x 18 um plates | 5458 | 0 errors | match |
+| lna_in | M1 20 x (5 x 1.875 um), M2 15 x (4 x 1.875 um), R1 rppd 0.5 x 10 um, R2 rppd 2 x 1 um, C1 4 x 18 um plates | 5599 | 0 errors | match |
 | lna_gain | M3 28 x (2 x 2 um), M4 44 x (2 x 2 um), C1 4 x 22.5 um plates, R1 rhigh 0.5 x 10 um, R2 rppd 0.5 x 5 um, C2 4 x 25 um plates | 9180 | 0 errors | match |
 | lna_sf | M7 30 x (2 x 2.5 um), M8 9 x (10 x 2.5 um), R1 rppd 60 x 0.5 um, R2 rppd 0.5 x 5 um, C1 4 x 30 um plates | 6266 | 0 errors | match |
 
@@ -100,8 +108,8 @@ draws (idd_ma), so a stale bench current shows.
 
 | row (bound) | netlist | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| lna_in stage_gain (0.5 dB or more) | schematic | 2.89 | 1.49 | 3.93 |
-| | extracted | 2.82 | 1.30 | 3.95 |
+| lna_in stage_gain (0.5 dB or more) | schematic | 2.93 | 1.52 | 3.97 |
+| | extracted | 2.87 | 1.34 | 4.00 |
 | lna_gain stage_gain (-2.5 dB or more) | schematic | 0.89 | -0.56 | 1.79 |
 | | extracted | 0.12 | -1.50 | 1.21 |
 | lna_sf follower_gain (-6.5 dB or more) | schematic | -4.01 | -4.64 | -3.50 |
@@ -123,11 +131,11 @@ Capacitance per net, the sum of every net-to-net line of
 
 | cell | net | total (fF) | largest parts (fF) |
 |---|---|---|---|
-| lna_in | RFIN | 38.5 | VSS 14.3, DRN1 12.8, SRC 8.0 |
-| | DRN1 | 56.3 | SRC 36.7, RFIN 12.8, VSS 5.6 |
+| lna_in | RFIN | 38.6 | VSS 14.1, DRN1 12.8, SRC 8.0 |
+| | DRN1 | 56.3 | SRC 36.7, RFIN 12.8, VSS 5.5 |
 | | SRC | 60.0 | DRN1 36.7, VSS 15.3, RFIN 8.0 |
-| | CAS | 37.4 | OUT 21.9, VSS 7.1, CG 4.8 |
-| | OUT | 33.5 | CAS 21.9, CG 7.7, VSS 3.1 |
+| | CAS | 38.5 | OUT 21.2, VSS 7.9, CG 5.5 |
+| | OUT | 32.2 | CAS 21.2, CG 7.2, VSS 3.0 |
 | lna_gain | X | 99.7 | OUT 37.2, VSS 36.3, G 19.7 |
 | | G | 68.0 | VSS 39.3, X 19.7, IN 8.8 |
 | | OUT | 63.4 | X 37.2, CG 16.8, VSS 9.4 |
@@ -140,10 +148,41 @@ The schematics carried 5 to 10 fF a net as estimates. Most of the extracted
 figure is the coupling between the drain and source columns inside each
 fingered device (metal1 and the drain stripes 0.25 um apart), which the
 schematic's pre_layout=1 only partly stood for. The wiring totals
-(CELL.wiring_fF) are 170 fF (lna_in), 225 fF (lna_gain) and 213 fF (lna_sf).
+(CELL.wiring_fF) are 171 fF (lna_in), 225 fF (lna_gain) and 213 fF (lna_sf).
 Each resistor's body comes out as a node of its own (an `Rfloat` line to
 ground), so its 1 to 6 fF to the substrate and to the nets nearby reach
 neither end of the resistor.
+
+### OUT and CAS before and after M2's redraw
+
+Up to commit c5eed45, M2 was 12 copies of 5 fingers, each with one outer
+drain diffusion on OUT. The table compares that layout with the redrawn one
+(15 copies of 4 fingers, the same 60 fingers of 1.875 um). The net sums are
+the Cw lines of build/extracted/lna_in.spice, and the diffusion figures are
+one copy's, from build/extracted/lna_in.grouped.spice, both written by
+`make all`. The last row is the whole small-signal capacitance at OUT of the
+biased stage: a deck kept out of the project, run with `signoff sim CONFIG
+cout --corner tt` on the extracted cell, holds M1 at 5 mA by a bisection on
+VB1, puts OUT on an ideal 5 nH choke to VDD, joins DRN1 to CAS, grounds SRC
+and AC-grounds RFIN, and takes Im(Y)/ω at 14 GHz with the choke's own
+admittance taken out (left in, it lowers every figure by 25.8 fF).
+
+| figure | c5eed45, M2 12 x (5 x 1.875 um) | M2 15 x (4 x 1.875 um) |
+|---|---|---|
+| OUT, net-to-net (fF) | 33.5 | 32.2 |
+| CAS, net-to-net (fF) | 37.4 | 38.5 |
+| M2 drain (OUT) of one copy, area and perimeter | 2.07 um2, 13.48 um | 1.43 um2, 9.04 um |
+| the same over every copy | 24.8 um2, 161.8 um | 21.4 um2, 135.6 um |
+| M2 source (CAS) of one copy | 2.07 um2, 13.48 um | 1.99 um2, 13.40 um |
+| whole capacitance at OUT, tt (fF) | 89.7 | 86.4 |
+
+OUT loses 3.4 fF in all, 1.3 fF of it wiring and the rest in M2's drain
+junction. CAS gains 1.1 fF of wiring and 5.1 um2 of source diffusion over
+the whole device (29.9 against 24.8 um2), because every copy now has three
+source diffusions, two of them outer. The block row moved up by 0.04 to
+0.06 dB (extracted stage_gain 2.81, 1.28 and 3.96 dB at c5eed45 against
+2.87, 1.34 and 4.00 dB at tt, ss_hot and ff_cold, the in_block bench on each
+extracted cell). The DC operating point is unchanged, since M2's width is.
 
 ## What extraction gives the RF devices
 
@@ -155,7 +194,7 @@ schematic's device is an RF one, so every RF finger keeps rfmode=1.
 | device | schematic | extracted netlist |
 |---|---|---|
 | M1 | 20 instances, ng=5, w=9.375u, pre_layout=1 | 100 lines of w=1.88u (ext2spice rounds 1.875), pre_layout=0, rfmode=1 |
-| M2 | 12 instances, ng=5 | 60 lines of w=1.88u |
+| M2 | 15 instances, ng=4, w=7.5u | 60 lines of w=1.88u |
 | M3, M4 | 28 and 44 instances, ng=2, w=4u | 56 and 88 lines of w=2u |
 | M7, M8 | 30 instances ng=2 and 9 instances ng=10, w=5u and 25u | 60 and 90 lines of w=2.5u |
 

@@ -11,7 +11,7 @@ as in the architecture (Input stage).
 | item | value | why |
 |---|---|---|
 | M1 | 20 instances of w=9.375u l=0.13u ng=5 (187.5 um, 1.875 um fingers), rfmode=1 | see below |
-| M2 | 12 instances of w=9.375u l=0.13u ng=5 (112.5 um), rfmode=1 | sets M1's VDS at 1.08 V, see Headroom |
+| M2 | 15 instances of w=7.5u l=0.13u ng=4 (112.5 um, 1.875 um fingers), rfmode=1 | sets M1's VDS at 1.08 V, see Headroom; 4 fingers a copy keep OUT on inner, shared diffusions |
 | R1, gate bias feed | rppd w=0.5u l=10u, 5.3 kohm, VB1 to RFIN | no DC current |
 | C1, cascode gate decoupling | cap_cmim 36 um x 36 um, 1.9 pF, CG to VSS | holds CG at AC ground on the cell |
 | R2, cascode gate feed | rppd w=2u l=1u, 160 ohm, VDD to CG | keeps the bond wire out of CG |
@@ -62,8 +62,8 @@ from 10.82 to 10.12 dB, for S11 of -10.49 instead of -11.18 dB.
 
 ### Headroom
 
-M1's VDS is VDD less M2's VGS, so M2 is now 12 copies (44 uA/um) instead of 6
-(85 uA/um). VDS - VDSAT of M1 was -9 mV at ss_hot with 6 copies. It is now:
+M1's VDS is VDD less M2's VGS, so M2 is now 112.5 um (44 uA/um) instead of
+56 um (85 uA/um). VDS - VDSAT of M1 was -9 mV at ss_hot at 56 um. It is now:
 
 | corner | M1 current | M1 VDS - VDSAT | M2 VDS - VDSAT |
 |---|---|---|---|
