@@ -45,17 +45,20 @@ proc pin {name label} {
     return [list [lindex $b 0] [lindex $b 1]]
 }
 
-# A row of MOS copies: sources strapped to a metal1 bus below, drains by
-# via2 to a metal3 and metal4 strap over the row, gates to a metal2 strap
-# above. The bottom gate contacts are left off because they would short the
-# source extensions, and metal1 joins the top ones because their pads sit
-# closer than M1.b allows.
+# A row of MOS copies, each drawn source, drain, source, so that the drain is
+# the diffusion the two fingers share, as the kit's model assumes for an even
+# finger count. The generator calls the outer diffusions drains (pin D0), so
+# its drain vias are left off and the middle one takes the drain up by via2
+# to a metal3 and metal4 strap over the row. The outer ones go down on metal1
+# to a bus below the row, and the gates to a metal2 strap above. The bottom
+# gate contacts are left off because they would short the source extensions,
+# and metal1 joins the top ones because their pads sit closer than M1.b allows.
 proc mos_row {prefix count w nf x y} {
     global gap bus strap
     set row [dict create]
     set left $x
     for {set i 0} {$i < $count} {incr i} {
-        set b [place sg13_lv_nmos ${prefix}_$i $x $y w $w l 0.13 nf $nf botc 0 viasrc 0]
+        set b [place sg13_lv_nmos ${prefix}_$i $x $y w $w l 0.13 nf $nf botc 0 viadrn 0]
         set x [expr {[lindex $b 2] + $gap}]
     }
     set right [expr {$x - $gap}]
@@ -68,13 +71,13 @@ proc mos_row {prefix count w nf x y} {
     set bus_top [expr {$diff_bottom - 0.4}]
     rect metal1 $left [expr {$bus_top - $bus}] $right $bus_top
     for {set i 0} {$i < $count} {incr i} {
-        lassign [pin ${prefix}_$i D0] xd
+        lassign [pin ${prefix}_$i D0] xs
         for {set k 0} {$k <= $nf} {incr k} {
-            set xk [expr {$xd + $k * $pitch}]
+            set xk [expr {$xs + $k * $pitch}]
             if {$k % 2} {
-                rect metal1 [expr {$xk - 0.13}] [expr {$bus_top - 0.01}] [expr {$xk + 0.13}] [expr {$diff_bottom + 0.2}]
-            } else {
                 rect via2 [expr {$xk - 0.1}] [expr {$yc - $stripe}] [expr {$xk + 0.1}] [expr {$yc + $stripe}]
+            } else {
+                rect metal1 [expr {$xk - 0.13}] [expr {$bus_top - 0.01}] [expr {$xk + 0.13}] [expr {$diff_bottom + 0.2}]
             }
         }
     }
