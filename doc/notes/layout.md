@@ -33,6 +33,12 @@ are left off (`viasrc 0`), because on the follower they doubled the drain to
 source coupling (OUT to VSS went from 120 to 71 fF with 14 copies of M8)
 and carried no current.
 
+lna_gain's rows are the exception. There each 2-finger copy is drawn source,
+drain, source, so the drain is the middle diffusion that both fingers share.
+The generator calls the outer diffusions drains, so that script turns its
+drain vias off (`viadrn 0`) and takes the drain up through the source via on
+the middle diffusion, and the outer ones go down to the bus.
+
 Every cell sits in a substrate ring (psubdiff with contacts, metal1, 1.5 um)
 that is VSS. The MOS copies have no guard ring of their own and the resistors
 are drawn with `guard 0`, so their bodies are the substrate inside the ring.
@@ -103,7 +109,7 @@ draws (idd_ma), so a stale bench current shows.
 | lna_in stage_gain (0.5 dB or more) | schematic | 2.89 | 1.49 | 3.93 |
 | | extracted | 2.82 | 1.30 | 3.95 |
 | lna_gain stage_gain (-2.5 dB or more) | schematic | 0.89 | -0.56 | 1.79 |
-| | extracted | 0.12 | -1.50 | 1.21 |
+| | extracted | 0.87 | -0.70 | 1.91 |
 | lna_sf follower_gain (-6.5 dB or more) | schematic | -4.01 | -4.64 | -3.50 |
 | | extracted | -3.89 | -4.59 | -3.33 |
 
@@ -112,9 +118,10 @@ Every figure is Vout/Vin at 14 GHz in dB. Schematic figures come from
 schematics without their estimates, extracted ones from the same command
 without `--schematic` (equal to `signoff run signoff/NAME.toml`). The bounds
 were set 1.5 to 2 dB under the schematic at ss_hot at the first merged
-sizes, and leave 1.0 to 1.9 dB at the final ones. The gain stage loses about
-1 dB on the extracted netlist, because both its own OUT and the next stage's
-input gain capacitance (X and OUT carry 100 and 63 fF of wiring).
+sizes, and leave 1.0 to 1.9 dB at the final ones. The gain stage lost about
+1 dB on the extracted netlist while its drains sat on the outer diffusions
+(0.12, -1.50 and 1.21 dB at commit c5eed45). With the drains on the shared
+ones it is within 0.15 dB of the schematic.
 
 ## Extracted wiring capacitance
 
@@ -128,9 +135,9 @@ Capacitance per net, the sum of every net-to-net line of
 | | SRC | 60.0 | DRN1 36.7, VSS 15.3, RFIN 8.0 |
 | | CAS | 37.4 | OUT 21.9, VSS 7.1, CG 4.8 |
 | | OUT | 33.5 | CAS 21.9, CG 7.7, VSS 3.1 |
-| lna_gain | X | 99.7 | OUT 37.2, VSS 36.3, G 19.7 |
-| | G | 68.0 | VSS 39.3, X 19.7, IN 8.8 |
-| | OUT | 63.4 | X 37.2, CG 16.8, VSS 9.4 |
+| lna_gain | X | 101.1 | OUT 37.7, VSS 37.0, G 16.8 |
+| | G | 67.1 | VSS 41.3, X 16.8, IN 8.8 |
+| | OUT | 56.9 | X 37.7, CG 12.2, VSS 7.0 |
 | | IN | 16.3 | G 8.8, VSS 6.3 |
 | lna_sf | OUT | 107.8 | VSS 49.7, VDD 32.3, GS 21.0 |
 | | G | 42.9 | VSS 16.5, VDD 12.4, IN 7.4 |
@@ -140,10 +147,51 @@ The schematics carried 5 to 10 fF a net as estimates. Most of the extracted
 figure is the coupling between the drain and source columns inside each
 fingered device (metal1 and the drain stripes 0.25 um apart), which the
 schematic's pre_layout=1 only partly stood for. The wiring totals
-(CELL.wiring_fF) are 170 fF (lna_in), 225 fF (lna_gain) and 213 fF (lna_sf).
+(CELL.wiring_fF) are 170 fF (lna_in), 222 fF (lna_gain) and 213 fF (lna_sf).
 Each resistor's body comes out as a node of its own (an `Rfloat` line to
 ground), so its 1 to 6 fF to the substrate and to the nets nearby reach
 neither end of the resistor.
+
+### Gain-stage drains on the shared diffusions
+
+Up to commit c5eed45 the gain stage's rows put the drains on the outer
+diffusions of every copy (drain, source, drain), so OUT carried 88 unshared
+drain diffusions of M4 and X 56 of M3. The redraw at commit 112f234 draws
+every copy source, drain, source. X then carries M4's outer sources in place
+of M3's outer drains, and because M4 has 44 copies against M3's 28, X gains a
+little while OUT loses 29 fF.
+
+| node | figure | c5eed45, drains outer | 112f234, drains shared |
+|---|---|---|---|
+| OUT | net-to-net C lines summed | 63.4 fF | 56.9 fF |
+| OUT | M4 drain, area and perimeter a copy | 1.36 um2, 9.36 um | 0.76 um2, 4.76 um |
+| OUT | whole capacitance of the biased stage | 160.2 fF | 131.1 fF |
+| OUT | whole conductance of the biased stage | 0.367 mS | 0.012 mS |
+| X | net-to-net C lines summed | 99.7 fF | 101.1 fF |
+| X | M3 drain, area and perimeter a copy | 1.36 um2, 9.36 um | 0.76 um2, 4.76 um |
+| X | M4 source, area and perimeter a copy | 0.76 um2, 4.76 um | 1.36 um2, 9.36 um |
+| X | whole capacitance of the biased stage | 421.3 fF | 437.0 fF |
+
+The net-to-net lines come from build/extracted/lna_gain.spice and the
+diffusions from build/extracted/lna_gain.grouped.spice, both written by
+`make all` at each commit. The whole figures come from a small ngspice deck
+on the grouped netlist at tt (1.2 V, 27 C), which is not kept. VB is set by
+a bisection of 40 steps so that the stage draws 6.6 mA, OUT is held at VDD by
+an ideal 5 nH choke, CG is fed from VDD through R2 as in the cell and IN is
+held at ground by a 0 V source. A 1 A AC current goes into OUT, and then into
+X (brought out as a port of a copy of the netlist), and the capacitance is
+Im(Y)/omega at 14 GHz with the choke's susceptance taken out of Y at OUT.
+Leaving M4's diffusion areas and perimeters at zero, so that the kit's model
+computes its own for two fingers, gives the redrawn figures exactly. Most of
+the conductance at OUT came with the larger drain junction (M4's junctions
+swapped alone in the c5eed45 netlist take it to 0.070 mS), so the tank loses
+less as well.
+
+The tanks were not retuned for the 29 fF. The sp bench on the macro
+(`signoff sim signoff/lna.toml sp --corner tt,ss_hot`) gave a least gain of
+17.10 dB at tt and 11.61 dB at ss_hot at c5eed45, both at 18 GHz, and 15.83
+and 11.52 dB at 112f234, both at 10 GHz, with the greatest S11 going from
+-7.30 to -6.90 dB at tt and from -7.00 to -6.74 dB at ss_hot.
 
 ## What extraction gives the RF devices
 
