@@ -11,8 +11,8 @@ vsupply vdd 0 {vdd}
 vsource src 0 dc 0 ac 1
 rsource src drive 50
 cblock drive in 100p
-xchoke_in vdd in ind_q10 l=5n
-xchoke_out vdd out ind_q10 l=5n
+xchoke_in vdd in ind_lumped l=5n
+xchoke_out vdd out ind_lumped l=5n
 
 * gain-stage master of the bias block from a bench current
 ibias vdd vb 225u
@@ -21,7 +21,7 @@ xmaster vb vb 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=1 rfmode=1
 xdut vdd 0 in out vb lna_gain
 
 * next stage, a second gain stage on its own choke and bias
-xchoke_next vdd next ind_q10 l=5n
+xchoke_next vdd next ind_lumped l=5n
 ibias_next vdd vb_next 225u
 xmaster_next vb_next vb_next 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=1 rfmode=1
 xnext vdd 0 out next vb_next lna_gain

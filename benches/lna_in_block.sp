@@ -12,7 +12,7 @@ vsupply vdd 0 {vdd}
 vsource src 0 dc 0 ac 1
 rsource src drive 50
 cblock drive rfin 100p
-xchoke vdd out1 ind_q10 l=5n
+xchoke vdd out1 ind_lumped l=5n
 
 * input-stage master of the bias block (VB1) from a bench current
 ibias vdd vb1 250u
@@ -21,7 +21,7 @@ xmaster vb1 vb1 0 0 sg13_lv_nmos w=9.375u l=0.13u ng=5 m=1 rfmode=1
 xdut vdd 0 rfin 0 drn1 drn1 out1 vb1 lna_in
 
 * next stage: stage A (its schematic) on its own choke and bias
-xchoke_next vdd out2 ind_q10 l=5n
+xchoke_next vdd out2 ind_lumped l=5n
 ibias_next vdd vb2 225u
 xmaster_next vb2 vb2 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=1 rfmode=1
 xload vdd 0 out1 out2 vb2 lna_gain

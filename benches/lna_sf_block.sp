@@ -10,7 +10,7 @@ vsupply vdd 0 {vdd}
 vsource src 0 dc 0 ac 1
 rsource src drive 50
 cblock drive in 100p
-xchoke vdd in ind_q10 l=5n
+xchoke vdd in ind_lumped l=5n
 
 * sink master of the bias block (VB4) from a bench current
 ibias vdd vb 440u

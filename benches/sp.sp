@@ -118,11 +118,11 @@ let m3b_vsb = 0
 let m4b_vgs = v(xdut.xgb.cg) - v(xdut.xgb.x)
 let m4b_vds = v(xdut.out3) - v(xdut.xgb.x)
 let m4b_vsb = v(xdut.xgb.x)
-let m7_vgs = v(xdut.xsf.g) - v(rfout)
-let m7_vds = v(xdut.vddf) - v(rfout)
-let m7_vsb = v(rfout)
+let m7_vgs = v(xdut.xsf.g) - v(xdut.sf_out)
+let m7_vds = v(xdut.vddf) - v(xdut.sf_out)
+let m7_vsb = v(xdut.sf_out)
 let m8_vgs = v(xdut.xsf.gs)
-let m8_vds = v(rfout)
+let m8_vds = v(xdut.sf_out)
 let m8_vsb = 0
 foreach device m1 m2 m3a m4a m3b m4b m7 m8
   let value = {$device}_vgs

@@ -5,10 +5,16 @@
 * sits outside the drawn core.
 .param route_scale=1 tank_route=30f
 
-* Tank and transformer values. The model bench's block decks read the same
-* parameters, so a change here moves the chain and the model together.
-.param l_series=0.258n t1_l1=0.124n t1_l2=0.497n t1_k=0.78
-.param ld1=0.502n ld2=0.454n ld3=0.226n
+* Tank, series and transformer values. The model bench's block decks read
+* the same parameters, so a change here moves the chain and the model
+* together. inductor_q sets the Q of every inductor and of T1 (10 in every
+* bench of the limits; make stability runs 7 and 20).
+.param inductor_q=10
+.param l_series=0.328n t1_l1=0.141n t1_l2=0.565n t1_k=0.84
+.param ld1=0.624n ld2=0.626n ld3=0.214n
+.param ls2=1.0n lo=0.70n
+* tank dampers, rppd 1 um wide (about 264 ohm a micron of length)
+.param rd1_l=10.7u rd2_l=3.7u rd3_l=9.0u
 
 .subckt lna_top VDD VSS RFIN RFOUT IREF CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMP
 
@@ -18,18 +24,25 @@ xin vdd1 VSS RFIN src1 drn1 cas1 out1 vb1 lna_in
 * so that the drain current enters L1 undotted and L2 dotted and M opposes.
 * xls, a short series inductance between M1's drain and L1, lowers NF at
 * 18 GHz at no cost to gain or S11.
-xls drn1 drn1s ind_q10 l={l_series}
-xt1 drn1s cas1 src1 VSS xfmr_q10 l1={t1_l1} l2={t1_l2} k={t1_k}
-xld1 vdd1 out1 ind_q10 l={ld1}
+xls drn1 drn1s ind_lumped l={l_series} q={inductor_q}
+xt1 drn1s cas1 src1 VSS xfmr_lumped l1={t1_l1} l2={t1_l2} k={t1_k} q={inductor_q}
+xld1 vdd1 out1 ind_lumped l={ld1} q={inductor_q}
+xrd1 out1 vdd1 VSS rppd w=1u l={rd1_l} b=0
 
-* stagger-tuned gain stages
+* stagger-tuned gain stages. LS2 splits stage A's tank node from stage B's
+* input, so that each capacitance sees only part of the other.
 xga vdda VSS out1 out2 vb2 lna_gain
-xld2 vdda out2 ind_q10 l={ld2}
-xgb vddb VSS out2 out3 vb3 lna_gain
-xld3 vddb out3 ind_q10 l={ld3}
+xld2 vdda out2 ind_lumped l={ld2} q={inductor_q}
+xrd2 out2 vdda VSS rppd w=1u l={rd2_l} b=0
+xls2 out2 in_b ind_lumped l={ls2} q={inductor_q}
+xgb vddb VSS in_b out3 vb3 lna_gain
+xld3 vddb out3 ind_lumped l={ld3} q={inductor_q}
+xrd3 out3 vddb VSS rppd w=1u l={rd3_l} b=0
 
-* output follower, on a supply branch of its own
-xsf vddf VSS out3 RFOUT vb4 lna_sf
+* output follower, on a supply branch of its own. LO peaks the follower's
+* source into the mixer's 150 fF near the top of the band.
+xsf vddf VSS out3 sf_out vb4 lna_sf
+xlo sf_out RFOUT ind_lumped l={lo} q={inductor_q}
 
 * tank route estimates
 ctank1 out1 VSS {tank_route}
