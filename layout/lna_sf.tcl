@@ -1,4 +1,4 @@
-# lna_sf: source follower M7, sink M8, gate stopper R1, sink gate feed R2 and C1
+# lna_sf: source follower M7, sink M8, gate network R1 and R3, sink gate feed R2 and C1
 
 # devices (unit finger width in um, fingers a copy, copies)
 set m7_w 2.5
@@ -9,6 +9,8 @@ set m8_nf 10
 set m8_count 9
 set r1_w 60
 set r1_l 0.5
+set r3_w 2
+set r3_l 1.9
 set r2_w 0.5
 set r2_l 5
 set c1_side 30
@@ -50,13 +52,21 @@ proc pin {name label} {
 # via2 to a metal3 and metal4 strap over the row, gates to a metal2 strap
 # above. The bottom gate contacts are left off because they would short the
 # source extensions, and metal1 joins the top ones because their pads sit
-# closer than M1.b allows.
-proc mos_row {prefix count w nf x y} {
+# closer than M1.b allows. The generator's diffusions alternate D S D ...
+# from the left. A flipped row takes its drains from the S diffusions, so
+# with an even finger count the drains are all inner and shared, and only
+# they get the generator's via1 and metal2.
+proc mos_row {prefix count w nf x y {flip 0}} {
     global gap bus strap
     set row [dict create]
     set left $x
+    if {$flip} {
+        set vias {viasrc 100 viadrn 0}
+    } else {
+        set vias {viasrc 0 viadrn 100}
+    }
     for {set i 0} {$i < $count} {incr i} {
-        set b [place sg13_lv_nmos ${prefix}_$i $x $y w $w l 0.13 nf $nf botc 0 viasrc 0]
+        set b [place sg13_lv_nmos ${prefix}_$i $x $y w $w l 0.13 nf $nf botc 0 {*}$vias]
         set x [expr {[lindex $b 2] + $gap}]
     }
     set right [expr {$x - $gap}]
@@ -72,7 +82,7 @@ proc mos_row {prefix count w nf x y} {
         lassign [pin ${prefix}_$i D0] xd
         for {set k 0} {$k <= $nf} {incr k} {
             set xk [expr {$xd + $k * $pitch}]
-            if {$k % 2} {
+            if {($k + $flip) % 2} {
                 rect metal1 [expr {$xk - 0.13}] [expr {$bus_top - 0.01}] [expr {$xk + 0.13}] [expr {$diff_bottom + 0.2}]
             } else {
                 rect via2 [expr {$xk - 0.1}] [expr {$yc - $stripe}] [expr {$xk + 0.1}] [expr {$yc + $stripe}]
@@ -107,8 +117,8 @@ proc stack {x1 y1 x2 y2 {from 1} {to 4}} {
 load lna_sf -force
 select top cell
 
-# sink row, then the follower row above it
-set m8 [mos_row m8 $m8_count $m8_w $m8_nf 3 4]
+# sink row with its drains (OUT) inside, then the follower row above it
+set m8 [mos_row m8 $m8_count $m8_w $m8_nf 3 4 1]
 set out_bottom [expr {[lindex [dict get $m8 gate] 1] + 0.5}]
 set m7_y [expr {$out_bottom + $bus + 0.4 - 0.02}]
 set m7 [mos_row m7 $m7_count $m7_w $m7_nf 3 $m7_y]
@@ -131,9 +141,24 @@ rect metal2 3 $g1 [expr {3 + $r1_w}] [expr {$ry + 0.1}]
 lassign [pin xr1 R1] rx in_y
 rect metal2 3 [expr {$in_y - 0.1}] [expr {3 + $r1_w}] [expr {$in_y + 1.0}]
 
-# R2 right of the rows and of R1, on the end of the sink's gate strap
+# R3 right of R1, its lower end joined to R1's gate plate. Its upper end
+# climbs to metal3, which runs back over R1 and drops onto the follower's
+# drain strap (VDD) near the end of the row.
+lassign [dict get $m7 drain] d1 d2
+set r3_x [expr {[lindex $r1 2] + 2}]
+set r3 [place rppd xr3 $r3_x [expr {$g2 + 0.6}] w $r3_w l $r3_l bar 0 guard 0]
+lassign [pin xr3 R2] rx ry
+rect metal2 [expr {3 + $r1_w - 1}] $g1 [expr {$r3_x + $r3_w}] [expr {$ry + 0.1}]
+lassign [pin xr3 R1] rx vdd_y
+rect metal2 $r3_x [expr {$vdd_y - 0.1}] [expr {$r3_x + $r3_w}] [expr {$vdd_y + 1.0}]
+rect via2 [expr {$r3_x + 0.3}] [expr {$vdd_y + 0.3}] [expr {$r3_x + $r3_w - 0.3}] [expr {$vdd_y + 0.8}]
+set drop [expr {[dict get $m7 right] - 2}]
+rect metal3 $drop [expr {$vdd_y + 0.2}] [expr {$r3_x + $r3_w - 0.2}] [expr {$vdd_y + 0.9}]
+rect metal3 $drop $d1 [expr {$drop + 1.5}] [expr {$vdd_y + 0.9}]
+
+# R2 right of the rows and of R1 and R3, on the end of the sink's gate strap
 lassign [dict get $m8 gate] gs1 gs2
-set r2_x [expr {max($right, [lindex $r1 2]) + 2}]
+set r2_x [expr {max($right, [lindex $r3 2]) + 2}]
 set r2 [place rppd xr2 $r2_x [expr {$gs1 - 0.5}] w $r2_w l $r2_l bar 0 guard 0]
 lassign [pin xr2 R2] r2x r2y
 rect metal2 [dict get $m8 right] $gs1 [expr {$r2x + 0.3}] $gs2
@@ -187,7 +212,6 @@ rect metal5 [expr {$ring_x1 + 0.25}] [expr {$uy0 - 5}] [expr {$cx1 + 0.7}] [expr
 stack [expr {$ring_x1 + 0.3}] [expr {$uy0 - 5}] [expr {$ring_x1 + 1.2}] [expr {$uy0 + 5}]
 
 # VDD: the follower's drain strap out to the left on metal3
-lassign [dict get $m7 drain] d1 d2
 rect metal3 [expr {$ring_x1 + 0.3}] $d1 3 $d2
 rect metal4 [expr {$ring_x1 + 0.3}] $d1 3 $d2
 

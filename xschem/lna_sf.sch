@@ -12,12 +12,16 @@ sets RFOUT, about VDD - 0.76 V at ss_cold.} 60 -220 0 0 0.25 0.25 {}
 T {M8: 225 um (9 copies), 25 uA/um at 5.7 mA. Its drain is most
 of the load on RFOUT, so it is no wider than headroom needs.
 Master on VB: w=17.5u ng=7 (seven 2.5 um fingers).} 60 -20 0 0 0.25 0.25 {}
-T {R1: gate stopper, 3.3 ohm (rppd holds it within 10 %).
-Driven from stage B's tank into a capacitive load, the follower
-has negative input conductance (-2.7 mS at 14 GHz, ff_cold),
-which stage B's tank loss outweighs. 4.4 ohm cost 0.8 dB at
-ss_hot, and the response still rings down 37 dB in 1 ns at
-ff_cold with 3.3 ohm.} -380 -280 0 0 0.25 0.25 {}
+T {R1: gate stopper, 3.3 ohm (rppd holds it within 10 %). A
+larger stopper lifts the input conductance only near the top
+of the band, where stage B's tank pays for it: 6.7 ohm with
+350 ohm in R3 gave 0.3 dB less at 18 GHz (chain, tt).} -380 -275 0 0 0.25 0.25 {}
+T {R3: 280 ohm from the gate to VDD, where LD3 holds the gate,
+so it carries no DC. Into a capacitive load the follower's
+input conductance is negative from 1 GHz up (-2.9 mS at
+18 GHz, ff_cold). R3 keeps Re(Y) at IN above +0.5 mS from
+1 to 40 GHz at every corner, with or without an LO inductor
+at the output. rppd, because rhigh moves 15 % when cold.} -380 -140 0 0 0.25 0.25 {}
 T {R2, C1: M8's Cgd would otherwise feed RFOUT to its gate and
 cost 0.8 dB at 10 GHz, so the gate is decoupled here. C1 is
 four 30 um plates, the largest the kit's MIM allows (5.5 pF).} -380 60 0 0 0.25 0.25 {}
@@ -45,3 +49,6 @@ C {devices/lab_pin.sym} -200 150 0 0 {name=p17 lab=GS}
 C {sg13g2_pr/cap_cmim.sym} -100 120 0 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6 m=4 spiceprefix=X}
 C {devices/lab_pin.sym} -100 90 0 0 {name=p18 lab=GS}
 C {devices/lab_pin.sym} -100 150 0 0 {name=p19 lab=VSS}
+C {sg13g2_pr/rppd.sym} -200 5 0 0 {name=R3 w=2e-6 l=1.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -200 -25 0 0 {name=p20 lab=VDD}
+C {devices/lab_pin.sym} -200 35 0 0 {name=p21 lab=G}
