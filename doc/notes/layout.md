@@ -51,7 +51,7 @@ away from the plate.
 |---|---|---|---|---|
 | lna_in | M1 20 x (5 x 1.875 um), M2 12 x (5 x 1.875 um), R1 rppd 0.5 x 10 um, R2 rppd 2 x 1 um, C1 4 x 18 um plates | 5458 | 0 errors | match |
 | lna_gain | M3 28 x (2 x 2 um), M4 44 x (2 x 2 um), C1 4 x 22.5 um plates, R1 rhigh 0.5 x 10 um, R2 rppd 0.5 x 5 um, C2 4 x 25 um plates | 9180 | 0 errors | match |
-| lna_sf | M7 30 x (2 x 2.5 um), M8 9 x (10 x 2.5 um), R1 rppd 60 x 0.5 um, R2 rppd 0.5 x 5 um, C1 4 x 30 um plates | 6266 | 0 errors | match |
+| lna_sf | M7 30 x (2 x 2.5 um), M8 9 x (10 x 2.5 um, drains inside), R1 rppd 60 x 0.5 um, R3 rppd 2 x 1.9 um, R2 rppd 0.5 x 5 um, C1 4 x 30 um plates | 6374 | 0 errors | match |
 
 The figures are from `signoff run signoff/NAME.toml` (extracted, tt, ss_hot
 and ff_cold). Area is the cell's bounding box, most of it MIM.
@@ -62,8 +62,10 @@ where R1 brings VB1 up the left side. M2 sits above it on its own source bus
 R1 feeds M3's gate strap from the left and C1's bottom plate (G) comes down the
 left edge to the same end; R2 and C2 feed M4's gate strap from the right. In
 lna_sf, M8 lies under M7, R1 (60 um wide and 0.5 um long) lies along M7's gate
-strap and feeds it over its whole length, and R2 and C1 feed M8's gate from the
-right, clear of both rows and of R1.
+strap and feeds it over its whole length, R3 beyond R1's right end joins the
+gate to the follower's drain strap, and R2 and C1 feed M8's gate from the
+right, clear of both rows and of R1 and R3. M8 is a flipped row: its drains
+are the inner diffusions of each copy and its sources the outer ones.
 
 ### Ports
 
@@ -104,8 +106,8 @@ draws (idd_ma), so a stale bench current shows.
 | | extracted | 2.82 | 1.30 | 3.95 |
 | lna_gain stage_gain (-2.5 dB or more) | schematic | 0.89 | -0.56 | 1.79 |
 | | extracted | 0.12 | -1.50 | 1.21 |
-| lna_sf follower_gain (-6.5 dB or more) | schematic | -4.01 | -4.64 | -3.50 |
-| | extracted | -3.89 | -4.59 | -3.33 |
+| lna_sf follower_gain (-6.5 dB or more) | schematic | -4.12 | -4.74 | -3.60 |
+| | extracted | -3.93 | -4.60 | -3.39 |
 
 Every figure is Vout/Vin at 14 GHz in dB. Schematic figures come from
 `signoff sim signoff/NAME.toml BENCH --corner C --schematic` on the leaf
@@ -115,6 +117,8 @@ were set 1.5 to 2 dB under the schematic at ss_hot at the first merged
 sizes, and leave 1.0 to 1.9 dB at the final ones. The gain stage loses about
 1 dB on the extracted netlist, because both its own OUT and the next stage's
 input gain capacitance (X and OUT carry 100 and 63 fF of wiring).
+The lna_sf rows are from commit b3d2ff7, with the gate shunt R3 and the
+flipped M8. The bench drives IN, so R1 and R3 divide the drive by 0.1 dB.
 
 ## Extracted wiring capacitance
 
@@ -132,15 +136,15 @@ Capacitance per net, the sum of every net-to-net line of
 | | G | 68.0 | VSS 39.3, X 19.7, IN 8.8 |
 | | OUT | 63.4 | X 37.2, CG 16.8, VSS 9.4 |
 | | IN | 16.3 | G 8.8, VSS 6.3 |
-| lna_sf | OUT | 107.8 | VSS 49.7, VDD 32.3, GS 21.0 |
-| | G | 42.9 | VSS 16.5, VDD 12.4, IN 7.4 |
-| | IN | 20.4 | VSS 11.0, G 7.4 |
+| lna_sf | OUT | 106.3 | VSS 49.2, VDD 32.3, GS 20.1 |
+| | G | 44.2 | VSS 17.2, VDD 13.0, IN 7.4 |
+| | IN | 20.8 | VSS 11.0, G 7.4 |
 
 The schematics carried 5 to 10 fF a net as estimates. Most of the extracted
 figure is the coupling between the drain and source columns inside each
 fingered device (metal1 and the drain stripes 0.25 um apart), which the
 schematic's pre_layout=1 only partly stood for. The wiring totals
-(CELL.wiring_fF) are 170 fF (lna_in), 225 fF (lna_gain) and 213 fF (lna_sf).
+(CELL.wiring_fF) are 170 fF (lna_in), 225 fF (lna_gain) and 216 fF (lna_sf).
 Each resistor's body comes out as a node of its own (an `Rfloat` line to
 ground), so its 1 to 6 fF to the substrate and to the nets nearby reach
 neither end of the resistor.

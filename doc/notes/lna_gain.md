@@ -28,6 +28,7 @@ copies of two or ten fingers.
 | R2, cascode gate feed | lna_gain | rppd 0.5 x 5 um | 2.7 kohm |
 | C2, cascode gate decoupling | lna_gain | cap_cmim 50 x 50 um | 3.75 pF |
 | R1, gate stopper | lna_sf | rppd 60 x 0.5 um | 3.3 ohm (first cut 45 x 0.5 um, 4.4 ohm) |
+| R3, gate shunt to VDD | lna_sf | rppd 2 x 1.9 um | 281 ohm |
 | R2, sink gate feed | lna_sf | rppd 0.5 x 5 um | 2.7 kohm |
 | C1, sink gate decoupling | lna_sf | cap_cmim 60 x 60 um | 5.4 pF |
 | wire estimates | lna_gain | C | OUT 10 fF, cascode node 5 fF, gate 5 fF |
@@ -299,6 +300,164 @@ the estimated capacitance is the limit, so the gain at ss_hot needs a change
 of the plan (for example a fourth gain stage, or more current) and goes back
 to design review.
 
+## Follower gate network
+
+The follower drives the 150 fF mixer, so its source lags the gate and the
+current in Cgs takes a part in antiphase with the gate voltage. Seen from IN
+this is a negative resistance of about gm/(ω²·Cgs·CL) in series with the
+gate capacitance. On the extracted cell at c5eed45 the real part of the input
+admittance was negative from 1 GHz up, down to -2.3 to -2.9 mS near 17 to
+18 GHz, and IN is the node of stage B's tank (LD3). The tank's loss at Q = 10
+outweighs it, but not by much: with every inductor at Q = 20 the least mu in
+the band falls to 1.18 at ff_cold (below), and an earlier copy of the macro
+with its inductors at Q = 20 reached mu 0.85 in the band and rang. So the
+follower with its gate network must keep Re(Y_in) at IN above zero from 1
+to 40 GHz at every corner, and we aim at +0.5 mS. This must hold with the
+150 fF taken directly and through the series inductor LO of the plan (0.4
+or 0.75 nH, at Q = 10 or 20).
+
+### How it is measured
+
+A scratch deck, not kept in the project, holds five copies of lna_sf on an
+ideal supply, one for each load: no LO, and LO of 0.4 and 0.75 nH as ind_q10
+and as a Q = 20 copy of it with half the series and half the parallel loss.
+IN is held at VDD by its own AC source, so Y_in = -I/V there. VB comes from
+a DC sweep that gives every sink 6.1 mA (0.628 V at tt). The AC sweep runs
+from 1 to 40 GHz in 0.1 GHz steps, and the deck prints the least Re(Y_in)
+with its frequency and the gain from IN to the 150 fF at 10, 14 and 18 GHz.
+A sixth copy, driven at OUT by a test current with IN at AC ground, gives
+the capacitance that the follower drives. The deck runs with `signoff sim
+CONFIG yin --corner tt,ss_hot,ss_cold,ff_cold -j 2` on a scratch
+configuration with the specification's four corners and lna_sf's grouped
+extracted netlist, and with `--schematic` for the schematic.
+
+### Choice
+
+The negative part needs different things across the sweep. At 1 GHz the
+gate looks like 137 fF (1.2 kohm), so +0.5 mS there would take some 700 ohm
+in series, while near 18 GHz a few ohms do. Only a shunt conductance helps
+at the low end. We tried the candidates first with ideal parts in place of
+R1 in the extracted netlist of c5eed45 (scratch deck). The least Re(Y_in) is
+taken over the four corners and the five loads, the gain and Re(Y_in) at
+18 GHz are at tt without LO. Re(Y_in) at 18 GHz stands for the load that the
+network puts on stage B's tank at its peak.
+
+| gate network | least Re(Y_in) | follower gain, 10 / 14 / 18 GHz | Re(Y_in) at 18 GHz |
+|---|---|---|---|
+| 3.3 ohm (as drawn) | -2.90 mS | -3.18 / -4.00 / -4.82 dB | -2.62 mS |
+| 20 ohm | -0.75 mS | -3.04 / -3.90 / -4.89 dB | +2.88 mS |
+| 20 ohm, 700 ohm to VDD | +0.65 mS | -3.28 / -4.14 / -5.12 dB | +3.94 mS |
+| 20 ohm with 0.5 pF across, 700 ohm to VDD | +0.15 mS | -3.88 / -5.09 / -6.26 dB | +0.38 mS |
+| 6.5 ohm, 350 ohm to VDD | +0.72 mS | -3.30 / -4.11 / -4.92 dB | +1.24 mS |
+| 3.3 ohm, 280 ohm to VDD | +0.69 mS | -3.29 / -4.11 / -4.92 dB | +0.95 mS |
+
+A larger stopper lifts the conductance as ω², so it loads the top of the
+band long before it mends 5 to 10 GHz (20 ohm alone still leaves -0.75 mS
+at 8.6 GHz with 0.75 nH at Q = 20). A capacitor across the stopper adds
+reactance in series with the gate, which costs 0.7 to 1.4 dB of follower
+gain and leaves less margin than the same shunt without it. A resistor from the gate to VDD, the
+gate's own bias through LD3, adds a flat conductance. Once the shunt is in
+place the follower's gain hardly depends on the split (6.5 ohm with 350 ohm
+and 3.3 ohm with 280 ohm differ by 0.01 dB), so we chose on the load left
+on stage B's tank. With the kit's rppd, 6.7 ohm with 347 ohm gave 0.3 dB
+less gain at 18 GHz in the sp bench than 3.3 ohm with 282 ohm (tt and
+ss_hot, scratch configurations). R1 therefore stays at 3.3 ohm, and
+R3, rppd 2 x 1.9 um (281 ohm), joins G to VDD. It carries no DC current.
+rhigh would move by 15 % between 27 and -40 C, so R3 is rppd.
+
+In the layout R3 sits beyond the right end of R1 with its lower end on R1's
+gate plate, and its upper end reaches the follower's drain strap (VDD) on
+metal3. The cell grew from 6266 to 6374 um2 because R2 moved right of R3.
+
+### Results
+
+Least Re(Y_in) from 1 to 40 GHz, the worst of the five loads, in mS (scratch
+deck; before is c5eed45, after is b3d2ff7):
+
+| corner | before, extracted | after, extracted | before, schematic | after, schematic |
+|---|---|---|---|---|
+| tt | -2.54 (no LO, 17.5 GHz) | +1.00 (no LO, 17.7 GHz) | -2.70 (0.4 nH Q 20, 14.2 GHz) | +0.88 (0.4 nH Q 20, 14.2 GHz) |
+| ss_hot | -2.27 (no LO, 16.6 GHz) | +0.97 (no LO, 16.9 GHz) | -2.43 (0.4 nH Q 20, 13.8 GHz) | +0.85 (0.4 nH Q 20, 13.8 GHz) |
+| ss_cold | -2.60 (no LO, 17.7 GHz) | +0.66 (no LO, 17.9 GHz) | -2.78 (0.4 nH Q 20, 14.4 GHz) | +0.52 (0.4 nH Q 20, 14.4 GHz) |
+| ff_cold | -2.87 (no LO, 18.1 GHz) | +1.02 (no LO, 18.3 GHz) | -3.01 (0.4 nH Q 20, 14.5 GHz) | +0.92 (0.4 nH Q 20, 14.5 GHz) |
+
+Each load on the extracted cell, before / after, in mS (scratch deck):
+
+| corner | no LO | 0.4 nH, Q 10 | 0.75 nH, Q 10 | 0.4 nH, Q 20 | 0.75 nH, Q 20 |
+|---|---|---|---|---|---|
+| tt | -2.54 / +1.00 | -2.41 / +1.14 | -2.15 / +1.41 | -2.51 / +1.04 | -2.31 / +1.25 |
+| ss_hot | -2.27 / +0.97 | -2.18 / +1.07 | -1.98 / +1.28 | -2.26 / +0.99 | -2.11 / +1.15 |
+| ss_cold | -2.60 / +0.66 | -2.48 / +0.80 | -2.21 / +1.07 | -2.58 / +0.69 | -2.38 / +0.90 |
+| ff_cold | -2.87 / +1.02 | -2.69 / +1.21 | -2.38 / +1.52 | -2.81 / +1.09 | -2.56 / +1.34 |
+
+Follower gain from IN to the 150 fF without LO, 10 / 14 / 18 GHz in dB
+(scratch deck):
+
+| corner | before, extracted | after, extracted | before, schematic | after, schematic |
+|---|---|---|---|---|
+| tt | -3.18 / -4.00 / -4.82 | -3.22 / -4.02 / -4.82 | -3.09 / -3.84 / -4.57 | -3.20 / -3.94 / -4.67 |
+| ss_hot | -3.54 / -4.41 / -5.26 | -3.55 / -4.41 / -5.25 | -3.43 / -4.23 / -5.00 | -3.53 / -4.33 / -5.10 |
+| ss_cold | -3.09 / -3.86 / -4.62 | -3.12 / -3.87 / -4.63 | -3.02 / -3.73 / -4.43 | -3.12 / -3.83 / -4.54 |
+| ff_cold | -2.90 / -3.67 / -4.46 | -2.95 / -3.70 / -4.47 | -2.82 / -3.52 / -4.22 | -2.93 / -3.63 / -4.33 |
+
+With LO the gain moves by as little (0.11 dB at most). The extracted cell
+loses less than the schematic because the flip of M8 (below) takes some
+capacitance off OUT. The block row of the drawn cell (`signoff run` of
+lna_sf's configuration at b3d2ff7) reads -3.93, -4.60 and -3.39 dB at tt,
+ss_hot and ff_cold, against -3.89, -4.59 and -3.33 dB before.
+
+### Cost in the chain
+
+The negative conductance was part of stage B's gain near 18 GHz, so the
+chain pays for the network there. The sp bench on the extracted core
+(`signoff sim signoff/lna.toml sp --corner CORNER --samples 0`, the before
+column through a scratch configuration that names the cell as built at
+c5eed45), in dB:
+
+| corner | least gain, before | least gain, after | gain at 18 GHz, before / after | stage B at 18 GHz, before / after | least gain, after, with LO 0.4 nH |
+|---|---|---|---|---|---|
+| tt | 17.10 | 12.15 | 17.10 / 12.15 | 16.73 / 12.34 | 17.41 |
+| ss_hot | 11.61 | 7.50 | 11.61 / 7.50 | 14.72 / 10.97 | 12.81 |
+| ss_cold | 16.77 | 12.20 | 16.77 / 12.20 | 16.85 / 12.75 | 17.40 |
+| ff_cold | 19.53 | 14.77 | 20.37 / 14.77 | 18.12 / 13.17 | 19.86 |
+
+The least gain sits at 18 GHz in every case but ff_cold before. S11 and mu between the 50 ohm
+ports move by less than 0.04 dB and 0.01. The last column is a scratch copy
+of the upper level with LO (ind_q10, 0.4 nH) between the follower and
+RFOUT. It brings the least gain back above the before column, with mu at
+1.225. With 0.75 nH the least gain is 15.36 dB at tt and mu 1.110.
+
+With every inductor and T1 at Q = 20 (scratch copy of the passives, sp
+bench), the least mu from 10 to 18 GHz rises from 1.327, 1.434, 1.281 and
+1.180 to 1.550, 1.604, 1.514 and 1.451 at tt, ss_hot, ss_cold and ff_cold,
+and the least gain falls from 18.58, 14.56, 18.14 and 20.84 dB to 15.91,
+11.05, 16.05 and 18.62 dB.
+
+The main bench (`signoff sim signoff/lna.toml main`, same arrangement) gives
+a 14 GHz tone gain 0.6 to 0.7 dB lower at every corner (19.24 to 18.61 dB
+at tt, 15.09 to 14.48 dB at ss_hot). The ring-down 1 ns after the tone moves
+from -36.2, -34.9, -33.9 and -35.1 dB to -34.7, -34.8, -32.3 and -36.0 dB at
+tt, ss_hot, ss_cold and ff_cold. The network does not mend the ring-down,
+which the upper level notes trace to a 10.6 GHz mode of LD1 and LD2.
+
+### RFOUT after the flip of M8
+
+M8 is now drawn with its sources on the outer diffusions of each copy
+(S D S ... D S, five drains on ten fingers), so RFOUT has only inner, shared
+drains. The copies stay separate instances 0.6 um apart, and the grouping of
+the extracted fingers still counts two outer diffusions (now sources) a copy.
+In the flipped row only the drains get the generator's via1 and metal2.
+
+| RFOUT (net OUT) | before, c5eed45 | after, b3d2ff7 |
+|---|---|---|
+| Magic's wiring capacitance, sum of the net-to-net lines | 107.8 fF (VSS 49.7, VDD 32.3, GS 21.0) | 106.3 fF (VSS 49.2, VDD 32.3, GS 20.1) |
+| M8's drain diffusion, nine copies (grouped netlist) | 49.5 um2, 310 um | 42.8 um2, 259 um |
+| capacitance that the follower drives at 14 GHz, extracted (scratch deck) | 350.9 fF (tt), 355.6 fF (ss_cold) | 343.0 fF (tt), 347.6 fF (ss_cold) |
+
+The flip takes about 8 fF off RFOUT at every corner, and most of that is
+junction capacitance. The wiring capacitance hardly moves, because most of
+it is the coupling between the drain and source columns inside each device.
+
 ## Design failures
 
 - The first follower lost 5 dB at 10 GHz. It was one instance with 160
@@ -357,6 +516,10 @@ to design review.
   of the design review (R12), mostly from M8's drain.
 - Input compression near -27 dBm at 14 GHz (tt) misses the -25 dBm stretch
   row. A stronger follower buys it back at the cost of gain at ss_hot.
+- The follower's gate shunt R3 costs the chain 4.1 to 5.6 dB at 18 GHz on
+  the extracted core (Follower gate network, Cost in the chain). The tanks
+  have not been retuned for it, and the series LO that brings it back is
+  only in a scratch copy of the upper level.
 
 ## Not run
 
