@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_in lna_gain lna_sf lna_bias lna_cmp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist cosim layout extracted test typical datasheet clean crossings supply mismatch drift
+.PHONY: all netlist cosim layout extracted test typical datasheet clean crossings supply mismatch drift stability tolerance
 all: netlist cosim layout extracted
 
 netlist: $(NETLISTS)
@@ -58,7 +58,7 @@ layout:
 extracted: netlist layout
 	@mkdir -p build/extracted
 	@for cell in $(LAYOUT_CELLS); do \
-	  signoff extract signoff/$$cell.toml $$cell > build/extracted/$$cell.log 2>&1 \
+	  signoff extract -D grouped= signoff/$$cell.toml $$cell > build/extracted/$$cell.log 2>&1 \
 	    || { cat build/extracted/$$cell.log; exit 1; }; \
 	  python3 layout/group_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.grouped.spice || exit 1; \
 	done
@@ -108,6 +108,15 @@ supply: all
 
 drift: all
 	python3 benches/drift.py doc/runs/drift.md
+
+stability: all
+	$(RECORD) doc/runs/stability_q.md "Every inductor at Q = 7 and Q = 20" \
+	  signoff/lna.toml sp main --corner tt,ff_cold --at inductor_q=7,20 --samples 0 -j 8
+	$(RECORD) doc/runs/stability_routes.md "Route estimates at half and one and a half times, with the main transient" \
+	  signoff/lna.toml sp main --corner tt,ff_cold --at route_scale=0.5,1.5 --samples 0 -j 8
+
+tolerance: all
+	python3 benches/tolerance.py doc/runs/tolerance.md
 
 mismatch: all
 	$(RECORD) doc/runs/mismatch.md "Trim over 300 mismatch samples" \

@@ -53,6 +53,16 @@ vprobe_m8d probe_m8d probe_m8s dc 0
 vprobe_m8s probe_m8s 0 dc 0
 xprobe_m8 probe_m8d probe_m8g probe_m8s 0 sg13_lv_nmos w={unit_w_m8} l=0.13u ng={unit_ng_m8} m=1 rfmode=1
 
+* Follower probe: a copy of lna_sf with LO and the mixer, set after the
+* search to the DUT's supply, bias and tank voltage, for the real part of
+* its input admittance. Its nets touch nothing of the DUT.
+vprobe_sf_in probe_sf_in 0 dc 0 ac 1
+vprobe_sf_vdd probe_sf_vdd 0 dc 0
+vprobe_sf_vb probe_sf_vb 0 dc 0
+xprobe_sf probe_sf_vdd 0 probe_sf_in probe_sf_out probe_sf_vb lna_sf
+xprobe_lo probe_sf_out probe_sf_rfout ind_lumped l={lo} q={inductor_q}
+cprobe_mixer probe_sf_rfout 0 150f
+
 .include benches/trim_search.inc
 .include benches/bias_report.inc
 
@@ -137,6 +147,18 @@ foreach device m1 m2 m3a m4a m3b m4b m7 m8
   let value = @n.xprobe_{$device}.nsg13_lv_nmos[vds] - @n.xprobe_{$device}.nsg13_lv_nmos[vdss]
   echo "{$device}_headroom_v = $&value"
 end
+
+* least input conductance of the follower with its network, 1 to 40 GHz
+let value = v(xdut.out3)
+alter vprobe_sf_in dc = $&value
+let value = v(xdut.vddf)
+alter vprobe_sf_vdd dc = $&value
+let value = v(xdut.vb4)
+alter vprobe_sf_vb dc = $&value
+ac dec 40 1G 40G
+let gin_ms = 1e3 * real(-i(vprobe_sf_in) / v(probe_sf_in))
+let value = vecmin(gin_ms)
+echo "follower_gin_min_ms = $&value"
 
 * codes 0 and 31 must move the supply current and the gain
 foreach code 0 31

@@ -35,8 +35,9 @@ drives TRIM4 to TRIM0 of the macro through standard buffers.
    100 us ramp, wait at least 105 us from the start of the ramp. The startup
    bench shows every bias current within 2 % of its final value no later than
    3.23 us after the supply reaches 90 % (ss_hot, 100 us ramp), against 5 us
-   allowed by the specification, so 105 us leaves about 6 us after 90 %.
-   After a 1 us ramp, 10 us is enough.
+   allowed by the specification. A 100 us ramp reaches 90 % at 90 us, so a
+   wait of 105 us from its start leaves 15 us after that point. After a 1 us
+   ramp, 10 us is enough.
 
 Keep CLK low while waiting. The comparator and the search act only on clock
 edges, so an early clock would decide on a bias that is still moving.
@@ -54,8 +55,19 @@ edges, so an early clock would decide on a bias that is still moving.
    on the sixth falling edge after start was seen (3.0 us of clock).
 4. Stop CLK once done is high. If done has not risen after 8 clock cycles,
    the part fails the trim.
-5. Read code[4:0]. Code 0 or 31 shows a reference at or beyond the end of
-   the DAC's range, and the part fails the trim.
+5. Read code[4:0]. Codes 0 and 31 are results like any other, and the part
+   is judged by the last decision there, not failed outright. The search
+   ends on code 0 when the reference sits near the bottom of the DAC's
+   window, as it does at slow MOS with fast passives, where the supply
+   current after trim is still within limits. To judge such a part, apply
+   the code in load mode, give one more clock cycle and read CMP at its
+   rising edge (CMP high: replica above the reference). At code 0, CMP low
+   means that the replica has come down to the reference, so the search
+   ended within half an LSB and the part passes the trim. CMP high means
+   that the reference lies beyond the window and the replica stays above
+   it. The part then passes only if its supply current, measured after the
+   trim, is within the specification's 6 % of typical. Code 31 is judged
+   the same way with the sense reversed (CMP high passes).
 
 A reset during the search stops it and returns the code to 16. The search
 then starts again from code 16 on the next start.
