@@ -10,11 +10,11 @@
 * together. inductor_q sets the Q of every inductor and of T1 (10 in every
 * bench of the limits; make stability runs 7 and 20).
 .param inductor_q=10
-.param l_series=0.328n t1_l1=0.141n t1_l2=0.565n t1_k=0.84
-.param ld1=0.624n ld2=0.626n ld3=0.214n
-.param ls2=1.0n lo=0.70n
+.param l_series=0.383n t1_l1=0.13425n t1_l2=0.537n t1_k=0.85
+.param ld1=0.652n ld2=1.184n ld3=0.207n
+.param ls2=0.960n lo=0.691n
 * tank dampers, rppd 1 um wide (about 264 ohm a micron of length)
-.param rd1_l=10.7u rd2_l=3.7u rd3_l=9.0u
+.param rd1_l=12.8u rd2_l=2.9u rd3_l=4.9u
 
 .subckt lna_top VDD VSS RFIN RFOUT IREF CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMP
 
