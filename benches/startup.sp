@@ -2,7 +2,9 @@ startup: bias start-up of the macro on 1 us and 100 us supply ramps, and dropout
 
 .include spice/passives.spice
 .include spice/lna_top.spice
-.option method=gear reltol=1e-4
+* pivrel as in the trim bench: with the rebuilt RF chain the 1 us ramp stopped
+* on a time step too small at ff_cold without it
+.option method=gear reltol=1e-4 pivrel=1e-6
 
 .param tramp=1u
 
