@@ -25,10 +25,11 @@ open; the figures are in signoff/pending and the README.
        15.5 GHz. The input stage was designed first with stage A as its load,
        at tt and ss_hot, with three recorded attempts and the n < 2 fallback
        (design notes "lna_in: input stage").
-     - nf bench, every corner, printing the shares of M1, M2, L1, L2, LD1
-       and stage A at 10, 14 and 18 GHz. Open: NF misses at every corner,
-       7.75 dB at tt and 10.45 dB at ss_hot, at 18 GHz, where M2 gives 32 %
-       of the output noise (signoff/pending).
+     - nf bench, every corner, printing the shares of L1, L2 and LD1 at
+       10, 14 and 18 GHz. Out of reach, with its records in doc/attempts:
+       8.08 dB at tt and 10.35 dB at ss_hot at 18 GHz on the rebuilt
+       extracted core (Results of the rebuild, design notes "Upper level and
+       benches").
    * - R2
      - Gain budgeted as a sum of stage peaks. As a product, 18 GHz gives
        6 to 11 dB at tt and 10 GHz about 9 dB.
@@ -38,7 +39,8 @@ open; the figures are in signoff/pending and the README.
        follower"). Tanks retuned on the whole macro at ss_hot (design notes
        "Upper level and benches").
      - sp bench, every corner, printing the gain and each stage's gain at
-       10, 14 and 18 GHz. Gain met at every corner, 13.07 dB at ss_hot.
+       10, 14 and 18 GHz. Gain met at every corner on the rebuilt extracted
+       core, 16.79 dB at ss_hot (commit eb46de3).
    * - R3
      - Cgd at M1's drain acts as a shunt near 2·Cgd at the gate, so S11 is
        -7.7 dB at 11 GHz.
@@ -47,15 +49,17 @@ open; the figures are in signoff/pending and the README.
        across it, M2 sized against the Miller shunt.
      - lna_in S11 with its wire estimate and stage A as load at tt, ss_hot
        and ff_cold (design notes "lna_in: input stage"); sp bench s11 at
-       every corner, -10.45 dB or less.
+       every corner, -9.80 dB or less on the rebuilt extracted core (commit
+       eb46de3).
    * - R4
      - Gain read as S21 would have the follower drive 50 ohm, 2.2 dB low
        against the 150 fF load.
      - medium
      - gain = S21·(1 + GL)/(1 - S22·GL) with GL of 150 fF, from the same
        sweep as mu.
-     - tests/test_sparam.py known answers. At tt the sp gain at 14 GHz is
-       23.34 dB and main.gain_db 23.21 dB.
+     - tests/test_sparam.py known answers. At tt on the rebuilt extracted
+       core the sp gain at 14 GHz is 21.50 dB and main.gain_db 21.50 dB
+       (commit eb46de3).
    * - R5
      - L2's series resistance degenerates M1's bias about 11 % low, which
        the replica does not see.
@@ -289,3 +293,91 @@ independent reading. Its findings follow, with the same columns.
        an exact half unit so that it tests the logic alone.
      - logic bench (design notes "lna_trim: trim search and its testbenches"); idd_trim at every corner and
        make mismatch.
+
+Review of the drawn core, model and trim path
+---------------------------------------------
+
+The drawn and extracted core, the model and the documents were reviewed by
+simulating copies of the project at its landed state, with the extracted
+fingers regrouped as drawn. The rows that the RF rebuild answers follow.
+Each figure is extracted unless marked and names its run in the design
+notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R31
+     - The extracted netlists merged each device's fingers into other
+       groups than drawn. Regrouped as drawn, the least gain is 11.61 dB at
+       ss_hot and S11 -7.00 dB at ss_hot and -7.30 dB at tt.
+     - high
+     - layout/group_fingers.py groups the fingers into the drawn copies,
+       counted from each copy's two outer diffusions; the schematics draw
+       the same copies; M1 stays 20 copies (2 ohm of gate resistance); the
+       input re-centred with k of 0.85 and L2 of 0.537 nH.
+     - tests/test_group_fingers.py (copies of 2 and of 5 fingers) and
+       tests/test_drawn_devices.py (schematic against grouped extraction,
+       cell by cell); sp at every corner, least gain 16.79 dB at ss_hot and
+       S11 -9.80 dB at worst (commit eb46de3).
+   * - R32
+     - The gain peaked 12.3 to 13.8 dB above its least value, with the
+       least value at the band's edges.
+     - high
+     - Gain-bandwidth budget on paper at ss_hot before tuning (design notes
+       "Upper level and benches", Gain-bandwidth budget); less tank
+       capacitance, LS2, LO and a damper across each tank, in that order.
+     - sp at every corner printing least gain, flatness and each stage's
+       gain at 10, 14 and 18 GHz: flatness 2.63 to 2.93 dB, the stretch
+       row of 2 dB still missed and printed.
+   * - R33
+     - The follower into 150 fF has a negative input conductance in the
+       band, driven from LD3's inductive side; with every inductor at
+       Q = 20, mu fell to 0.85 in a copy.
+     - high
+     - A 282 ohm rppd from the follower's gate to VDD in lna_sf; Q a
+       parameter of the inductor models (inductor_q).
+     - sp prints follower_gin_min_ms, held above zero by the row
+       follower_conductance: 1.04 to 1.48 mS over the four corners. make
+       stability (doc/runs): STABILITY_Q.
+   * - R34
+     - Ring-down of -30.0 to -32.9 dB: a 10.6 GHz mode of Q 14 and a 17 GHz
+       mode on LD3.
+     - high
+     - Every tank at a loaded Q of about 3 or less through its damper and
+       the series peaking, with the follower's conductance positive.
+     - main at every corner: -58.9 to -63.4 dB (commit eb46de3).
+   * - R35
+     - The model was fitted and compared at 14 GHz only, and was up to
+       4.3 dB off the blocks inside the band.
+     - medium
+     - Stages fitted from their block runs over 8 to 20 GHz, with a
+       band-pass per tank and low-pass sections for LS2 and LO.
+     - model bench at every corner printing its error at 10, 14 and
+       18 GHz; rows model_gain (locked), model_err_10ghz and
+       model_err_18ghz: MODEL_STATUS.
+   * - R36
+     - The drains of M4 (both of each 2-finger copy) and of M2 (one a copy)
+       sat on outer, unshared diffusions of the tank nodes.
+     - medium
+     - M2 drawn as 15 copies of 4 fingers and M3, M4 and M8 drawn source,
+       drain, source, so every tank-node drain is shared; copies kept apart.
+     - layout notes, Extracted wiring capacitance: stage A's OUT 160.2 to
+       131.1 fF, the input stage's 89.7 to 86.4 fF, the follower's output
+       350.9 to 343.0 fF (tt); sp at every corner.
+   * - R37
+     - Documents carried figures no run named or that were stale; the
+       tester's wait after the ramp and its handling of codes 0 and 31 were
+       wrong; the nf pending row said 'tool:'.
+     - medium
+     - Figures name their command and commit; the tester's timing counts
+       from the ramp's 90 % point and codes 0 and 31 are judged by a last
+       decision; nf records in doc/attempts, the pending row without
+       'tool:'.
+     - Reading of the README, datasheet, tester procedure and this table
+       against the runs of the rebuild.

@@ -13,21 +13,26 @@ branch matches the reference current from the tester.
 ```
             VDD (bond wire 0.5 nH + 0.2 ohm; 29 pF plus a damped 29 pF, then a
               |     50 pH route and a 19 pF tap with a damped 8 pF to each stage)
-              |                |                 |                |
-             LD1 0.502 nH     LD2 0.454 nH      LD3 0.226 nH       |
-              |                |                 |               M7 follower --+-- RFOUT --> mixer 150 fF
- RFIN ---+   M2 CG ---C--+   M4 CG ---C--+     M4 CG ------------+             |
-         |    |           |    |          |      |                             M8 sink
-         |   L1 (T1)      +-- M3 CS       +---- M3 CS
-         +-- M1 CS            stage A          stage B
+              |                    |                        |                   |
+          LD1 0.652 nH ||      LD2 1.184 nH ||          LD3 0.207 nH ||         |
+          RD1 3.4 kohm         RD2 0.77 kohm            RD3 1.3 kohm           M7 follower --LO 0.691 nH--+-- RFOUT --> mixer 150 fF
+              |                    |                        |                   |  (gate: 3.3 ohm,           |
+ RFIN ---+   M2 CG ------C--+     M4 CG --LS2 0.960 nH--C--+  M4 CG ---- 3.3 ohm-+   282 ohm to VDD)        M8 sink
+         |    |              |     |                       |    |
+         |   L1 (T1) + 0.383 nH    +-- M3 CS               +---- M3 CS
+         +-- M1 CS                  stage A                      stage B
               |
-             L2 (T1), M opposing, n = 2, k = 0.78
- |<-- lna_in -->|<-- lna_gain -->|<-- lna_gain -->|<-- lna_sf -->|
+             L2 (T1), M opposing, n = 2, k = 0.85, L2 0.537 nH
+ |<-- lna_in -->|<---- lna_gain ---->|<------ lna_gain ------>|<---- lna_sf ---->|
 
  IREF --> lna_bias: VGS/R reference with start-up, DAC, common master, stage masters, replica --> VB1..VB4, IREP
  CLK  --> lna_cmp: IREP against IREF, node reset each cycle, StrongARM and SR latch --> CMP
  CMP  --> lna_trim (SystemVerilog, d_cosim in ngspice) --> TRIM[4:0] through standard buffers --> lna_bias
 ```
+
+The inductors, T1 and the tank dampers (RD1 to RD3, kit rppd) sit in
+lna_top outside the drawn core. LS2 joins stage A's tank to stage B's
+coupling capacitor, and LO peaks the follower's source into the mixer.
 
 ## Results
 

@@ -59,6 +59,168 @@ back only 0.5 dB of it, so it was not adopted.
 | Gain at 14 GHz fell from 23.3 to 16.0 dB at tt once each stage had its own route and tap, before any other estimate | Each tap had only 3 pF of low-loss MIM, so at 14 GHz the damper branch (3 ohm and 10.8 pF) carried the tank current, in series with LD3 (22 ohm at 14 GHz, 2.2 ohm of its own loss) | 16 pF of low-loss MIM at each tap, with the damper's 8 pF and 3 ohm in parallel, so the tap resonance falls below the band. The route estimates then cost 1.0 dB of least gain at ss_hot |
 | Least gain of 12.25 dB at 10 GHz at the crossing of slow MOS with fast passives (ss_hot_bcs), against 13.71 dB at ss_hot | The tanks were retuned at ss_hot with the MIM at wcs. The tap capacitors take part in the tuning of the 10 GHz edge, and at bcs the 16 pF taps were 20 % smaller than during the search | Low-loss tap capacitors of 80 x 80 um (19 pF), sized for the low corner. 13.04 dB at ss_hot_bcs (Least gain with fast passives) |
 
+## Rebuild on the devices as drawn
+
+The first drawn core met the gain and S11 rows only because its extracted
+netlists merged every device's fingers into one instance. The kit's RF model
+puts about 40 ohm of gate resistance into each instance and part of its
+capacitance into each finger, so the merge flattered the input and the gain
+stages. layout/group_fingers.py now groups the extracted fingers back into
+the copies as drawn (a known-answer test covers copies of 2 and of 5
+fingers), and tests/test_drawn_devices.py compares the grouped netlist of
+each RF cell with its schematic, device by device. The whole chain was then
+rebuilt on those netlists. The sections after this one describe the first
+drawn core and are kept for the failures met there.
+
+### Starting point
+
+The first drawn core with its fingers grouped as drawn, nothing else
+changed, from `signoff sim signoff/lna.toml sp nf main --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0` at commit c5eed45 (RF cells
+extracted, lna_bias and lna_cmp as schematics):
+
+| corner | least gain | flatness | gain at 10 / 14 / 18 GHz | S11 worst | mu | NF, greatest | main gain | ring-down |
+|---|---|---|---|---|---|---|---|---|
+| tt | 17.10 dB | 12.31 dB | 17.81 / 19.86 / 17.10 dB | -7.30 dB | 1.264 | 8.03 dB | 19.24 dB | -36.2 dB |
+| ss_hot | 11.61 dB | 13.74 dB | 13.52 / 15.81 / 11.61 dB | -7.00 dB | 1.260 | 10.66 dB | 15.09 dB | -34.9 dB |
+| ss_cold | 16.77 dB | 13.32 dB | 18.63 / 19.32 / 16.77 dB | -7.05 dB | 1.264 | 7.40 dB | 18.70 dB | -33.9 dB |
+| ff_cold | 19.53 dB | 11.88 dB | 20.38 / 22.06 / 20.37 dB | -7.91 dB | 1.265 | 6.25 dB | 21.49 dB | -35.1 dB |
+
+The gain peaked 12 to 14 dB above its least value at every corner, and S11
+missed the specification's -8 dB at every corner.
+
+### Gain-bandwidth budget
+
+We split the chain at ss_hot into node capacitances and stage
+transconductances before tuning anything. A scratch copy of the sp deck at
+fixed codes injected a test current at each tank node to read its
+admittance, took the inductor's own admittance out, and divided each stage's
+voltage gain by its node impedance (c5eed45, extracted, ss_hot):
+
+| node | whole capacitance | stage transconductance | stage gain at 10 / 14 / 18 GHz |
+|---|---|---|---|
+| out1 (input stage, LD1) | 348 to 361 fF | 23 to 35 mS from M1's gate | 12.2 / 9.4 / 0.8 dB (2·Vout1/Vs) |
+| out2 (stage A, LD2) | 427 to 440 fF | 28 to 32 mS | 9.5 / 6.8 / -1.1 dB |
+| out3 (stage B, LD3) | 324 to 374 fF, with -0.5 mS at 18 GHz | 30 mS | -4.4 / 3.7 / 16.1 dB |
+| follower into 150 fF | | | -3.5 / -4.3 / -5.1 dB |
+
+A single tank holds gm·QL/(ω0·C) at its peak, so each gain stage carries a
+gain-bandwidth of gm/(2π·C), about 11 GHz here. At a loaded Q of 3 a stage
+then gives about 7.5 dB at its peak and is 3 dB down 2.3 GHz either side.
+Three such tanks staggered across 10 to 18 GHz, with the input stage's 1/f
+transconductance from the source and the follower's 4 to 5 dB of loss, come
+to about 12 dB flat within 3 dB, which is what the probe of the plan found
+with tanks and damping alone. The stage B tank leaned on the follower's
+negative input conductance to reach its 18 GHz peak, which is the mode that
+rang.
+
+The budget therefore takes the levers in this order:
+
+1. Less capacitance on the tank nodes. The drains of M2 and M4 and the sink
+   M8 were redrawn on shared diffusions (layout notes, Extracted wiring
+   capacitance): stage A's OUT went from 160 to 131 fF, the input stage's
+   from 90 to 86 fF, the follower's output from 351 to 343 fF, all at tt.
+   M4 stays 44 copies: 36 copies would save 23 fF but leave M3 40 mV of
+   VDS - VDSAT at ss_cold against the 50 mV that the headroom budget asks.
+2. LS2 between stage A's tank node and stage B's coupling capacitor. It
+   splits out2 into M4's drain side and stage B's input (C1 in series with
+   M3's gate), so each capacitance sees only part of the other. Stage A's
+   tank is then tuned low and heavily damped, and the LS2 section lifts the
+   top of the band.
+3. LO between the follower's source and RFOUT. It resonates the 150 fF load
+   against the follower's own output capacitance near the top of the band,
+   where the follower lost most (computed series resonance of 0.69 nH with
+   343 fF and 150 fF in series: 18.8 GHz).
+4. A kit damper across each tank, for a loaded Q of about 3 or less and no
+   pole that rings.
+5. T1's k raised from 0.78 to 0.85 with L2 longer, which adds inductance in
+   the gate loop for the same real part, because at n = 2 the real part
+   follows (1 - k/2)·L2.
+
+LS1 was tried and the search drove it to 0.03 to 0.04 nH, because splitting
+out1 moves LD1 and with it the input's Miller shunt and S11, so it was left
+out. More stage current was not needed: the chain closed its budget at
+33.7 mW at tt, and the 1.3 mW left under the 35 mW target is kept for the
+bias masters' share of the trim error.
+
+The follower's input conductance is held positive by a 282 ohm rppd from
+its gate to VDD inside lna_sf (design notes "Gain stages and source
+follower", Follower gate network). Alone that shunt cost the chain 4 to 6 dB
+at 18 GHz, because the negative conductance had been adding to stage B's
+gain, and LO and the retune gave it back.
+
+### Tuning
+
+With the cells redrawn, every value was searched at the four corners at
+once in the scratch deck (sweep 0.5 to 40 GHz at the operating-point codes,
+ring-down predicted from the sweep as in Ring-down after the tone below):
+LD1, LD2, LD3, LS2, LO, L2 (L1 = L2/4), k, the series inductor and the three
+damper lengths. The objective took the least gain at the worst corner up to
+16.8 dB and then the flatness, with S11 held at -9.8 dB or less, mu at 1.12
+or more and the predicted ring-down at -50 dB or less. A first search for
+the least gain alone reached 19.1 dB at ss_hot with 3.1 to 3.6 dB of
+flatness. Since the least gain is the binding row and flatness the stretch
+row, we kept 0.8 dB of margin over the 16 dB target and spent the rest on
+flatness.
+
+| element | value |
+|---|---|
+| LD1, LD2, LD3 | 0.652, 1.184, 0.207 nH |
+| LS2, LO | 0.960, 0.691 nH |
+| T1 | L1 0.134 nH, L2 0.537 nH, k 0.85, in series 0.383 nH from M1's drain |
+| dampers (rppd, 1 um wide) | 12.8 um (about 3.4 kohm) across LD1, 2.9 um (0.77 kohm) across LD2, 4.9 um (1.3 kohm) across LD3 |
+
+LS2 with stage B's input (about 240 fF through C1, computed) resonates near
+10.5 GHz, and LO's series resonance is computed at 18.8 GHz. Both sit inside
+the 1 to 40 GHz sweep of mu, which stays at 1.12 or more.
+
+### Results
+
+Extracted core with its devices as drawn, from `signoff sim signoff/lna.toml
+sp nf main trim startup --corner tt,ss_hot,ss_cold,ff_cold --samples 0` at
+commit eb46de3 (lna_bias and lna_cmp as schematics; startup from the run
+after its pivot tolerance was set, commit 69b3cd6):
+
+| corner | least gain | flatness | gain at 10 / 14 / 18 GHz | S11 worst | mu | mu in the band | follower conductance | NF, greatest | main gain | ring-down |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 20.80 dB | 2.63 dB | 21.15 / 21.50 / 20.80 dB | -10.06 dB | 1.121 | 1.271 | 1.37 mS | 8.08 dB | 21.50 dB | -63.4 dB |
+| ss_hot | 16.79 dB | 2.76 dB | 17.75 / 17.29 / 16.79 dB | -9.80 dB | 1.121 | 1.284 | 1.26 mS | 10.35 dB | 17.28 dB | -63.4 dB |
+| ss_cold | 20.62 dB | 2.93 dB | 21.94 / 21.36 / 20.87 dB | -9.88 dB | 1.120 | 1.255 | 1.04 mS | 7.44 dB | 21.36 dB | -62.1 dB |
+| ff_cold | 22.96 dB | 2.90 dB | 22.96 / 23.82 / 22.97 dB | -10.39 dB | 1.121 | 1.261 | 1.48 mS | 6.38 dB | 23.83 dB | -58.9 dB |
+
+Each stage's gain at ss_hot, tank node to tank node, as the sp bench prints
+it (stage B's includes LS2, the follower's LO):
+
+| stage | 10 GHz | 14 GHz | 18 GHz |
+|---|---|---|---|
+| input stage, 2·Vout1/Vs | 16.1 dB | 6.6 dB | -2.1 dB |
+| stage A | -7.2 dB | 2.1 dB | 14.0 dB |
+| stage B with LS2 | 7.7 dB | 2.0 dB | 2.9 dB |
+| follower with LO | -5.3 dB | -9.1 dB | -5.1 dB |
+
+The trim bench gives 33.74 mW at tt and IDD after trim within -1.22 to
+-0.12 % at the four corners. startup settles in 3.23 us at worst (ss_hot,
+100 us ramp). NF at 18 GHz is 10.35 dB at ss_hot against 10.66 dB before
+the rebuild, so no row was traded for it, and it stays out of reach
+(doc/attempts).
+
+Against the targets of the plan: least gain 16 dB or more at ss_hot is met
+(16.79 dB), flatness 3 dB or less at every corner is met (2.93 dB at worst),
+S11 -9.5 dB or less is met (-9.80 dB), the ring-down of -50 dB or less is
+met (-58.9 dB), mu 1.1 or more is met (1.120). The stretch flatness of 2 dB
+is not reached. Stability with every inductor at Q = 7 and 20 and with the
+routes at half and one and a half times, and tolerance of every inductor to
+5 %, are recorded in doc/runs (make stability, make tolerance).
+
+### Failures met in the rebuild
+
+| failure | cause | fix |
+|---|---|---|
+| Least gain 11.61 dB at ss_hot and S11 -7.00 dB once the extracted fingers were grouped as drawn | The finger merge had given each RF device one instance, and with it a fraction of the RF model's 40 ohm gate resistance per instance and a different split of its capacitance | Fingers grouped back into the drawn copies, with a device comparison against the schematic; the chain rebuilt on them |
+| The follower's gate shunt cost 4.1 to 5.6 dB of least gain at 18 GHz | The follower's negative input conductance had been cancelling stage B's tank loss, which was both a gain and the ringing mode | LO at the output and the retune above, with the shunt kept |
+| A series inductor before the follower (0.75 nH, in place of LS2) gave mu 0.66 to 0.86 and a 45 to 52 dB peak | It resonates with the follower's input, whose conductance is negative | Series peaking before stage B and at the output only |
+| The startup bench stopped with a time step too small at ff_cold, 0.37 us into the 1 us ramp, at the source resistor of RFIN, once the chain was rebuilt | A numerical stop of ngspice with the default pivot tolerance; a scratch copy with a 1 ns step limit ran through without any fast swing at the RF nodes | The trim bench's pivrel=1e-6 in the startup bench; a 10 ns step limit instead had moved the stop to tt |
+
 ## Tanks against the least gain at ss_hot
 
 With the real bias and the trim, the least gain over 10 to 18 GHz at ss_hot
