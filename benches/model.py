@@ -17,6 +17,7 @@ FIGURE = re.compile(r"^\s*(\w+) = ([-+0-9.eE]+|nan|inf)\s*$")
 BOLTZMANN = 1.380649e-23
 
 TONE_HZ = 14e9
+CHECK_HZ = [10e9, TONE_HZ, 18e9]
 COMPRESSION_HZ = 15e9
 FIT_LOW_HZ, FIT_HIGH_HZ, FIT_POINTS = 8e9, 20e9, 49
 # linear output amplitudes of stage B and the follower in their compression runs (V)
@@ -24,22 +25,31 @@ DRIVE_LEVELS = [0.01, 0.1, 0.2, 0.3, 0.4, 0.5, 0.65, 0.8]
 SWEEP_DBM = np.arange(-50.0, 6.0, 1.0)
 
 # RF elements of lna_top and the chain nodes each one touches
-RF_ELEMENTS = ["xin", "xls", "xt1", "xld1", "ctank1", "xga", "xld2", "ctank2",
-               "xgb", "xld3", "ctank3", "xsf"]
+RF_ELEMENTS = ["xin", "xls", "xt1", "xld1", "xrd1", "ctank1", "xga", "xld2", "xrd2", "ctank2", "xls2",
+               "xgb", "xld3", "xrd3", "ctank3", "xsf", "xlo"]
 NODE_USERS = {
     "rfin": {"xin"},
-    "out1": {"xin", "xld1", "ctank1", "xga"},
-    "out2": {"xga", "xld2", "ctank2", "xgb"},
-    "out3": {"xgb", "xld3", "ctank3", "xsf"},
-    "rfout": {"xsf"},
+    "out1": {"xin", "xld1", "xrd1", "ctank1", "xga"},
+    "out2": {"xga", "xld2", "xrd2", "ctank2", "xls2"},
+    "in_b": {"xls2", "xgb"},
+    "out3": {"xgb", "xld3", "xrd3", "ctank3", "xsf"},
+    "sf_out": {"xsf", "xlo"},
+    "rfout": {"xlo"},
 }
+PROBED_NODES = ["out1", "out2", "in_b", "out3", "sf_out"]
 
-# each block, its load and the tanks at its ends
+# Each block is its stage with the tank at its input and everything behind
+# it, so that every stage is loaded as in the macro. The stages are cascodes,
+# yet with stage A and its tank as the only load the input stage's response
+# was up to 2.2 dB off the macro's, and 0.4 dB without the follower.
+TANK1 = ["xld1", "xrd1", "ctank1"]
+TANK2 = ["xld2", "xrd2", "ctank2"]
+TANK3 = ["xld3", "xrd3", "ctank3"]
 BLOCKS = {
-    "in": ["xin", "xls", "xt1", "xld1", "ctank1", "xga", "xld2", "ctank2"],
-    "a": ["xld1", "ctank1", "xga", "xld2", "ctank2", "xgb", "xld3", "ctank3"],
-    "b": ["xld2", "ctank2", "xgb", "xld3", "ctank3", "xsf"],
-    "follower": ["xld3", "ctank3", "xsf"],
+    "in": ["xin", "xls", "xt1", *TANK1, "xga", *TANK2, "xls2", "xgb", *TANK3, "xsf", "xlo"],
+    "a": [*TANK1, "xga", *TANK2, "xls2", "xgb", *TANK3, "xsf", "xlo"],
+    "b": [*TANK2, "xls2", "xgb", *TANK3, "xsf", "xlo"],
+    "follower": [*TANK3, "xsf", "xlo"],
     "bias": [],
 }
 
@@ -117,7 +127,28 @@ def top_body(root):
     match = re.search(r"^\.subckt lna_top ([^\n]*)\n(.*?)^\.ends lna_top", text, re.MULTILINE | re.DOTALL)
     if not match:
         raise BenchError("spice/lna_top.spice: no subcircuit lna_top")
+    if re.search(r"^\+", match.group(2), re.MULTILINE):
+        raise BenchError("spice/lna_top.spice: continuation lines in lna_top are not read")
     return match.group(1).split(), match.group(2).splitlines()
+
+
+def element_nodes(fields):
+    plain = [field.lower() for field in fields[1:] if "=" not in field and "{" not in field]
+    return plain[:-1] if fields[0].lower().startswith("x") else plain[:2]
+
+
+def check_element(name, fields):
+    """An element on a chain node must be a known RF element on exactly its own nodes."""
+    touched = set(element_nodes(fields)) & set(NODE_USERS)
+    if name not in RF_ELEMENTS:
+        if touched:
+            raise BenchError(f"spice/lna_top.spice: {name} on {', '.join(sorted(touched))} is no RF element "
+                             "of the model bench")
+        return
+    expected = {node for node, users in NODE_USERS.items() if name in users}
+    if touched != expected:
+        raise BenchError(f"spice/lna_top.spice: {name} sits on {', '.join(sorted(touched)) or 'no chain node'}, "
+                         f"the model bench expects {', '.join(sorted(expected))}")
 
 
 def block_subckt(root, block, hold_irep=False):
@@ -129,6 +160,8 @@ def block_subckt(root, block, hold_irep=False):
     for line in body:
         fields = line.split()
         name = fields[0].lower() if fields and not line.startswith("*") else ""
+        if name:
+            check_element(name, fields)
         if name in RF_ELEMENTS:
             found.add(name)
             if name not in keep:
@@ -147,7 +180,7 @@ def block_subckt(root, block, hold_irep=False):
     if found != set(RF_ELEMENTS) or not metered:
         raise BenchError("spice/lna_top.spice: missing " + ", ".join(sorted(set(RF_ELEMENTS) - found) or ["xcmp"]))
     name = f"lna_block_{block}"
-    header = f".subckt {name} {' '.join(ports)} out1 out2 out3"
+    header = f".subckt {name} {' '.join(ports)} {' '.join(PROBED_NODES)}"
     return name, "\n".join([header, *lines, f".ends {name}"])
 
 
@@ -176,7 +209,7 @@ def preamble(env, root, title):
 
 def chain_deck(env, root):
     return "\n".join([
-        preamble(env, root, "model bench: lna_top at 14 GHz into the mixer after the trim search"),
+        preamble(env, root, "model bench: lna_top across the band into the mixer after the trim search"),
         f".include {root}/benches/held.inc",
         ".param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0",
         "vsource src 0 dc 0 ac 1",
@@ -185,9 +218,7 @@ def chain_deck(env, root):
         "cmixer rfout 0 150f",
         f".include {root}/benches/trim_search.inc",
         ".control",
-        f"ac lin 1 {TONE_HZ:g} {TONE_HZ:g}",
-        "let gain = db(2 * v(rfout) / v(src))",
-        'echo "chain_gain_db = $&gain"',
+        *ac_control("chain_ac.dat", ["v(src)", "v(rfout)"]),
         "foreach code 0 31",
         "  let level = $code / 31",
         "  alterparam trim4=$&level",
@@ -215,7 +246,7 @@ def block_deck(env, root, block, code, drive, control, hold_irep=False):
         fixture(root),
         f".param {code_levels(code)}",
         subckt,
-        f"xdut vddp 0 rfin rfout irefp clockp t4 t3 t2 t1 t0 cmp out1 out2 out3 {name}",
+        f"xdut vddp 0 rfin rfout irefp clockp t4 t3 t2 t1 t0 cmp {' '.join(PROBED_NODES)} {name}",
         *ties,
         *drive,
         ".control",
@@ -252,20 +283,19 @@ def tran_control(block, inputs, output):
 def response(run_dir, data, numerator, denominator):
     table = read(run_dir / data)
     frequency = column(table, "frequency", data)
-    top = complex_column(table, numerator, data)
-    bottom = complex_column(table, denominator, data) if denominator else np.ones_like(top)
-    return frequency, top / bottom
+    return frequency, complex_column(table, numerator, data) / complex_column(table, denominator, data)
 
 
-def compression_run(env, root, run_dir, block, code, node_in, node_out, load, h15, z15):
-    """Stage transfer at 15 GHz over drive level, from transients."""
+def compression_run(env, root, run_dir, block, code, node_drive, node_in, node_out, load, h15, z15):
+    """Stage transfer at 15 GHz over drive level, from transients. z15 is
+    node_in's voltage over the current into node_drive."""
     currents = [level / h15 / z15 for level in DRIVE_LEVELS]
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
     for index, current in enumerate(currents):
         control.append(f"set drive_amp_{index} = {current:.6e}")
     control += tran_control(block, f"v({node_in})", f"v({node_out})")
     drive = [".param drive_amp=1u",
-             f"idrive 0 {node_in} dc 0 sin(0 {{drive_amp}} {COMPRESSION_HZ:g})", *load]
+             f"idrive 0 {node_drive} dc 0 sin(0 {{drive_amp}} {COMPRESSION_HZ:g})", *load]
     run_ngspice(run_dir, f"{block}_compression", block_deck(env, root, block, code, drive, control))
     amplitudes_in, amplitudes_out = [], []
     for index in range(len(DRIVE_LEVELS)):
@@ -314,6 +344,19 @@ def run_model(run_dir, root, parameters, tones, tag):
     return windows
 
 
+def settle_ps(laws, count, least_ps):
+    """count decay times of the slowest law, each given as (gain, centre Hz, Q)."""
+    slowest = max(2 * q / (2 * np.pi * center_hz) for _, center_hz, q in laws)
+    return max(least_ps, math.ceil(count * slowest * 1e12))
+
+
+def worst_error_db(frequency, law, data):
+    """The law's largest error over 10 to 18 GHz, with its sign."""
+    inside = (frequency >= CHECK_HZ[0] * (1 - 1e-9)) & (frequency <= CHECK_HZ[-1] * (1 + 1e-9))
+    error = 20 * np.log10(np.abs(law[inside]) / np.abs(data[inside]))
+    return float(error[np.argmax(np.abs(error))])
+
+
 def main():
     env = environment()
     root = Path.cwd()
@@ -323,13 +366,15 @@ def main():
     print(f"transistor netlist: {kind} ({', '.join(f'{cell} {k}' for cell, k in kinds.items())}; "
           f"lna_bias and lna_cmp as given in {env['SIGNOFF_NETLIST']})")
 
-    # whole macro: search, gain at 14 GHz, supply current at codes 0 and 31
+    # whole macro: search, gain across the band, supply current at codes 0 and 31
     chain = run_ngspice(run_dir, "chain", chain_deck(env, root))
-    needs(chain, ["code_op", "chain_gain_db", "idd_code0", "idd_code31"], "chain")
+    needs(chain, ["code_op", "idd_code0", "idd_code31"], "chain")
     code = int(round(chain["code_op"]))
     if not 0 <= code <= 31:
         raise BenchError(f"chain: code {code} out of range")
     emit("code", code)
+    frequency, chain_gain = response(run_dir, "chain_ac.dat", "v(rfout)", "v(src)")
+    chain_gain = 2 * chain_gain
 
     # replica current at codes 0 and 31
     bias_control = []
@@ -340,8 +385,9 @@ def main():
     needs(bias, ["irep_code0", "irep_code31"], "bias")
 
     # input stage from the 50 ohm source, with its noise at 14 GHz
-    source = ["vsource src 0 dc 0 ac 1", "rsource src drive 50 temp=-10.15", "cblock drive rfin 100p"]
-    control = ac_control("in_ac.dat", ["v(out1)"]) + [
+    mixer = ["cmixer rfout 0 150f"]
+    source = ["vsource src 0 dc 0 ac 1", "rsource src drive 50 temp=-10.15", "cblock drive rfin 100p", *mixer]
+    control = ac_control("in_ac.dat", ["v(src)", "v(out1)"]) + [
         f"noise v(out1) vsource lin 1 {TONE_HZ:g} {TONE_HZ:g} 1",
         "setplot noise1",
         "let density = inoise_spectrum",
@@ -349,37 +395,45 @@ def main():
     ]
     noise = run_ngspice(run_dir, "in", block_deck(env, root, "in", code, source, control))
     needs(noise, ["inoise_v"], "in")
-    frequency, h_in = response(run_dir, "in_ac.dat", "v(out1)", None)
 
     # gain stages and follower, each driven by a current into its input tank
-    current = ["idrive 0 {node} dc 0 ac 1"]
-    stages = {}
-    for block, node_in, node_out, extra in [("a", "out1", "out2", []),
-                                            ("b", "out2", "out3", ["cmixer rfout 0 150f"]),
-                                            ("follower", "out3", "rfout", ["cmixer rfout 0 150f"])]:
-        drive = [line.format(node=node_in) for line in current] + extra
-        data = f"{block}_ac.dat"
+    for block, node_in, probes in [("a", "out1", ["out1", "out2", "in_b"]),
+                                   ("b", "out2", ["in_b", "out3", "rfout"]),
+                                   ("follower", "out3", ["out3", "rfout"])]:
+        drive = [f"idrive 0 {node_in} dc 0 ac 1", *mixer]
         run_ngspice(run_dir, block, block_deck(env, root, block, code, drive,
-                                               ac_control(data, [f"v({node_in})", f"v({node_out})"])))
-        stages[block] = response(run_dir, data, f"v({node_out})", f"v({node_in})")
-        table = read(run_dir / data)
-        stages[block] += (complex_column(table, f"v({node_in})", data),)
+                                               ac_control(f"{block}_ac.dat", [f"v({node})" for node in probes])))
 
-    # fits
-    in_gain, in_f0, in_q = model_fit.fit_bandpass(frequency, h_in)
-    fits = {"in": (in_gain, in_f0, in_q)}
-    for block in ["a", "b"]:
-        fits[block] = model_fit.fit_bandpass(stages[block][0], stages[block][1])
-    fits["follower"] = model_fit.fit_pole(stages["follower"][0], stages["follower"][1])
-    for block, fit in fits.items():
-        emit(f"{block}_gain", fit[0])
-        emit(f"{block}_f0_ghz" if block != "follower" else "follower_pole_ghz", fit[1] / 1e9)
-        if block != "follower":
-            emit(f"{block}_q", fit[2])
-        f_data, h_data = (frequency, h_in) if block == "in" else stages[block][:2]
-        law = model_fit.pole if block == "follower" else model_fit.bandpass
-        at = int(np.argmin(np.abs(f_data - TONE_HZ)))
-        emit(f"{block}_fit_err_14ghz_db", 20 * np.log10(abs(law(f_data[at], *fit)) / abs(h_data[at])))
+    # fits: the input stage from the source EMF, stage A through LS2 to stage
+    # B's input, stage B through the follower and LO to RFOUT
+    blocks = {
+        "in": (response(run_dir, "in_ac.dat", "v(out1)", "v(src)")[1], ["bandpass", "bandpass"]),
+        "a": (response(run_dir, "a_ac.dat", "v(in_b)", "v(out1)")[1], ["bandpass", "lowpass"]),
+        "b": (response(run_dir, "b_ac.dat", "v(rfout)", "v(in_b)")[1], ["bandpass", "lowpass"]),
+    }
+    for block, (data, _) in blocks.items():
+        if data.shape != frequency.shape:
+            raise BenchError(f"{block}: its sweep differs from the chain's")
+    fits = {block: model_fit.fit_cascade(frequency, data, laws) for block, (data, laws) in blocks.items()}
+    for block, (gain, sections, delay) in fits.items():
+        law = model_fit.cascade(frequency, gain, sections)
+        emit(f"{block}_fit_err_db", worst_error_db(frequency, law, blocks[block][0]))
+        emit(f"{block}_delay_ps", delay * 1e12)
+
+    # the input network is the low-Q section, LD1's tank the other
+    in_gain, in_sections, _ = fits["in"]
+    (_, match_hz, match_q), (_, in_hz, in_q) = sorted(in_sections, key=lambda section: section[2])
+    tank_a, ls2 = model_fit.split_tank(frequency, *fits["a"][:2],
+                                       response(run_dir, "a_ac.dat", "v(out2)", "v(out1)")[1], COMPRESSION_HZ)
+    tank_b, follower = model_fit.split_tank(frequency, *fits["b"][:2],
+                                            response(run_dir, "b_ac.dat", "v(out3)", "v(in_b)")[1], COMPRESSION_HZ)
+    laws = {"in": (in_gain, in_hz, in_q), "in_match": (1.0, match_hz, match_q), "a": tank_a, "ls2": ls2,
+            "b": tank_b, "follower": follower}
+    for name, (gain, center_hz, q) in laws.items():
+        if name != "in_match":
+            emit(f"{name}_gain", gain)
+        emit(f"{name}_f0_ghz", center_hz / 1e9)
+        emit(f"{name}_q", q)
 
     source_noise = 4 * BOLTZMANN * 290 * 50
     if noise["inoise_v"] ** 2 <= source_noise:
@@ -390,12 +444,13 @@ def main():
 
     # compression of stage B and the follower at 15 GHz
     clips = {}
-    mixer = ["cmixer rfout 0 150f"]
-    for block, node_in, node_out in [("b", "out2", "out3"), ("follower", "out3", "rfout")]:
-        f_data, h_data, v_in = stages[block]
-        at = int(np.argmin(np.abs(f_data - COMPRESSION_HZ)))
-        h15, z15 = abs(h_data[at]), abs(v_in[at])
-        clip, small, linear, compression = compression_run(env, root, run_dir, block, code, node_in,
+    at = int(np.argmin(np.abs(frequency - COMPRESSION_HZ)))
+    for block, node_drive, node_in, node_out in [("b", "out2", "in_b", "out3"), ("follower", "out3", "out3", "rfout")]:
+        table = read(run_dir / f"{block}_ac.dat")
+        v_in = complex_column(table, f"v({node_in})", f"{block}_ac.dat")
+        v_out = complex_column(table, f"v({node_out})", f"{block}_ac.dat")
+        h15, z15 = abs(v_out[at] / v_in[at]), abs(v_in[at])
+        clip, small, linear, compression = compression_run(env, root, run_dir, block, code, node_drive, node_in,
                                                            node_out, mixer, h15, z15)
         clips[block] = clip
         emit(f"{block}_clip_v", clip)
@@ -405,19 +460,23 @@ def main():
             print(f"  {block}: linear output {level:.4f} V, compression {20 * np.log10(ratio):+.3f} dB")
 
     parameters = {
-        "InGain": fits["in"][0], "InCenterHz": fits["in"][1], "InQ": fits["in"][2],
-        "AGain": fits["a"][0], "ACenterHz": fits["a"][1], "AQ": fits["a"][2],
-        "BGain": fits["b"][0], "BCenterHz": fits["b"][1], "BQ": fits["b"][2], "BClip": clips["b"],
-        "FollowerGain": fits["follower"][0], "FollowerPoleHz": fits["follower"][1],
+        "InGain": in_gain, "InMatchHz": match_hz, "InMatchQ": match_q, "InCenterHz": in_hz, "InQ": in_q,
+        "AGain": tank_a[0], "ACenterHz": tank_a[1], "AQ": tank_a[2],
+        "Ls2Gain": ls2[0], "Ls2CenterHz": ls2[1], "Ls2Q": ls2[2],
+        "BGain": tank_b[0], "BCenterHz": tank_b[1], "BQ": tank_b[2], "BClip": clips["b"],
+        "FollowerGain": follower[0], "FollowerCenterHz": follower[1], "FollowerQ": follower[2],
         "FollowerClip": clips["follower"],
         "IrepCode0": bias["irep_code0"], "IrepCode31": bias["irep_code31"],
         "IddCode0": chain["idd_code0"], "IddCode31": chain["idd_code31"],
         "NoiseDensity": 0.0,
     }
+    small_settle = settle_ps(laws.values(), 10, 3000)
+    step_settle = settle_ps(laws.values(), 5, 1000)
 
-    # model: small tone at 14 GHz, then 15 GHz over input power
+    # model: small tones at 10, 14 and 18 GHz, then 15 GHz over input power
     emf = model_fit.emf_amplitude(SWEEP_DBM)
-    tones = [(TONE_HZ, 1e-3, 3000, 2000)] + [(COMPRESSION_HZ, a, 1000, 1000) for a in emf]
+    tones = ([(hz, 1e-3, small_settle, 2000) for hz in CHECK_HZ]
+             + [(COMPRESSION_HZ, a, step_settle, 1000) for a in emf])
     windows = run_model(run_dir, root, parameters, tones, "tones")
     gains = []
     for index, (frequency_hz, *_rest) in enumerate(tones):
@@ -425,31 +484,37 @@ def main():
         level_in = model_fit.tone_amplitude(time, rf_in, frequency_hz)
         level_out = model_fit.tone_amplitude(time, rf_out, frequency_hz)
         gains.append(20 * np.log10(2 * level_out / level_in))
-    model_gain = gains[0]
-    p1db = model_fit.input_p1db(SWEEP_DBM, np.array(gains[1:]))
+    model_gains = dict(zip(CHECK_HZ, gains[:len(CHECK_HZ)]))
+    p1db = model_fit.input_p1db(SWEEP_DBM, np.array(gains[len(CHECK_HZ):]))
     (run_dir / "compression.dat").write_text(
-        "input_dbm gain_db\n" + "".join(f"{p:g} {g:.6f}\n" for p, g in zip(SWEEP_DBM, gains[1:])))
+        "input_dbm gain_db\n" + "".join(f"{p:g} {g:.6f}\n" for p, g in zip(SWEEP_DBM, gains[len(CHECK_HZ):])))
 
     # model noise alone, read back at 14 GHz against the small-signal gain
     noisy = dict(parameters, NoiseDensity=density)
-    windows = run_model(run_dir, root, noisy, [(TONE_HZ, 0.0, 2000, 16384)], "noise")
+    windows = run_model(run_dir, root, noisy, [(TONE_HZ, 0.0, small_settle, 16384)], "noise")
     time, _, rf_out = windows[0]
     step = time[1] - time[0]
     spectrum = np.fft.rfft(rf_out - rf_out.mean())
     bins = np.fft.rfftfreq(rf_out.size, step)
     band = (bins > TONE_HZ - 1e9) & (bins < TONE_HZ + 1e9)
     output_density = math.sqrt(np.mean(2 * np.abs(spectrum[band]) ** 2 * step / rf_out.size))
-    model_noise = output_density / (10 ** (model_gain / 20) / 2)
+    model_noise = output_density / (10 ** (model_gains[TONE_HZ] / 20) / 2)
 
     emit("model_noise_nv_rthz", model_noise * 1e9)
     emit("irep_code0_ua", bias["irep_code0"] * 1e6)
     emit("irep_code31_ua", bias["irep_code31"] * 1e6)
     emit("idd_code0_ma", chain["idd_code0"] * 1e3)
     emit("idd_code31_ma", chain["idd_code31"] * 1e3)
-    emit("model_gain_db", model_gain)
-    emit("transistor_gain_db", chain["chain_gain_db"])
     print(f"transistor gain from the {kind} netlist; model gain from lna_model fitted to {kind} block runs")
-    emit("gain_err_db", model_gain - chain["chain_gain_db"])
+    for hz in CHECK_HZ:
+        at = int(np.argmin(np.abs(frequency - hz)))
+        if abs(frequency[at] - hz) > 1e-6 * hz:
+            raise BenchError(f"chain: no point at {hz / 1e9:g} GHz")
+        transistors = 20 * np.log10(abs(chain_gain[at]))
+        label = f"{hz / 1e9:g}ghz"
+        emit(f"transistor_gain_{label}_db", transistors)
+        emit(f"model_gain_{label}_db", model_gains[hz])
+        emit("gain_err_db" if hz == TONE_HZ else f"gain_err_{label}_db", model_gains[hz] - transistors)
     emit("p1db_in_dbm", p1db)
 
 

@@ -3,25 +3,31 @@
 `timescale 1ps/1ps
 
 module model_tb #(
-  parameter real InGain         = -3.0,
-  parameter real InCenterHz     = 13e9,
-  parameter real InQ            = 2.0,
-  parameter real NoiseDensity   = 0.0,
-  parameter int  NoiseSeed      = 1,
-  parameter real AGain          = -3.0,
-  parameter real ACenterHz      = 11e9,
-  parameter real AQ             = 3.0,
-  parameter real BGain          = -3.0,
-  parameter real BCenterHz      = 17e9,
-  parameter real BQ             = 3.0,
-  parameter real BClip          = 1.0,
-  parameter real FollowerGain   = 0.8,
-  parameter real FollowerPoleHz = 20e9,
-  parameter real FollowerClip   = 1.0,
-  parameter real IrepCode0      = 70e-6,
-  parameter real IrepCode31     = 130e-6,
-  parameter real IddCode0       = 20e-3,
-  parameter real IddCode31      = 36e-3
+  parameter real InGain           = -14.0,
+  parameter real InMatchHz        = 3.9e9,
+  parameter real InMatchQ         = 1.45,
+  parameter real InCenterHz       = 11.1e9,
+  parameter real InQ              = 4.2,
+  parameter real NoiseDensity     = 0.0,
+  parameter int  NoiseSeed        = 1,
+  parameter real AGain            = -8.3,
+  parameter real ACenterHz        = 22.3e9,
+  parameter real AQ               = 6.5,
+  parameter real Ls2Gain          = 2.46,
+  parameter real Ls2CenterHz      = 7.78e9,
+  parameter real Ls2Q             = 4.8,
+  parameter real BGain            = -7.3,
+  parameter real BCenterHz        = 20.5e9,
+  parameter real BQ               = 5.3,
+  parameter real BClip            = 0.81,
+  parameter real FollowerGain     = 0.49,
+  parameter real FollowerCenterHz = 15.9e9,
+  parameter real FollowerQ        = 4.5,
+  parameter real FollowerClip     = 0.73,
+  parameter real IrepCode0        = 70e-6,
+  parameter real IrepCode31       = 130e-6,
+  parameter real IddCode0         = 20e-3,
+  parameter real IddCode31        = 36e-3
 );
 
   real rf_in = 0.0, rf_out, irep, idd;
@@ -29,11 +35,12 @@ module model_tb #(
   logic [4:0] code = 5'd16;
 
   lna_model #(
-    .InGain(InGain), .InCenterHz(InCenterHz), .InQ(InQ),
+    .InGain(InGain), .InMatchHz(InMatchHz), .InMatchQ(InMatchQ), .InCenterHz(InCenterHz), .InQ(InQ),
     .NoiseDensity(NoiseDensity), .NoiseSeed(NoiseSeed),
     .AGain(AGain), .ACenterHz(ACenterHz), .AQ(AQ),
+    .Ls2Gain(Ls2Gain), .Ls2CenterHz(Ls2CenterHz), .Ls2Q(Ls2Q),
     .BGain(BGain), .BCenterHz(BCenterHz), .BQ(BQ), .BClip(BClip),
-    .FollowerGain(FollowerGain), .FollowerPoleHz(FollowerPoleHz),
+    .FollowerGain(FollowerGain), .FollowerCenterHz(FollowerCenterHz), .FollowerQ(FollowerQ),
     .FollowerClip(FollowerClip),
     .IrepCode0(IrepCode0), .IrepCode31(IrepCode31), .IddCode0(IddCode0), .IddCode31(IddCode31)
   ) dut (

@@ -1,9 +1,11 @@
 """Fits of the real-number model's stage laws, and readings of its tone runs."""
 
+import itertools
 import math
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 from meas.wrdata import MeasureError
 
@@ -30,51 +32,113 @@ def bandpass(frequency, gain, center_hz, q):
     return gain * (s * w0 / q) / (s**2 + s * w0 / q + w0**2)
 
 
-def _sign(response, index):
-    return -1.0 if response[index].real < 0 else 1.0
+def lowpass(frequency, gain, center_hz, q):
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    w0 = 2 * np.pi * center_hz
+    return gain * w0**2 / (s**2 + s * w0 / q + w0**2)
 
 
-def fit_bandpass(frequency, response):
-    """Gain at resonance (signed), centre frequency and Q of a band-pass biquad.
+LAWS = {"bandpass": bandpass, "lowpass": lowpass}
 
-    1/|H|^2 of the biquad is p0 + p1 w^2 + p2 / w^2, so the magnitude is fitted
-    by linear least squares, each point weighted to its relative error.
+
+def cascade(frequency, gain, sections):
+    """gain times a product of sections, each (kind, centre Hz, Q) of unity gain."""
+    response = np.full(np.shape(frequency), complex(gain))
+    for kind, center_hz, q in sections:
+        response = response * LAWS[kind](frequency, 1.0, center_hz, q)
+    return response
+
+
+# Ten degrees of phase weigh as much as half a dB of gain in the fit.
+PHASE_WEIGHT = (0.5 / (20 / math.log(10))) / math.radians(10)
+# range of the fitted centres (over the sweep's geometric mean), Qs and delay
+CENTER_RANGE = (1 / 8, 8.0)
+Q_RANGE = (0.2, 30.0)
+DELAY_RANGE_PS = (-5.0, 100.0)
+
+
+def fit_cascade(frequency, response, kinds):
+    """Gain, sections and delay of the product law that best fits a complex response.
+
+    The law is gain * section * ... * exp(-s * delay), with one unity-gain
+    section of each kind in kinds. The magnitude error (in nepers) and the
+    phase error left after the delay are fitted together. Each start of a
+    small grid of centres, Qs and both signs is refined by least squares, and
+    the best one is kept. Returns (gain, [(kind, centre Hz, Q), ...], delay s).
     """
-    frequency, response = _check(frequency, response, 4)
-    # frequency in units of the sweep's geometric mean keeps the columns comparable
+    if not kinds or any(kind not in LAWS for kind in kinds):
+        raise MeasureError(f"unknown law in {kinds}")
+    count = len(kinds)
+    frequency, response = _check(frequency, response, 2 * count + 4)
     scale = math.exp(np.mean(np.log(frequency)))
-    w = frequency / scale
-    target = 1 / np.abs(response) ** 2
-    basis = np.column_stack([np.ones_like(w), w**2, 1 / w**2]) / target[:, None]
-    (p0, p1, p2), *_ = np.linalg.lstsq(basis, np.ones_like(w), rcond=None)
-    if p1 <= 0 or p2 <= 0:
-        raise MeasureError("the response has no band-pass shape")
-    w0_squared = math.sqrt(p2 / p1)
-    inverse_gain_squared = p0 + 2 * w0_squared * p1
-    if inverse_gain_squared <= 0:
-        raise MeasureError("the response has no band-pass shape")
-    gain = 1 / math.sqrt(inverse_gain_squared)
-    bandwidth = 1 / (gain * math.sqrt(p1))
-    w0 = math.sqrt(w0_squared)
-    index = int(np.argmin(np.abs(w - w0)))
-    return _sign(response, index) * gain, w0 * scale, w0 / bandwidth
+    lower = [-30.0] + [math.log(CENTER_RANGE[0] * scale), math.log(Q_RANGE[0])] * count + [DELAY_RANGE_PS[0]]
+    upper = [30.0] + [math.log(CENTER_RANGE[1] * scale), math.log(Q_RANGE[1])] * count + [DELAY_RANGE_PS[1]]
+
+    def unpack(parameters, sign):
+        sections = [(kind, math.exp(parameters[1 + 2 * k]), math.exp(parameters[2 + 2 * k]))
+                    for k, kind in enumerate(kinds)]
+        return sign * math.exp(parameters[0]), sections, parameters[-1] * 1e-12
+
+    def residual(parameters, sign):
+        gain, sections, delay = unpack(parameters, sign)
+        law = cascade(frequency, gain, sections) * np.exp(-2j * np.pi * frequency * delay)
+        error = np.log(law / response)
+        return np.concatenate([error.real, PHASE_WEIGHT * np.angle(np.exp(1j * error.imag))])
+
+    best = None
+    starts = scale * np.array([0.5, 0.8, 1.0, 1.3, 2.0])
+    for centers in itertools.product(starts, repeat=count):
+        for q in [1.0, 4.0]:
+            sections = [(kind, center, q) for kind, center in zip(kinds, centers)]
+            level = float(np.median(np.abs(response / cascade(frequency, 1.0, sections))))
+            start = [math.log(level)] + [value for center in centers for value in (math.log(center), math.log(q))]
+            start = np.clip(start + [0.0], lower, upper)
+            for sign in [1.0, -1.0]:
+                result = optimize.least_squares(residual, start, bounds=(lower, upper), args=(sign,),
+                                                max_nfev=300, x_scale="jac")
+                if best is None or result.cost < best[0].cost:
+                    best = (result, sign)
+    result, sign = best
+    span = np.array(upper) - np.array(lower)
+    edge = (result.x - np.array(lower) < 1e-4 * span) | (np.array(upper) - result.x < 1e-4 * span)
+    if np.any(edge[1:]):
+        raise MeasureError(f"the {' times '.join(kinds)} law fits the response only at the edge of its range")
+    return unpack(result.x, sign)
 
 
-def pole(frequency, gain, pole_hz):
-    return gain / (1 + 1j * np.asarray(frequency, dtype=float) / pole_hz)
+def swap_sections(gain, sections):
+    """The same law with the two resonances exchanged between a band-pass and a low-pass.
+
+    G bp(w1, Q1) lp(w2, Q2) equals G (w2 Q2)/(w1 Q1) bp(w2, Q2) lp(w1, Q1).
+    """
+    if sorted(kind for kind, _, _ in sections) != ["bandpass", "lowpass"]:
+        raise MeasureError("only a band-pass and a low-pass exchange their resonances")
+    (_, fb, qb), (_, fl, ql) = sorted(sections)
+    return gain * (fl * ql) / (fb * qb), [("bandpass", fl, ql), ("lowpass", fb, qb)]
 
 
-def fit_pole(frequency, response):
-    """Gain and pole frequency of a first-order low-pass: 1/|H|^2 = p0 + p1 w^2."""
-    frequency, response = _check(frequency, response, 3)
-    scale = math.exp(np.mean(np.log(frequency)))
-    w = frequency / scale
-    target = 1 / np.abs(response) ** 2
-    basis = np.column_stack([np.ones_like(w), w**2]) / target[:, None]
-    (p0, p1), *_ = np.linalg.lstsq(basis, np.ones_like(w), rcond=None)
-    if p0 <= 0 or p1 <= 0:
-        raise MeasureError("the response has no single-pole shape")
-    return _sign(response, 0) / math.sqrt(p0), scale * math.sqrt(p0 / p1)
+def split_tank(frequency, gain, sections, node, at_hz):
+    """A tank's band-pass and the low-pass behind it, from one fit of both.
+
+    Of the two ways to hand the two resonances to the band-pass and the
+    low-pass, the tank keeps the one whose band-pass follows the block's own
+    tank node (node, over the same input) closer in dB across the sweep. The
+    tank takes the law's sign and the gain that makes the node exact at at_hz.
+    Returns ((tank gain, centre, Q), (low-pass gain, centre, Q)).
+    """
+    frequency, node = _check(frequency, node, 3)
+    if not frequency.min() <= at_hz <= frequency.max():
+        raise MeasureError(f"the sweep does not reach {at_hz / 1e9:g} GHz")
+    best = None
+    for candidate_gain, candidate in [(gain, sections), swap_sections(gain, sections)]:
+        (_, fb, qb), (_, fl, ql) = sorted(candidate)
+        shape = bandpass(frequency, 1.0, fb, qb)
+        level = abs(np.interp(at_hz, frequency, np.abs(node))) / abs(bandpass(at_hz, 1.0, fb, qb))
+        tank_gain = math.copysign(level, candidate_gain)
+        error = np.sqrt(np.mean((20 * np.log10(np.abs(tank_gain * shape) / np.abs(node))) ** 2))
+        if best is None or error < best[0]:
+            best = (error, (tank_gain, fb, qb), (candidate_gain / tank_gain, fl, ql))
+    return best[1], best[2]
 
 
 def compress(x, clip):

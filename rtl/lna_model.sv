@@ -2,11 +2,11 @@
 
 `timescale 1ps/1ps
 
-// One gain stage: a gain with its tank's resonance and Q,
+// Band-pass section, for a tank or the input network,
 //   H(s) = Gain * (s*w0/Q) / (s^2 + s*w0/Q + w0^2),
 // taken to a fixed step by the bilinear transform, prewarped at PrewarpHz.
-// Gain is the stage's transfer at resonance (negative for an inverting stage).
-module lna_model_stage #(
+// Gain is the transfer at resonance (negative for an inverting stage).
+module lna_model_bandpass #(
   parameter real Gain      = -3.0,
   parameter real CenterHz  = 14e9,
   parameter real Q         = 3.0,
@@ -30,7 +30,7 @@ module lna_model_stage #(
 
   real x1 = 0.0, x2 = 0.0, y1 = 0.0, y2 = 0.0;
 
-  // every stage reads the values of the last sample, so each adds one step
+  // every section reads the values of the last sample, so each adds one step
   always @(sample) begin
     y1 <= B0 * (x - x2) - A1 * y1 - A2 * y2;
     y2 <= y1;
@@ -42,12 +42,14 @@ module lna_model_stage #(
 
 endmodule
 
-// Source follower into the mixer: a gain with one pole,
-//   H(s) = Gain / (1 + s/wp),
-// by the same bilinear transform.
-module lna_model_follower #(
-  parameter real Gain      = 0.8,
-  parameter real PoleHz    = 20e9,
+// Second-order low-pass section, for a series inductor into the capacitance
+// it splits off (LS2 into stage B's input, LO into the mixer),
+//   H(s) = Gain * w0^2 / (s^2 + s*w0/Q + w0^2),
+// by the same bilinear transform. Gain is the transfer at low frequency.
+module lna_model_lowpass #(
+  parameter real Gain      = 1.0,
+  parameter real CenterHz  = 16e9,
+  parameter real Q         = 3.0,
   parameter real PrewarpHz = 14e9,
   parameter real StepPs    = 1.0
 ) (
@@ -58,45 +60,59 @@ module lna_model_follower #(
 
   localparam real Pi = 3.141592653589793;
   localparam real Step = StepPs * 1e-12;
-  localparam real Wp = 2.0 * Pi * PoleHz;
+  localparam real W0 = 2.0 * Pi * CenterHz;
+  localparam real Bandwidth = W0 / Q;
   localparam real K = 2.0 * Pi * PrewarpHz / $tan(Pi * PrewarpHz * Step);
-  localparam real Norm = 1.0 + K / Wp;
-  localparam real B0 = Gain / Norm;
-  localparam real A1 = (1.0 - K / Wp) / Norm;
+  localparam real Norm = K * K + Bandwidth * K + W0 * W0;
+  localparam real B0 = Gain * W0 * W0 / Norm;
+  localparam real A1 = 2.0 * (W0 * W0 - K * K) / Norm;
+  localparam real A2 = (K * K - Bandwidth * K + W0 * W0) / Norm;
 
-  real x1 = 0.0, y1 = 0.0;
+  real x1 = 0.0, x2 = 0.0, y1 = 0.0, y2 = 0.0;
 
   always @(sample) begin
-    y1 <= B0 * (x + x1) - A1 * y1;
+    y1 <= B0 * (x + 2.0 * x1 + x2) - A1 * y1 - A2 * y2;
+    y2 <= y1;
     x1 <= x;
+    x2 <= x1;
   end
 
   assign y = y1;
 
 endmodule
 
-// Input stage, two gain stages and the follower in a row. The input stage
-// adds its input-referred noise at the source EMF, white at NoiseDensity
-// (V/sqrt(Hz)) up to half the sample rate. Stage B and the follower compress
-// by a clipped cubic whose 1 dB point is at 0.6594 of its clip level.
+// RF chain in the macro's order: the input network and LD1's tank, stage A's
+// tank and LS2 into stage B, stage B's tank, then the follower through LO
+// into the mixer. A tank and the series inductor behind it are fitted as one
+// fourth-order law, so their two sections share its two resonances and the
+// gain between them. The input stage adds its input-referred noise at the
+// source EMF, white at NoiseDensity (V/sqrt(Hz)) up to half the sample rate.
+// Stage B and the follower compress by a clipped cubic whose 1 dB point is
+// at 0.6594 of its clip level. The defaults are the tt fit.
 module lna_model_chain #(
-  parameter real InGain        = -3.0,
-  parameter real InCenterHz    = 13e9,
-  parameter real InQ           = 2.0,
-  parameter real NoiseDensity  = 0.0,
-  parameter int  NoiseSeed     = 1,
-  parameter real AGain         = -3.0,
-  parameter real ACenterHz     = 11e9,
-  parameter real AQ            = 3.0,
-  parameter real BGain         = -3.0,
-  parameter real BCenterHz     = 17e9,
-  parameter real BQ            = 3.0,
-  parameter real BClip         = 1.0,
-  parameter real FollowerGain   = 0.8,
-  parameter real FollowerPoleHz = 20e9,
-  parameter real FollowerClip  = 1.0,
-  parameter real PrewarpHz     = 14e9,
-  parameter real StepPs        = 1.0
+  parameter real InGain           = -14.0,
+  parameter real InMatchHz        = 3.9e9,
+  parameter real InMatchQ         = 1.45,
+  parameter real InCenterHz       = 11.1e9,
+  parameter real InQ              = 4.2,
+  parameter real NoiseDensity     = 0.0,
+  parameter int  NoiseSeed        = 1,
+  parameter real AGain            = -8.3,
+  parameter real ACenterHz        = 22.3e9,
+  parameter real AQ               = 6.5,
+  parameter real Ls2Gain          = 2.46,
+  parameter real Ls2CenterHz      = 7.78e9,
+  parameter real Ls2Q             = 4.8,
+  parameter real BGain            = -7.3,
+  parameter real BCenterHz        = 20.5e9,
+  parameter real BQ               = 5.3,
+  parameter real BClip            = 0.81,
+  parameter real FollowerGain     = 0.49,
+  parameter real FollowerCenterHz = 15.9e9,
+  parameter real FollowerQ        = 4.5,
+  parameter real FollowerClip     = 0.73,
+  parameter real PrewarpHz        = 14e9,
+  parameter real StepPs           = 1.0
 ) (
   input  logic sample,
   input  real  rf_in,
@@ -121,25 +137,37 @@ module lna_model_chain #(
     noise <= NoiseSigma * $sqrt(-2.0 * $ln(uniform1)) * $cos(6.283185307179586 * uniform2);
   end
 
-  real noisy_in, out1, out2, out3_linear, out3, follower_linear;
+  real noisy_in, gate1, out1, out2, in_b, out3_linear, out3, follower_linear;
   assign noisy_in = rf_in + noise;
 
-  lna_model_stage #(
-    .Gain(InGain), .CenterHz(InCenterHz), .Q(InQ), .PrewarpHz(PrewarpHz), .StepPs(StepPs)
-  ) stage_in (.sample(sample), .x(noisy_in), .y(out1));
+  // input stage
+  lna_model_bandpass #(
+    .Gain(InGain), .CenterHz(InMatchHz), .Q(InMatchQ), .PrewarpHz(PrewarpHz), .StepPs(StepPs)
+  ) input_network (.sample(sample), .x(noisy_in), .y(gate1));
 
-  lna_model_stage #(
+  lna_model_bandpass #(
+    .Gain(1.0), .CenterHz(InCenterHz), .Q(InQ), .PrewarpHz(PrewarpHz), .StepPs(StepPs)
+  ) tank1 (.sample(sample), .x(gate1), .y(out1));
+
+  // stage A and LS2
+  lna_model_bandpass #(
     .Gain(AGain), .CenterHz(ACenterHz), .Q(AQ), .PrewarpHz(PrewarpHz), .StepPs(StepPs)
   ) stage_a (.sample(sample), .x(out1), .y(out2));
 
-  lna_model_stage #(
+  lna_model_lowpass #(
+    .Gain(Ls2Gain), .CenterHz(Ls2CenterHz), .Q(Ls2Q), .PrewarpHz(PrewarpHz), .StepPs(StepPs)
+  ) series_ls2 (.sample(sample), .x(out2), .y(in_b));
+
+  // stage B
+  lna_model_bandpass #(
     .Gain(BGain), .CenterHz(BCenterHz), .Q(BQ), .PrewarpHz(PrewarpHz), .StepPs(StepPs)
-  ) stage_b (.sample(sample), .x(out2), .y(out3_linear));
+  ) stage_b (.sample(sample), .x(in_b), .y(out3_linear));
 
   assign out3 = compress(out3_linear, BClip);
 
-  lna_model_follower #(
-    .Gain(FollowerGain), .PoleHz(FollowerPoleHz), .PrewarpHz(PrewarpHz), .StepPs(StepPs)
+  // follower and LO into the mixer
+  lna_model_lowpass #(
+    .Gain(FollowerGain), .CenterHz(FollowerCenterHz), .Q(FollowerQ), .PrewarpHz(PrewarpHz), .StepPs(StepPs)
   ) follower (.sample(sample), .x(out3), .y(follower_linear));
 
   assign rf_out = compress(follower_linear, FollowerClip);
@@ -148,29 +176,35 @@ endmodule
 
 // The macro: RF chain on its own sample clock, and the trim path.
 module lna_model #(
-  parameter real InGain         = -3.0,
-  parameter real InCenterHz     = 13e9,
-  parameter real InQ            = 2.0,
-  parameter real NoiseDensity   = 0.0,
-  parameter int  NoiseSeed      = 1,
-  parameter real AGain          = -3.0,
-  parameter real ACenterHz      = 11e9,
-  parameter real AQ             = 3.0,
-  parameter real BGain          = -3.0,
-  parameter real BCenterHz      = 17e9,
-  parameter real BQ             = 3.0,
-  parameter real BClip          = 1.0,
-  parameter real FollowerGain   = 0.8,
-  parameter real FollowerPoleHz = 20e9,
-  parameter real FollowerClip   = 1.0,
-  parameter real PrewarpHz      = 14e9,
-  parameter real StepPs         = 1.0,
-  parameter real IrepCode0      = 74.71e-6,
-  parameter real IrepCode31     = 135.38e-6,
-  parameter real IddCode0       = 21.12e-3,
-  parameter real IddCode31      = 37.93e-3,
-  parameter real HalfUnit       = 0.92e-6,
-  parameter real CmpOffset      = 0.0
+  parameter real InGain           = -14.0,
+  parameter real InMatchHz        = 3.9e9,
+  parameter real InMatchQ         = 1.45,
+  parameter real InCenterHz       = 11.1e9,
+  parameter real InQ              = 4.2,
+  parameter real NoiseDensity     = 0.0,
+  parameter int  NoiseSeed        = 1,
+  parameter real AGain            = -8.3,
+  parameter real ACenterHz        = 22.3e9,
+  parameter real AQ               = 6.5,
+  parameter real Ls2Gain          = 2.46,
+  parameter real Ls2CenterHz      = 7.78e9,
+  parameter real Ls2Q             = 4.8,
+  parameter real BGain            = -7.3,
+  parameter real BCenterHz        = 20.5e9,
+  parameter real BQ               = 5.3,
+  parameter real BClip            = 0.81,
+  parameter real FollowerGain     = 0.49,
+  parameter real FollowerCenterHz = 15.9e9,
+  parameter real FollowerQ        = 4.5,
+  parameter real FollowerClip     = 0.73,
+  parameter real PrewarpHz        = 14e9,
+  parameter real StepPs           = 1.0,
+  parameter real IrepCode0        = 74.71e-6,
+  parameter real IrepCode31       = 135.38e-6,
+  parameter real IddCode0         = 21.12e-3,
+  parameter real IddCode31        = 37.93e-3,
+  parameter real HalfUnit         = 0.92e-6,
+  parameter real CmpOffset        = 0.0
 ) (
   input  real        rf_in,   // source EMF behind 50 ohm (V)
   output real        rf_out,  // voltage on the 150 fF load (V)
@@ -187,11 +221,12 @@ module lna_model #(
   always #(StepPs) sample = ~sample;
 
   lna_model_chain #(
-    .InGain(InGain), .InCenterHz(InCenterHz), .InQ(InQ),
+    .InGain(InGain), .InMatchHz(InMatchHz), .InMatchQ(InMatchQ), .InCenterHz(InCenterHz), .InQ(InQ),
     .NoiseDensity(NoiseDensity), .NoiseSeed(NoiseSeed),
     .AGain(AGain), .ACenterHz(ACenterHz), .AQ(AQ),
+    .Ls2Gain(Ls2Gain), .Ls2CenterHz(Ls2CenterHz), .Ls2Q(Ls2Q),
     .BGain(BGain), .BCenterHz(BCenterHz), .BQ(BQ), .BClip(BClip),
-    .FollowerGain(FollowerGain), .FollowerPoleHz(FollowerPoleHz),
+    .FollowerGain(FollowerGain), .FollowerCenterHz(FollowerCenterHz), .FollowerQ(FollowerQ),
     .FollowerClip(FollowerClip), .PrewarpHz(PrewarpHz), .StepPs(StepPs)
   ) chain (.sample(sample), .rf_in(rf_in), .rf_out(rf_out));
 

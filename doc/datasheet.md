@@ -143,14 +143,16 @@ reference and the copies (doc/tester.md).
 
 ## Real-number model
 
-rtl/lna_model.sv models the chain as a band-pass biquad per tank (the input
-stage with T1 and LD1, stage A, stage B), the follower as a gain with one
-pole into 150 fF, the input stage's noise as a Gaussian source at the input,
-and compression in stage B and the follower as a clipped cubic. Its trim
+rtl/lna_model.sv models the chain as a band-pass biquad per tank, with a
+second band-pass for the input network ahead of LD1's tank, a second-order
+low-pass for LS2 into stage B, and the follower through LO into 150 fF as a
+second-order low-pass. The input stage's noise is a Gaussian source at the
+input, and stage B and the follower compress as a clipped cubic. Its trim
 path gives IREP and IDD against the code and a comparator with offset. The
 model bench fits every parameter at the corner it runs, from runs of each
-block with its real neighbour as load, and compares the model's gain at
-14 GHz with the whole extracted chain (design notes "Real-number model").
+block across 8 to 20 GHz with the rest of the chain as its load, and
+compares the model's gain at 10, 14 and 18 GHz with the whole extracted
+chain (design notes "Real-number model").
 The follower sets the compression at every corner, because its sink current
 limits the slew into 150 fF.
 
