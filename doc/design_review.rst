@@ -344,7 +344,10 @@ notes.
        parameter of the inductor models (inductor_q).
      - sp prints follower_gin_min_ms, held above zero by the row
        follower_conductance: 1.04 to 1.48 mS over the four corners. make
-       stability (doc/runs): STABILITY_Q.
+       stability (doc/runs), tt and ff_cold: with every inductor at Q = 20,
+       mu 1.070, ring-down -51.2 dB and follower conductance 1.22 mS at
+       worst; with the routes at half and one and a half times, mu 1.121
+       and ring-down -58.0 dB at worst.
    * - R34
      - Ring-down of -30.0 to -32.9 dB: a 10.6 GHz mode of Q 14 and a 17 GHz
        mode on LD3.
@@ -359,8 +362,10 @@ notes.
      - Stages fitted from their block runs over 8 to 20 GHz, with a
        band-pass per tank and low-pass sections for LS2 and LO.
      - model bench at every corner printing its error at 10, 14 and
-       18 GHz; rows model_gain (locked), model_err_10ghz and
-       model_err_18ghz: MODEL_STATUS.
+       18 GHz; rows model_gain (locked), model_gain_10ghz and
+       model_gain_18ghz: -0.06 to -0.45 dB at 10 GHz, -0.22 to -0.39 dB at
+       14 GHz and +0.13 to +0.24 dB at 18 GHz over the four corners (make
+       datasheet at commit 7fb9fac).
    * - R36
      - The drains of M4 (both of each 2-finger copy) and of M2 (one a copy)
        sat on outer, unshared diffusions of the tank nodes.

@@ -40,38 +40,42 @@ The datasheet (doc/datasheet.md) gives every characteristic at the four
 corners with its curves, and doc/tester.md the trim procedure. The table
 below sums it up. The extracted figures come from `make datasheet`
 (`signoff sim signoff/lna.toml sp nf main trim startup idd_code model
---corner tt,ss_hot,ss_cold,ff_cold --samples 0`) at commit b7f3a31, with
-the three RF cells extracted, the route estimates of lna_top in place and
-the bias and comparator as schematics. The schematic column is the earlier
-run with `--schematic` at commit ee395b4, whose leaf cells carry no wiring,
-so the tanks tuned on the extracted core sit off there. The limits are the
-specification's. Everything not met is in signoff/pending, which CI prints.
+--corner tt,ss_hot,ss_cold,ff_cold --samples 0`) at commit 7fb9fac, with
+the three RF cells extracted and their fingers grouped into the copies as
+drawn, the route estimates of lna_top in place and the bias and comparator
+as schematics. The schematic of the rebuilt chain was not run as a whole.
+The limits are the specification's. Everything not met is in
+signoff/pending, which CI prints.
 
-| row | limit | extracted, tt | extracted, worst | schematic, worst | status |
-|---|---|---|---|---|---|
-| gain 2·Vout/Vs into 150 fF, least over 10 to 18 GHz | 13 dB or more | 17.75 dB | 13.44 dB (ss_hot) | 10.11 dB (ss_hot) | met on the extracted core |
-| NF, greatest over 10 to 18 GHz | 5.0 dB or less | 7.88 dB | 10.61 dB (ss_hot) | 10.70 dB (ss_hot) | out of reach |
-| S11, greatest over 11 to 17 GHz | -8 dB or less | -9.48 dB | -9.48 dB (tt) | -9.45 dB (ss_hot) | met |
-| mu, least over 1 to 40 GHz | above 1 | 1.234 | 1.223 (ss_hot) | 1.339 (ss_cold) | met |
-| 14 GHz tone gain in the whole transient after trim | 13 dB or more | 19.92 dB | 15.90 dB (ss_hot) | | met |
-| ring-down 1 ns after the tone | -40 dB or less | -32.9 dB | -30.0 dB (ff_cold) | | missed |
-| supply current after trim against typical | within 6 % | 0.00 % | -1.04 % (ss_hot) | | met |
-| the same over 300 mismatch samples (make mismatch, commit fe6e6fa) | within 6 % | -4.24 to +4.65 % | +5.21 % (ff_cold) | | 897 of 900 runs met, 3 stopped in ngspice |
-| power after trim, tt | 36 mW or less | 33.8 mW | | | met (trim bench at tt) |
-| bias settled after the supply ramp | 5 us or less | 0 us | 3.23 us (ss_hot) | | met (startup bench) |
-| model gain at 14 GHz less the transistors' (model) | within 1 dB | -0.18 dB | -0.28 dB (ss_hot) | | met |
-| input P1dB at 15 GHz (model, stretch) | -25 dBm or more | -21.4 dBm | -22.6 dBm (ff_cold) | | met |
-| trim logic: testbench failures, unknown outputs after reset | 0 | 0, 0 | | | met |
-| trim logic through the stock flow: violations, least slack | 0, 0 ns or more | 0, 0.18 ns (hold, fast) | | | met |
+| row | limit | extracted, tt | extracted, worst | status |
+|---|---|---|---|---|
+| gain 2·Vout/Vs into 150 fF, least over 10 to 18 GHz | 13 dB or more | 20.80 dB | 16.79 dB (ss_hot) | met |
+| gain flatness over 10 to 18 GHz (stretch) | 2 dB or less | 2.63 dB | 2.93 dB (ss_cold) | missed, printed |
+| NF, greatest over 10 to 18 GHz | 5.0 dB or less | 8.08 dB | 10.35 dB (ss_hot) | out of reach (doc/attempts) |
+| S11, greatest over 11 to 17 GHz | -8 dB or less | -10.06 dB | -9.80 dB (ss_hot) | met |
+| mu, least over 1 to 40 GHz | above 1 | 1.121 | 1.120 (ss_cold) | met |
+| follower input conductance, least over 1 to 40 GHz (own row) | above 0 | 1.37 mS | 1.04 mS (ss_cold) | met |
+| 14 GHz tone gain in the whole transient after trim | 13 dB or more | 21.50 dB | 17.28 dB (ss_hot) | met |
+| ring-down 1 ns after the tone | -40 dB or less | -63.4 dB | -58.9 dB (ff_cold) | met |
+| supply current after trim against typical | within 6 % | -0.17 % | -1.22 % (ss_hot) | met |
+| the same over 300 mismatch samples (make mismatch, commit fe6e6fa, first drawn core) | within 6 % | -4.24 to +4.65 % | +5.21 % (ff_cold) | 897 of 900 runs met, 3 stopped in ngspice |
+| power after trim, tt | 36 mW or less | 33.74 mW | | met (trim bench at tt) |
+| bias settled after the supply ramp | 5 us or less | 0.30 us | 3.23 us (ss_hot) | met (startup bench) |
+| model gain at 14 GHz less the transistors' (model) | within 1 dB | -0.29 dB | -0.39 dB (ss_cold) | met |
+| the same at 10 and at 18 GHz (model, own rows) | within 1 dB | -0.17, +0.16 dB | -0.45 dB (10 GHz, ss_cold) | met |
+| input P1dB at 15 GHz (model, stretch) | -25 dBm or more | -19.4 dBm | -21.5 dBm (ff_cold) | met |
+| trim logic: testbench failures, unknown outputs after reset | 0 | 0, 0 | | met |
+| trim logic through the stock flow: violations, least slack | 0, 0 ns or more | 0, 0.18 ns (hold, fast) | | met |
 
-The ring-down is set by a 10.6 GHz mode with a Q of about 14, where LD1 and
-LD2 sit together after the retune and the cascodes couple back; every damping
-tried that reaches -40 dB costs more least gain at ss_hot than its margin
-(design notes "Upper level and benches", Attempts at the ring-down). A few
-trim runs with mismatch stop with a time step too small in ngspice, so the
-mismatch rows of the trim bench stay open, and the cmp_bias bench reads its
-step from code 0 wrong at ss_hot. The crossings, supply, drift and mismatch
-targets are recorded in doc/runs, with what they missed.
+With every inductor at Q = 20, mu stays at 1.070 and the ring-down at
+-51.2 dB or less, and with the supply routes at half and one and a half
+times mu stays at 1.121 (make stability, tt and ff_cold). With each inductor
+5 % off in turn or all together, the least gain at ss_hot stays at 15.93 dB
+or more and mu at 1.114 or more (make tolerance). A few trim runs with
+mismatch stop with a time step too small in ngspice, so the mismatch rows of
+the trim bench stay open, and the cmp_bias bench reads its step from code 0
+wrong at ss_hot. The crossings, supply, drift, mismatch, stability and
+tolerance targets are recorded in doc/runs, with what they missed.
 
 ## Use
 
@@ -85,7 +89,8 @@ and curves (about 6 minutes on 8 cores):
     make datasheet
 
 The long runs (`make mismatch`, `make crossings`, `make supply`,
-`make drift`) write their records into doc/runs.
+`make drift`, `make stability`, `make tolerance`) write their records into
+doc/runs.
 
 Run the tests (what CI runs after installing the packages):
 
@@ -117,11 +122,11 @@ took about 15 minutes on 8 cores (doc/run_times.rst).
 | place | contents |
 |---|---|
 | xschem/ | leaf schematics, drawn with wires and instance arrays |
-| spice/ | lna_top.spice (the upper level) and passives.spice (inductors and T1, Q = 10) |
+| spice/ | lna_top.spice (the upper level) and passives.spice (inductors and T1, Q a parameter, 10 in every bench of the limits) |
 | rtl/ | lna_trim.sv and its one-vector d_cosim wrapper, lna_model.sv (the real-number model) |
 | flow/ | the stock flow's configuration and SDC for lna_trim, and run.sh, which runs it and prints violations and slack |
 | benches/ | ngspice decks with the fixtures and trim search they include, and the model, logic and reset command benches |
 | meas/ | measurement code (gain into 150 fF, mu, NF, tone gain, the model's fits), tested in tests/ |
-| layout/ | one Magic script a drawn cell, the resistor-layer patch and the finger merge of the extracted netlists |
+| layout/ | one Magic script a drawn cell, the resistor-layer patch and the grouping of the extracted fingers into the drawn copies |
 | signoff/ | lna.toml, the locked lna.limits.toml, pending, one configuration a drawn cell, extra/crossings.toml |
 | doc/ | datasheet, tester procedure, design review, design notes of each block with the failures met, run records, run times, plots |

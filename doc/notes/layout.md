@@ -272,6 +272,16 @@ schematic's figure (244 against 246 fF). The schematic estimate of 20 % more
 gate capacitance on the drawn M1, M3 and M7 (CE1, CE3 and CE7, now removed)
 is not what this extraction gives: for M1 it is 55 fF too much.
 
+The rows above are single fingers. The benches now read the fingers grouped
+back into the copies as drawn (layout/group_fingers.py, run by make
+extracted): each group of fingers between the same nets is split into
+copies by counting its outer diffusions, two to a copy, and written as one
+device of w, ng and m with the copy's diffusion areas and perimeters. The
+RF model then sees each instance's 40 ohm as drawn (2 ohm for M1's 20
+copies), and tests/test_drawn_devices.py checks that every cell's grouped
+netlist holds the schematic's devices. The drawn cells' own configurations
+read the same grouped netlists.
+
 ## The whole circuit on the extracted core
 
 lna.toml gives the three cells their layout and `parasitics = "c"`, so every
