@@ -78,3 +78,21 @@ After the review mends, ``bash .ci/run`` on a clean clone with an empty HOME
 at commit 1c36880 took 14 min 9 s (95 CPU-minutes) and exited 0, with the
 same verdicts, the same figures of the model, logic and flow benches, and the
 same two stopped mismatch runs (ss_cold samples 1 and 30).
+
+With the RF chain rebuilt on the devices as drawn
+-------------------------------------------------
+
+``signoff sim signoff/lna.toml sp nf main trim startup --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0 -j 8`` took 1 min 6 s on 8 cores
+(6.3 CPU-minutes) at commit eb46de3. The model bench, now fitted across the
+band, took 186 to 202 s a corner on one thread, two corners at a time
+(``signoff sim signoff/lna.toml model --corner tt,ss_hot,ss_cold,ff_cold
+--samples 0 -j 2`` at commit edccee2), most of it in its 16 compression
+transients.
+
+``bash .ci/run`` on a clean clone with an empty HOME at commit a4277c5 on 8
+cores took 13 min 21 s (93 CPU-minutes): 88 tests passed, and the spec check
+of ``signoff run signoff/lna.toml`` took 698 s and the fault check 69 s. It
+ended in SIGNOFF FAIL only because every one of the 120 mismatch runs of the
+trim bench ended, so the two pending rows for the stopped runs had nothing
+left under them; they were removed from signoff/pending.

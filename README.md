@@ -58,6 +58,7 @@ signoff/pending, which CI prints.
 | 14 GHz tone gain in the whole transient after trim | 13 dB or more | 21.50 dB | 17.28 dB (ss_hot) | met |
 | ring-down 1 ns after the tone | -40 dB or less | -63.4 dB | -58.9 dB (ff_cold) | met |
 | supply current after trim against typical | within 6 % | -0.17 % | -1.22 % (ss_hot) | met |
+| the same over 30 mismatch samples at every corner (CI, signoff run at commit a4277c5) | within 6 % | | -3.36 to +5.09 % (+5.09 % at ff_cold) | met, all 120 runs ended |
 | the same over 300 mismatch samples (make mismatch, commit fe6e6fa, first drawn core) | within 6 % | -4.24 to +4.65 % | +5.21 % (ff_cold) | 897 of 900 runs met, 3 stopped in ngspice |
 | power after trim, tt | 36 mW or less | 33.74 mW | | met (trim bench at tt) |
 | bias settled after the supply ramp | 5 us or less | 0.30 us | 3.23 us (ss_hot) | met (startup bench) |
@@ -71,10 +72,11 @@ With every inductor at Q = 20, mu stays at 1.070 and the ring-down at
 -51.2 dB or less, and with the supply routes at half and one and a half
 times mu stays at 1.121 (make stability, tt and ff_cold). With each inductor
 5 % off in turn or all together, the least gain at ss_hot stays at 15.93 dB
-or more and mu at 1.114 or more (make tolerance). A few trim runs with
-mismatch stop with a time step too small in ngspice, so the mismatch rows of
-the trim bench stay open, and the cmp_bias bench reads its step from code 0
-wrong at ss_hot. The crossings, supply, drift, mismatch, stability and
+or more and mu at 1.114 or more (make tolerance). Every one of the 120
+trim runs of the mismatch rows ended in CI on the rebuilt core, where a few
+had stopped with a time step too small on the first drawn core; make
+mismatch has not been run again on it. The cmp_bias bench reads its step
+from code 0 wrong at ss_hot. The crossings, supply, drift, mismatch, stability and
 tolerance targets are recorded in doc/runs, with what they missed.
 
 ## Use

@@ -132,9 +132,11 @@ A search in the same simulation trims each sample's supply current against
 the typical value (28.165 mA at tt). The long mismatch run (`make mismatch`,
 300 samples each at tt, ss_hot and ff_cold, commit fe6e6fa, doc/runs "Trim
 over 300 mismatch samples") gave these transistor figures, with the RF
-cells extracted. Three of the 900 runs stopped in ngspice with a time step
-too small and gave no figure, so the mismatch row stays open in
-signoff/pending.
+cells extracted, on the first drawn core before the RF rebuild. Three of
+the 900 runs stopped in ngspice with a time step too small and gave no
+figure. On the rebuilt core, every one of the 120 runs of CI's mismatch row
+(30 samples at each corner) ended, within -3.36 to +5.09 % after trim; the
+300-sample run has not been repeated on it.
 
 | corner | before trim, sigma | before trim, range | after trim, sigma | after trim, range |
 |---|---|---|---|---|

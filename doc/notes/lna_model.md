@@ -204,12 +204,18 @@ The follower still sets P1dB. At the model's 1 dB point the follower loses
 
 ## Planted fault
 
-tests/faults/ld2_tank_value.patch gives LD2 the value of LD3 (0.226 nH). On a
-patched copy at tt, `signoff sim signoff/lna.toml sp` gave a least gain of
-3.50 dB (row gain missed, limit 13 dB) and the model bench moved with it:
-stage A's fitted centre went from 11.55 to 16.33 GHz, the model's gain at
-14 GHz from 20.34 to 18.86 dB and the transistors' from 20.52 to 19.22 dB
-(gain_err_db -0.37). The `[[fault]]` entry names the row gain.
+tests/faults/ld2_tank_value.patch gives LD2 the value of LD3 (0.207 nH for
+1.184 nH), so stage A's tank sits far above the band. With the rebuilt
+chain, `signoff sim signoff/lna.toml sp model --corner tt,ss_hot --at
+ld2=0.207n` gave a least gain of 4.63 dB at tt and 0.70 dB at ss_hot (row
+gain missed, limit 13 dB), at commit da9836d. The `--at` reaches the decks
+only, because the model bench reads lna_top itself, so the model was run on
+a patched copy of the same commit (`signoff sim signoff/lna.toml model
+--corner tt`). There the bench stops: stage A's band-pass times low-pass law
+fits the faulted block only at the edge of its range, and the bench refuses
+such a fit, so model_gain and the two band rows have no value. Before the
+rebuild the same slip moved the model's gain at 14 GHz from 20.34 to
+18.86 dB. The `[[fault]]` entry names the row gain.
 
 ## Failures met
 
