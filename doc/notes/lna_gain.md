@@ -517,9 +517,10 @@ it is the coupling between the drain and source columns inside each device.
 - Input compression near -27 dBm at 14 GHz (tt) misses the -25 dBm stretch
   row. A stronger follower buys it back at the cost of gain at ss_hot.
 - The follower's gate shunt R3 costs the chain 4.1 to 5.6 dB at 18 GHz on
-  the extracted core (Follower gate network, Cost in the chain). The tanks
-  have not been retuned for it, and the series LO that brings it back is
-  only in a scratch copy of the upper level.
+  the extracted core (Follower gate network, Cost in the chain) on the
+  tanks of the first drawn core. LO in lna_top and the retune of the whole
+  chain gave it back (design notes "Upper level and benches", Rebuild on the
+  devices as drawn).
 
 ## Not run
 
