@@ -96,3 +96,10 @@ of ``signoff run signoff/lna.toml`` took 698 s and the fault check 69 s. It
 ended in SIGNOFF FAIL only because every one of the 120 mismatch runs of the
 trim bench ended, so the two pending rows for the stopped runs had nothing
 left under them; they were removed from signoff/pending.
+
+With those rows removed, ``bash .ci/run`` on a clean clone with an empty
+HOME at commit 9354106 on 8 cores took 14 min 2 s (95 CPU-minutes) and
+exited 0: 88 tests passed, SIGNOFF OPEN for lna (spec check 703 s, fault
+check 72 s, every planted fault caught) and SIGNOFF PASS for lna_gain,
+lna_in and lna_sf. The 120 mismatch runs gave -3.36 to +5.09 % after trim,
+the same as the run before.
