@@ -22,8 +22,8 @@
 xin vdd1 VSS RFIN src1 drn1 cas1 out1 vb1 lna_in
 * L1 from M1's drain to M2's source, L2 from M1's source to ground, wound
 * so that the drain current enters L1 undotted and L2 dotted and M opposes.
-* xls, a short series inductance between M1's drain and L1, lowers NF at
-* 18 GHz at no cost to gain or S11.
+* xls, a series inductance between M1's drain and L1, is tuned together
+* with T1 for the match and the gain.
 xls drn1 drn1s ind_lumped l={l_series} q={inductor_q}
 xt1 drn1s cas1 src1 VSS xfmr_lumped l1={t1_l1} l2={t1_l2} k={t1_k} q={inductor_q}
 xld1 vdd1 out1 ind_lumped l={ld1} q={inductor_q}

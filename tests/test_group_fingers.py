@@ -5,11 +5,6 @@ import pytest
 sys.path.insert(0, "layout")
 from group_fingers import NetlistError, group, number  # noqa: E402
 
-W = 2.0
-OUTER = "ad=0.68p pd=4.68u"
-SHARED = "ad=0.38p pd=2.38u"
-
-
 def finger(name, drain, gate, source, drain_outer, source_outer, width="2u"):
     d = "ad=0.68p pd=4.68u" if drain_outer else "ad=0.38p pd=2.38u"
     s = "as=0.68p ps=4.68u" if source_outer else "as=0.38p ps=2.38u"
@@ -52,7 +47,7 @@ def test_copies_of_two_and_of_five_come_back_as_drawn():
     assert len(grouped) == 2
     by_drain = {line.split()[3] if line.split()[1] == "VSS" else line.split()[1]: fields(line) for line in grouped}
     assert by_drain["B"]["ng"] == "2" and by_drain["B"]["m"] == "3"
-    assert number(by_drain["B"]["w"] + "") == pytest.approx(4e-6)
+    assert number(by_drain["B"]["w"]) == pytest.approx(4e-6)
     assert by_drain["C"]["ng"] == "5" and by_drain["C"]["m"] == "2"
     assert number(by_drain["C"]["w"]) == pytest.approx(10e-6)
 
