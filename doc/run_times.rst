@@ -103,3 +103,8 @@ exited 0: 88 tests passed, SIGNOFF OPEN for lna (spec check 703 s, fault
 check 72 s, every planted fault caught) and SIGNOFF PASS for lna_gain,
 lna_in and lna_sf. The 120 mismatch runs gave -3.36 to +5.09 % after trim,
 the same as the run before.
+
+After the review mends (comments and the T1 fault patch only), ``bash
+.ci/run`` on a clean clone with an empty HOME at commit bb012b7 took
+15 min 43 s (105 CPU-minutes) and exited 0 with the same verdicts and
+figures (spec check 768 s, fault check 100 s).
