@@ -386,3 +386,10 @@ notes.
        'tool:'.
      - Reading of the README, datasheet, tester procedure and this table
        against the runs of the rebuild.
+   * - R38
+     - The datasheet named VSS only as ground, yet every figure assumes
+       source, VSS and mixer on one node.
+     - medium
+     - Pins and Operating conditions state that node and what return
+       inductance costs.
+     - Datasheet; no bench models that return.

@@ -45,7 +45,7 @@ cells' area.
 | pin | direction | description |
 |---|---|---|
 | VDD | supply | 1.2 V (1.08 to 1.32 V), through the bond wire |
-| VSS | supply | ground |
+| VSS | supply | ground. The RF source's and the mixer's grounds join it at the macro. |
 | RFIN | input | RF input, 50 ohm source, DC-blocked outside the macro |
 | RFOUT | output | RF output to the mixer input (150 fF) |
 | IREF | input | reference current, 100 uA into the pin |
@@ -65,6 +65,11 @@ and done. doc/tester.md gives their use.
 | source | 50 ohm |
 | load | 150 fF |
 | reference current | 100 uA |
+| ground return | RF source, mixer and VSS on one ground node |
+
+Every figure assumes no inductance between the RF source's ground, VSS and
+the mixer's ground. Inductance in that shared return makes the macro miss
+its S11 and stability rows.
 
 ## Electrical characteristics
 
